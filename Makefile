@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile  entry points of the coqui-sigma modulator
+# ----------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIG  := signoff/coqui_sigma.toml
+SIM     := signoff sim $(CONFIG)
+PYTHON  ?= python3
+CORNERS := tt ss_cold ff_hot
+BLOCK_BENCHES := ota1_noise int1_loop int2_loop int2_settle
+
+.PHONY: all typ corners mc core model datasheet test signoff setup
+
+all: dwa-lib
+
+include rtl/dwa.mk
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# ----------------------------------------------------------------------------
+# Whole modulator at typical
+# ----------------------------------------------------------------------------
+
+typ: dwa-lib
+	@echo "typ: whole modulator on transistors, logic in d_cosim, tt, vin = -0.25 0 +0.25 V"
+	$(SIM) modulator --corner tt --at vin=-0.25,0,0.25
+
+# ----------------------------------------------------------------------------
+# Block benches over corners and mismatch
+# ----------------------------------------------------------------------------
+
+corners: dwa-lib
+	@set -e; for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	  echo "corners: $$bench at $$corner (schematic)"; \
+	  $(SIM) $$bench --corner $$corner; \
+	done; done
+
+mc: dwa-lib
+	@set -e; for bench in int1_loop int2_loop; do \
+	  echo "mc: $$bench at tt, 8 fixed-seed mismatch samples (schematic)"; \
+	  $(SIM) $$bench --corner tt --samples 8; \
+	done
+	@echo "mc: modulator at tt, vin = 0.25 V, 3 fixed-seed mismatch samples (transistors)"
+	$(SIM) modulator --corner tt --at vin=0.25 --samples 3
+
+# ----------------------------------------------------------------------------
+# Parts not built yet
+# ----------------------------------------------------------------------------
+
+core model datasheet:
+	@echo "$@: not built yet; it is listed in signoff/pending" >&2
+	@exit 1
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: dwa-bench
+	@echo "test: pytest on tools/ and the integrator branch bench"
+	$(PYTHON) -m pytest -q tests
+
+signoff: dwa-lib
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff: $$config"; \
+	  signoff run $$config; \
+	done

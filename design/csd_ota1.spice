@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* csd_ota1.spice  first-integrator folded-cascode OTA with SC CMFB
+* ----------------------------------------------------------------------------
+
+.subckt csd_ota1 inp inn outp outn senp senn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
+
+* tail and input pair
+xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=144   l=6    ad=41.76 as=41.76 pd=288.58 ps=288.58
+xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=96    l=2    ad=27.84 as=27.84 pd=192.58 ps=192.58
+xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* NMOS sinks, part on the CMFB node
+* Units of the bias diode size are repeated, because the narrow-width effect
+* makes a single wider device mirror about 15% high.
+xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp2 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp3 foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn2 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn3 foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS cascodes
+xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
+xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* PMOS cascodes and sources
+xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
+
+* CMFB sense capacitors
+xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* CMFB refresh capacitors
+xcrp    rtp    rbp    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrn    rtn    rbn    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* refresh on p1
+xs1     rtp    vcm    p1   p1b  vdd vss csd_tgate
+xs2     rbp    vbn    p1   p1b  vdd vss csd_tgate
+xs3     rtn    vcm    p1   p1b  vdd vss csd_tgate
+xs4     rbn    vbn    p1   p1b  vdd vss csd_tgate
+
+* share with the sense side on p2
+xs5     rtp    senp   p2   p2b  vdd vss csd_tgate
+xs6     rbp    cmc    p2   p2b  vdd vss csd_tgate
+xs7     rtn    senn   p2   p2b  vdd vss csd_tgate
+xs8     rbn    cmc    p2   p2b  vdd vss csd_tgate
+
+* wire loads
+cwoutp  outp   vss    5f
+cwoutn  outn   vss    5f
+cwcmc   cmc    vss    5f
+.ends csd_ota1

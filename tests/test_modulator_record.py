@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# test_modulator_record.py  known-answer tests of the record reader
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import modulator_record as mr  # noqa: E402
+
+TOTAL = mr.RESET_CYCLES + mr.MEASURED_CYCLES
+VDD = 1.8
+
+
+# ----------------------------------------------------------------------------
+# Ideal loop and record writer
+# ----------------------------------------------------------------------------
+
+def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0):
+    a = np.zeros(TOTAL)
+    x1 = np.zeros(TOTAL)
+    y = np.zeros(TOTAL, dtype=int)
+    for n in range(mr.RESET_CYCLES, TOTAL):
+        error1 = a[n - 1] - 0.25 * y[n - 1]
+        error2 = a[n - 2] - 0.25 * y[n - 2]
+        a[n] = (a[n - 1] + x1_gain * x1[n - 1] + vin - 0.25 * y[n - 1]
+                + coupling_gain * (error1 - error2))
+        y[n] = mr.quantize(np.array([a[n]]))[0]
+        x1[n] = x1[n - 1] + vin - 0.25 * y[n]
+    return a, x1, y
+
+
+def write_run(folder, vin, a, x1, y, currents=(-10e-6, -1e-6, 1e-6, 0.0)):
+    # each quantity holds its cycle value around its own sampling instant
+    offsets = {"a": mr.A_SAMPLE, "x1": mr.X1_SAMPLE, "code": mr.CODE_SAMPLE}
+    times = np.sort(np.concatenate([np.arange(TOTAL) * mr.PERIOD + offset for offset in offsets.values()]
+                                   + [[0.0, TOTAL * mr.PERIOD]]))
+    cycle = np.minimum(np.floor(times / mr.PERIOD).astype(int), TOTAL - 1)
+    bits = [(np.where(y < 0, y + 16, y) >> k) & 1 for k in range(4)]
+    columns = {
+        "time": times,
+        "a": a[cycle],
+        "x1": x1[cycle],
+        "x": np.full_like(times, vin),
+        "ref": np.full_like(times, 1.0),
+        "supply": np.full_like(times, VDD),
+    }
+    for k in range(4):
+        columns[f"code{k}"] = bits[k][cycle] * VDD
+    names = list(mr.RECORD_COLUMNS)
+    with open(os.path.join(folder, "modulator_record.txt"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    volts = {"vdd": VDD, "vrefp": 1.4, "vrefm": 0.4, "vcm": 0.9}
+    with open(os.path.join(folder, "modulator_averages.txt"), "w") as handle:
+        handle.write(f"vin {vin}\n")
+        for (name, value), amps in zip(volts.items(), currents):
+            handle.write(f"{name}_v {value}\n{name}_i {amps}\n")
+
+
+def run_figures(folder):
+    return mr.figures(mr.read_record(os.path.join(folder, "modulator_record.txt")),
+                      mr.read_meta(os.path.join(folder, "modulator_averages.txt")))
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_mean_code_known_answer(tmp_path):
+    # codes alternate 1 and 2: mean 1.5, 0.375 V against 0.3 V in
+    y = np.array([1 + (n % 2) for n in range(TOTAL)])
+    zeros = np.zeros(TOTAL)
+    write_run(tmp_path, 0.3, zeros, zeros, y)
+    result = run_figures(tmp_path)
+    assert result["mean_code"] == pytest.approx(1.5)
+    assert result["code_error_mv"] == pytest.approx(75.0, abs=1e-6)
+
+
+def test_negative_codes_decode_with_sign(tmp_path):
+    y = np.full(TOTAL, -3)
+    zeros = np.zeros(TOTAL)
+    write_run(tmp_path, -0.75, zeros, zeros, y)
+    result = run_figures(tmp_path)
+    assert result["mean_code"] == pytest.approx(-3.0)
+    assert result["code_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["full_scale_cycles"] == 0
+
+
+def test_ideal_loop_meets_equations(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, 0.17, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["loop_error_mv"] < 1e-3
+    assert result["quantizer_misses"] == 0
+    assert result["code_error_mv"] < 10
+
+
+@pytest.mark.parametrize("x1_gain, coupling_gain", [(0.0, 1.0), (1.0, 0.0), (0.5, 1.0)])
+def test_dead_branch_breaks_equations(tmp_path, x1_gain, coupling_gain):
+    a, x1, y = ideal_loop(0.17, x1_gain=x1_gain, coupling_gain=coupling_gain)
+    write_run(tmp_path, 0.17, a, x1, y)
+    assert run_figures(tmp_path)["a_error_mv"] > 20
+
+
+def test_worst_residual_is_taken_in_both_orders(tmp_path):
+    # an x1 slip in the last cycle touches only the first equation, an A slip
+    # of 6 mV moves the second by up to 12 mV and leaves the first alone
+    a, x1, y = ideal_loop(0.17)
+    x1_bad = x1.copy()
+    x1_bad[-1] += 0.009
+    write_run(tmp_path, 0.17, a, x1_bad, y)
+    first = run_figures(tmp_path)
+    a_bad = a.copy()
+    a_bad[60] += 0.006
+    write_run(tmp_path, 0.17, a_bad, x1, y)
+    second = run_figures(tmp_path)
+    assert first["x1_error_mv"] == pytest.approx(9.0, abs=1e-3)
+    assert first["loop_error_mv"] == pytest.approx(9.0, abs=1e-3)
+    assert second["a_error_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert second["loop_error_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_swapped_sign_of_input_is_seen(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, -0.17, a, x1, y)
+    assert run_figures(tmp_path)["code_error_mv"] > 300
+
+
+# ----------------------------------------------------------------------------
+# Power sum
+# ----------------------------------------------------------------------------
+
+def test_power_counts_delivered_power_positive():
+    # 1.8 V delivering 10 uA, 1.4 V delivering 1 uA, 0.4 V absorbing 1 uA
+    pairs = [(1.8, -10e-6), (1.4, -1e-6), (0.4, 1e-6), (0.9, 0.0)]
+    assert mr.power_uw(pairs) == pytest.approx(18 + 1.4 - 0.4)
+
+
+def test_power_factor_two_is_seen():
+    assert mr.power_uw([(1.8, -20e-6)]) == pytest.approx(36.0)
+    assert mr.power_uw([(1.8, 20e-6)]) == pytest.approx(-36.0)
+
+
+# ----------------------------------------------------------------------------
+# Bad records
+# ----------------------------------------------------------------------------
+
+def test_missing_record_names_the_file(tmp_path):
+    with pytest.raises(mr.RecordError, match="modulator_record.txt: record is missing"):
+        mr.read_record(os.path.join(tmp_path, "modulator_record.txt"))
+
+
+def test_truncated_record_fails(tmp_path):
+    a, x1, y = ideal_loop(0.0)
+    write_run(tmp_path, 0.0, a, x1, y)
+    path = os.path.join(tmp_path, "modulator_record.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    with open(path, "w") as handle:
+        handle.writelines(lines[: len(lines) // 2])
+    with pytest.raises(mr.RecordError, match="record ends at"):
+        mr.read_record(path)
+
+
+def test_garbled_record_fails(tmp_path):
+    a, x1, y = ideal_loop(0.0)
+    write_run(tmp_path, 0.0, a, x1, y)
+    path = os.path.join(tmp_path, "modulator_record.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[10] = lines[10].replace("e", "#", 1)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(mr.RecordError, match="line 11 is not numeric"):
+        mr.read_record(path)
+
+
+def test_cut_line_fails(tmp_path):
+    a, x1, y = ideal_loop(0.0)
+    write_run(tmp_path, 0.0, a, x1, y)
+    path = os.path.join(tmp_path, "modulator_record.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[-1] = " ".join(lines[-1].split()[:3]) + "\n"
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(mr.RecordError, match="fields, expected"):
+        mr.read_record(path)
+
+
+def test_missing_average_fails(tmp_path):
+    a, x1, y = ideal_loop(0.0)
+    write_run(tmp_path, 0.0, a, x1, y)
+    path = os.path.join(tmp_path, "modulator_averages.txt")
+    with open(path) as handle:
+        kept = [line for line in handle if not line.startswith("vdd_i")]
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+    with pytest.raises(mr.RecordError, match="modulator_averages.txt: averages file has no vdd_i"):
+        mr.read_meta(path)
+
+
+def test_command_fails_and_writes_nothing(tmp_path, capsys):
+    assert mr.main(["modulator_record", str(tmp_path)]) == 1
+    assert "modulator_record.txt" in capsys.readouterr().err
+    assert os.listdir(tmp_path) == []

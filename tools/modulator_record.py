@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# modulator_record.py  figures of a whole-modulator transient run
+# ----------------------------------------------------------------------------
+"""Reads the record and the averages that benches/modulator.spice writes and
+prints the modulator figures as name = value lines."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Timing of the bench
+# ----------------------------------------------------------------------------
+
+PERIOD = 3.90625e-6
+RESET_CYCLES = 16
+MEASURED_CYCLES = 128
+UNIT_STEP = 0.25
+
+# sampling instants inside a cycle
+A_SAMPLE = 1.892e-6
+CODE_SAMPLE = 3.05e-6
+X1_SAMPLE = 3.845e-6
+
+# first cycle whose equations are judged: two cycles of history after reset
+FIRST_CHECKED = RESET_CYCLES + 2
+
+# a threshold decision closer than this to the level is not counted as a miss,
+# because the outer comparators run their reference pair outside its linear range
+THRESHOLD_GUARD = 0.05
+
+RECORD_COLUMNS = ("time", "a", "x1", "x", "ref", "code0", "code1", "code2", "code3", "supply")
+META_KEYS = ("vin", "vdd_v", "vrefp_v", "vrefm_v", "vcm_v", "vdd_i", "vrefp_i", "vrefm_i", "vcm_i")
+
+
+class RecordError(Exception):
+    """A record that is missing, truncated or garbled."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_record(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: record is missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: record is empty")
+
+    header = lines[0]
+    missing = [name for name in RECORD_COLUMNS if name not in header]
+    if missing:
+        raise RecordError(f"{path}: record has no column {', '.join(missing)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise RecordError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in row):
+            raise RecordError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: record has no data rows")
+
+    data = np.array(rows)
+    record = {name: data[:, header.index(name)] for name in RECORD_COLUMNS}
+    if np.any(np.diff(record["time"]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    end = (RESET_CYCLES + MEASURED_CYCLES - 1) * PERIOD + X1_SAMPLE
+    if record["time"][-1] < end:
+        raise RecordError(f"{path}: record ends at {record['time'][-1]:.4g} s, before {end:.4g} s")
+    return record
+
+
+def read_meta(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: averages file is missing")
+    meta = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise RecordError(f"{path}: line {number} is not 'name value'")
+            try:
+                meta[fields[0]] = float(fields[1])
+            except ValueError:
+                raise RecordError(f"{path}: line {number} is not numeric") from None
+    missing = [key for key in META_KEYS if key not in meta]
+    if missing:
+        raise RecordError(f"{path}: averages file has no {', '.join(missing)}")
+    return meta
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def power_uw(pairs):
+    """Power delivered by the bench sources, from (voltage, current) pairs.
+
+    ngspice gives a source's current as flowing into its positive terminal, so
+    a source that delivers power shows a negative current."""
+    return -sum(volts * amps for volts, amps in pairs) * 1e6
+
+
+def sampled(record, name, offset, cycles):
+    times = np.asarray(cycles) * PERIOD + offset
+    return np.interp(times, record["time"], record[name])
+
+
+def decode(record, cycles):
+    """Signed code -4..+4 from the four logic bits, two's complement."""
+    threshold = 0.5 * sampled(record, "supply", CODE_SAMPLE, cycles)
+    bits = [sampled(record, f"code{k}", CODE_SAMPLE, cycles) > threshold for k in range(4)]
+    value = sum(bit.astype(int) << k for k, bit in enumerate(bits))
+    return np.where(value >= 8, value - 16, value)
+
+
+def quantize(a):
+    """Ideal 9-level quantizer on the DAC scale."""
+    return np.clip(np.floor(a / UNIT_STEP + 0.5), -4, 4).astype(int)
+
+
+def loop_residuals(a, x1, x, y, step):
+    """Residuals of the loop equations, indexed by cycle.
+
+    x1[n] = x1[n-1] + X - D(Y[n])
+    A[n+1] = A[n] + x1[n] + X - D(Y[n]) + (A[n] - D(Y[n])) - (A[n-1] - D(Y[n-1]))"""
+    d = y * step
+    integrator1 = x1[1:] - (x1[:-1] + x[1:] - d[1:])
+    integrator2 = a[2:] - (a[1:-1] + x1[1:-1] + x[1:-1] - d[1:-1]
+                           + (a[1:-1] - d[1:-1]) - (a[:-2] - d[:-2]))
+    return integrator1, integrator2
+
+
+def figures(record, meta):
+    cycles = np.arange(RESET_CYCLES, RESET_CYCLES + MEASURED_CYCLES)
+    a = sampled(record, "a", A_SAMPLE, cycles)
+    x1 = sampled(record, "x1", X1_SAMPLE, cycles)
+    x = sampled(record, "x", A_SAMPLE, cycles)
+    step = sampled(record, "ref", CODE_SAMPLE, cycles) / 4
+    y = decode(record, cycles)
+
+    mean_code = float(np.mean(y))
+    result = {
+        "mean_code": mean_code,
+        "code_error_mv": abs(UNIT_STEP * mean_code - meta["vin"]) * 1e3,
+        "power_uw": power_uw([(meta[f"{name}_v"], meta[f"{name}_i"]) for name in ("vdd", "vrefp", "vrefm", "vcm")]),
+        "peak_a_v": float(np.max(np.abs(a))),
+        "peak_x1_v": float(np.max(np.abs(x1))),
+        "full_scale_cycles": int(np.sum(np.abs(y) == 4)),
+    }
+
+    # loop equations, judged from two cycles after release
+    skip = FIRST_CHECKED - RESET_CYCLES
+    integrator1, integrator2 = loop_residuals(a, x1, x, y, step)
+    result["x1_error_mv"] = float(np.max(np.abs(integrator1[skip - 1:]))) * 1e3
+    result["a_error_mv"] = float(np.max(np.abs(integrator2[skip - 2:]))) * 1e3
+    result["loop_error_mv"] = max(result["x1_error_mv"], result["a_error_mv"])
+
+    # quantizer decisions away from a threshold
+    clear = np.abs(np.abs(a / UNIT_STEP - np.floor(a / UNIT_STEP)) - 0.5) * UNIT_STEP > THRESHOLD_GUARD
+    result["quantizer_misses"] = int(np.sum((y != quantize(a)) & clear))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("modulator_record: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        record = read_record(os.path.join(folder, "modulator_record.txt"))
+        meta = read_meta(os.path.join(folder, "modulator_averages.txt"))
+        result = figures(record, meta)
+    except RecordError as error:
+        print(f"modulator_record: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

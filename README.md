@@ -1,0 +1,60 @@
+# coqui-sigma
+
+coqui-sigma is a switched-capacitor delta-sigma modulator IP for the ECG and EEG channel of a wearable patch chip on SKY130. Two fully differential integrators, a 9-level flash quantizer and noise coupling summed at the second integrator give NTF = (1 - z^-1)^3, for 72 dB SQNDR over 2 kHz at 256 kHz sampling and about 50 uW. The second integrator's one OTA integrates the first integrator output, adds the input feedforward and the quantizer feedback, and injects the delayed quantization error through z^-1 and -z^-2 capacitor branches, so the loop needs no summing amplifier.
+
+## 1. Block diagram
+
+The diagram below shows the signal path. Every analog block is a hand-written SPICE subcircuit on the SKY130 1.8 V devices. The data-weighted-averaging pointer and the output flops are SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
+
+```text
+             +--------------------------- X, non-delaying -------------------------+
+             |                                                                     |
+  vinp/vinn -+-> [ I1: csd_int1 ] -- x1 --> [ I2: csd_int2, shared OTA ] -- A --> [ csd_quantizer ] -- t[7:0] --> [ dwa ] --> code[3:0]
+                 X - D(Y[n])                  x1 + X - D + z^-1 (A - D)            8 x csd_comparator                |
+                      ^                          - z^-2 (A - D)                    on csd_ladder                     |
+                      |                               ^                                                              |
+                      +---------------- sel0 (DAC1, DAC2, z^-1) , sel1 (-z^-2), par (-z^-2 a/b) <-------------------+
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| csd_bias | design/csd_bias.spice | mirrors from the 1 uA input, cascode gates, Vcmi |
+| csd_ota1, csd_ota2 | design/csd_ota1.spice, design/csd_ota2.spice | PMOS-input folded cascode, switched-capacitor CMFB on its own sense pins |
+| csd_int1 | design/csd_int1.spice | first integrator: 8 x 200 fF input and DAC1 array, integrating array, switches, drivers, reset |
+| csd_int2 | design/csd_int2.spice | shared second integrator: x1, input and DAC2, z^-1, -z^-2 a and b arrays of 8 x 50 fF |
+| csd_comparator | design/csd_comparator.spice | StrongARM with signal and reference pairs, SR latch |
+| csd_ladder | design/csd_ladder.spice | 16 res_high_po segments from Vrefm to Vrefp |
+| csd_quantizer | design/csd_quantizer.spice | eight comparators on the ladder, latch clock from phi1 |
+| csd_modulator | design/csd_modulator.spice | the analog top level |
+| dwa | rtl/dwa.sv | DWA pointer, sel0, sel1, par and the registered code |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs the machine's ngspice 45, Icarus Verilog, Verilator and the SKY130 PDK under PDK_ROOT, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
+
+Set-up and tests:
+
+```sh
+make setup      # pip packages in requirements.txt
+make test       # pytest on the record reader, the power sum and the I2 branch signs, and the DWA bench
+```
+
+The entry points are listed in the table below. Each prints what it runs.
+
+| Target | Runs |
+|---|---|
+| `make typ` | the whole modulator on transistors at tt with the logic in d_cosim, for -0.25, 0 and +0.25 V DC, printing the mean code over 128 cycles after a 16-cycle reset |
+| `make corners` | ota1_noise, int1_loop, int2_loop and int2_settle at tt, ss_cold and ff_hot |
+| `make mc` | the loop benches and the modulator with fixed-seed mismatch at tt |
+| `make core` | not built yet (the drawn shared integrator) |
+| `make model` | not built yet (the real-number model) |
+| `make datasheet` | not built yet |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+
+## 4. Documents
+
+The review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met while building are in doc/design_notes.rst.
