@@ -56,12 +56,13 @@ save vdd_src vrefp_src vrefm_src vcm_src vinp_src vinn_src vinp vinn vrefp vrefm
 + i(vvdd) i(vvrefp) i(vvrefm) i(vvcm) xmod.vcmi xmod.xint1.xota.tail xmod.xint1.xota.tailc
 run
 
-* start-up: OTA1 tail headroom and Vcmi over reset and the first 8 cycles
+* start-up: OTA1 tail headroom over reset and the first 8 cycles, and Vcmi
+* from cycle 3, after the supply ramp has charged its decoupling
 let tail_vsd = v(xmod.xint1.xota.tailc) - v(xmod.xint1.xota.tail)
 meas tran ota1_tail_vsd_v min tail_vsd from=2u to=93.75u
-meas tran vcmi_v avg v(xmod.vcmi) from=2u to=93.75u
-meas tran vcmi_max max v(xmod.vcmi) from=2u to=93.75u
-meas tran vcmi_min min v(xmod.vcmi) from=2u to=93.75u
+meas tran vcmi_v avg v(xmod.vcmi) from=10u to=93.75u
+meas tran vcmi_max max v(xmod.vcmi) from=10u to=93.75u
+meas tran vcmi_min min v(xmod.vcmi) from=10u to=93.75u
 let vcmi_swing_mv = (vcmi_max - vcmi_min) * 1e3
 print ota1_tail_vsd_v vcmi_v vcmi_swing_mv
 

@@ -19,7 +19,7 @@ VDD = 1.8
 # Ideal loop and record writer
 # ----------------------------------------------------------------------------
 
-def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0):
+def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0, a_offset=0.0):
     a = np.zeros(TOTAL)
     x1 = np.zeros(TOTAL)
     y = np.zeros(TOTAL, dtype=int)
@@ -27,7 +27,7 @@ def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0):
         error1 = a[n - 1] - 0.25 * y[n - 1]
         error2 = a[n - 2] - 0.25 * y[n - 2]
         a[n] = (a[n - 1] + x1_gain * x1[n - 1] + vin - 0.25 * y[n - 1]
-                + coupling_gain * (error1 - error2))
+                + coupling_gain * (error1 - error2) + a_offset)
         y[n] = mr.quantize(np.array([a[n]]))[0]
         x1[n] = x1[n - 1] + vin - 0.25 * y[n]
     return a, x1, y
@@ -109,7 +109,8 @@ def test_dead_branch_breaks_equations(tmp_path, x1_gain, coupling_gain):
 
 def test_worst_residual_is_taken_in_both_orders(tmp_path):
     # an x1 slip in the last cycle touches only the first equation, an A slip
-    # of 6 mV moves the second by up to 12 mV and leaves the first alone
+    # of 6 mV moves the second by +6, -12 and +6 mV and leaves the first
+    # alone; taking out the mean residual moves a lone slip by 1/126 of itself
     a, x1, y = ideal_loop(0.17)
     x1_bad = x1.copy()
     x1_bad[-1] += 0.009
@@ -119,10 +120,22 @@ def test_worst_residual_is_taken_in_both_orders(tmp_path):
     a_bad[60] += 0.006
     write_run(tmp_path, 0.17, a_bad, x1, y)
     second = run_figures(tmp_path)
-    assert first["x1_error_mv"] == pytest.approx(9.0, abs=1e-3)
-    assert first["loop_error_mv"] == pytest.approx(9.0, abs=1e-3)
+    assert first["x1_error_mv"] == pytest.approx(9.0 * (1 - 1 / 126), abs=1e-3)
+    assert first["loop_error_mv"] == pytest.approx(first["x1_error_mv"])
+    assert first["a_error_mv"] < 1e-3
     assert second["a_error_mv"] == pytest.approx(12.0, abs=1e-3)
     assert second["loop_error_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert second["x1_error_mv"] < 1e-3
+
+
+def test_constant_offset_is_split_from_the_error(tmp_path):
+    # a 10 mV OTA2 offset adds about 50 mV to every second-integrator step
+    a, x1, y = ideal_loop(0.17, a_offset=0.05)
+    write_run(tmp_path, 0.17, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["a_offset_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert result["a_error_mv"] < 1e-3
+    assert result["x1_offset_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_swapped_sign_of_input_is_seen(tmp_path):

@@ -162,11 +162,15 @@ def figures(record, meta):
         "full_scale_cycles": int(np.sum(np.abs(y) == 4)),
     }
 
-    # loop equations, judged from two cycles after release
+    # loop equations, judged from two cycles after release. An OTA offset adds
+    # the same charge every cycle, so each equation's mean residual is taken
+    # out and printed on its own; a dead or wrong branch still varies
     skip = FIRST_CHECKED - RESET_CYCLES
     integrator1, integrator2 = loop_residuals(a, x1, x, y, step)
-    result["x1_error_mv"] = float(np.max(np.abs(integrator1[skip - 1:]))) * 1e3
-    result["a_error_mv"] = float(np.max(np.abs(integrator2[skip - 2:]))) * 1e3
+    for name, residual in (("x1", integrator1[skip - 1:]), ("a", integrator2[skip - 2:])):
+        offset = float(np.mean(residual))
+        result[f"{name}_offset_mv"] = offset * 1e3
+        result[f"{name}_error_mv"] = float(np.max(np.abs(residual - offset))) * 1e3
     result["loop_error_mv"] = max(result["x1_error_mv"], result["a_error_mv"])
 
     # quantizer decisions away from a threshold

@@ -1,0 +1,131 @@
+int2_settle: second integrator step settling into the quantizer load
+
+* ----------------------------------------------------------------------------
+* int2_settle.spice  second-integrator settling of a 0.5 V step
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/csd_supplies.inc
+.include $ROOT/benches/csd_phases.inc
+.include $ROOT/design/csd_int2.spice
+.include $ROOT/design/csd_quantizer.spice
+
+* first phase 1 after the release, and the start of the held phase
+.param tsum  = {6*tclk}
+.param thold = {6*tclk + 1u}
+
+* ============================================================================
+* Devices under test
+* ============================================================================
+
+* The step copy runs on the real phases. The hold copy is identical and
+* shares every stimulus, but its phase 1 of the step cycle never ends, so its
+* A settles fully and is the reference for the step copy.
+xbias iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
+xint2 x1p x1n vinp vinn ap an ap an
++ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
++ vrefp vrefm vcm vcmi vbn vbnc vbp vbpc phi1 phi1d phi2 phi2d reset vdd 0 csd_int2
+xquant ap an vrefp vrefm phi1 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 csd_quantizer
+
+ihold      vdd iref_hold 1u
+rihold     vdd iref_hold 100meg
+xbias_hold iref_hold vbn_hold vbnc_hold vbp_hold vbpc_hold vcmi_hold vdd 0 csd_bias
+xint2_hold x1p_hold x1n_hold vinp vinn ap_hold an_hold ap_hold an_hold
++ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
++ vrefp vrefm vcm vcmi_hold vbn_hold vbnc_hold vbp_hold vbpc_hold
++ phi1_hold phi1d_hold phi2_hold phi2d_hold reset vdd 0 csd_int2
+xquant_hold ap_hold an_hold vrefp vrefm phi1_hold
++ th0 th1 th2 th3 th4 th5 th6 th7 vdd 0 csd_quantizer
+
+* ============================================================================
+* Held phases
+* ============================================================================
+
+* the bench phases until thold, then phase 1 held high and phase 2 low
+bphi1_hold  phi1_hold_src  0 v = max(v(phi1_src),  {vdd}*u(time - {thold}))
+bphi1d_hold phi1d_hold_src 0 v = max(v(phi1d_src), {vdd}*u(time - {thold}))
+bphi2_hold  phi2_hold_src  0 v = v(phi2_src)*(1 - u(time - {thold}))
+bphi2d_hold phi2d_hold_src 0 v = v(phi2d_src)*(1 - u(time - {thold}))
+rphi1_hold  phi1_hold_src  phi1_hold  200
+rphi1d_hold phi1d_hold_src phi1d_hold 200
+rphi2_hold  phi2_hold_src  phi2_hold  200
+rphi2d_hold phi2d_hold_src phi2d_hold 200
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+* reset released 20 ns before the step cycle, as the logic does
+vreset reset_src 0 pwl(0 {vdd} {tsum - 20n} {vdd} {tsum - 18n} 0)
+rreset reset_src reset 200
+
+* x1 held at +0.5 V, so the x1 array lifts A by 0.5 V in the first summing
+* phase after the release. Every other branch moves no charge: X = 0,
+* D(sel0) = D(sel1) = 0 and A = 0 on the last sample.
+vx1p      x1p_src  0 dc 1.15
+vx1n      x1n_src  0 dc 0.65
+rx1p      x1p_src  x1p      1k
+rx1n      x1n_src  x1n      1k
+rx1p_hold x1p_src  x1p_hold 1k
+rx1n_hold x1n_src  x1n_hold 1k
+
+vvinp vinp_src 0 dc 0.9
+vvinn vinn_src 0 dc 0.9
+rvinp vinp_src vinp 1k
+rvinn vinn_src vinn 1k
+
+* selects at mid-scale and par low, as the logic holds them out of reset
+vsel_high sel_high 0 dc {vdd}
+vsel_low  sel_low  0 dc 0
+rsel0_0 sel_high sel0_0 1k
+rsel0_1 sel_high sel0_1 1k
+rsel0_2 sel_high sel0_2 1k
+rsel0_3 sel_high sel0_3 1k
+rsel0_4 sel_low  sel0_4 1k
+rsel0_5 sel_low  sel0_5 1k
+rsel0_6 sel_low  sel0_6 1k
+rsel0_7 sel_low  sel0_7 1k
+rsel1_0 sel_high sel1_0 1k
+rsel1_1 sel_high sel1_1 1k
+rsel1_2 sel_high sel1_2 1k
+rsel1_3 sel_high sel1_3 1k
+rsel1_4 sel_low  sel1_4 1k
+rsel1_5 sel_low  sel1_5 1k
+rsel1_6 sel_low  sel1_6 1k
+rsel1_7 sel_low  sel1_7 1k
+rpar    sel_low  par    1k
+
+* ============================================================================
+* Run and figures
+* ============================================================================
+
+.tran 2n {tsum + 8u}
+
+.control
+save ap an ap_hold an_hold
+run
+
+* A_final from the hold copy 8 us into its phase 1, well past settling, so
+* the figure leaves out the static gain error both copies share
+let a_step = v(ap) - v(an)
+let a_held = v(ap_hold) - v(an_hold)
+meas tran a_before find a_step at=23.4275u
+meas tran a_settle find a_step at=25.1375u
+meas tran a_end    find a_step at=25.3275u
+meas tran a_final  find a_held at=31.4375u
+
+let step_v    = a_final - a_before
+let error_pct = 100*abs(a_settle - a_final)/0.5
+let end_pct   = 100*abs(a_end - a_final)/0.5
+
+if abs(step_v - 0.5) > 0.05
+  echo "Error: A stepped by $&step_v V, not 0.5 V"
+end
+
+echo "step_v = $&step_v"
+echo "error_pct = $&error_pct"
+echo "end_pct = $&end_pct"
+.endc
+
+.end
