@@ -8,8 +8,9 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := ota1_noise int1_loop int2_loop int2_settle
+CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_passive_high ss_hot_passive_low
 
-.PHONY: all typ corners mc core model datasheet test signoff setup
+.PHONY: all typ corners crossings mc core model datasheet test signoff setup
 
 all: dwa-lib
 
@@ -28,7 +29,7 @@ setup:
 
 typ: dwa-lib
 	@echo "typ: whole modulator on transistors, logic in d_cosim, tt, vin = -0.25 0 +0.25 V"
-	$(SIM) modulator --corner tt --at vin=-0.25,0,0.25
+	$(SIM) modulator --corner tt --at vin=-0.25,0,0.25 --samples 0
 
 # ----------------------------------------------------------------------------
 # Block benches over corners and mismatch
@@ -38,6 +39,12 @@ corners: dwa-lib
 	@set -e; for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  echo "corners: $$bench at $$corner (schematic)"; \
 	  $(SIM) $$bench --corner $$corner; \
+	done; done
+
+crossings:
+	@set -e; for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "crossings: $$bench at $$corner (schematic)"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
 
 mc: dwa-lib

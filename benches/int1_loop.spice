@@ -14,8 +14,8 @@ xbias   iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
 * Phases and selects
 * ============================================================================
 * The DC values freeze a phase for .op and .ac and are set in the control
-* section. The pulses clock the circuit in the transient that finds the CMFB
-* control voltage.
+* section. The pulses and the reset clock the circuit in the transient that
+* finds the CMFB control voltage.
 .param tclk = 3.90625u
 vphi1   phi1_src  0 dc 0 pulse(0 {vdd} 0      2n 2n 1.898u {tclk})
 rphi1   phi1_src  phi1  200
@@ -25,7 +25,9 @@ vphi2   phi2_src  0 dc 0 pulse(0 {vdd} 1.953u 2n 2n 1.898u {tclk})
 rphi2   phi2_src  phi2  200
 vphi2d  phi2d_src 0 dc 0 pulse(0 {vdd} 1.953u 2n 2n 1.906u {tclk})
 rphi2d  phi2d_src phi2d 200
-vrst    rst_src   0 dc 0
+
+* reset for the first four cycles of the transient, as after power-up
+vrst    rst_src   0 dc 0 pwl(0 {vdd} {4*tclk-20n} {vdd} {4*tclk-18n} 0)
 rrst    rst_src   rst   200
 
 * second integrator held in reset, so its x1 array is the only load it adds
@@ -210,10 +212,16 @@ end
 * ============================================================================
 * dc_gain_db is the OTA's own differential gain at 1 Hz, output over input,
 * the lower of the two phases
-let pm_deg = min($pm0, $pm1)
-let cm_pm_deg = min($cm_pm0, $cm_pm1)
 let dc_gain_db = min($gain0, $gain1)
-print pm_deg cm_pm_deg dc_gain_db
+print dc_gain_db
+if $?pm0 = 1 and $?pm1 = 1
+  let pm_deg = min($pm0, $pm1)
+  print pm_deg
+end
+if $?cm_pm0 = 1 and $?cm_pm1 = 1
+  let cm_pm_deg = min($cm_pm0, $cm_pm1)
+  print cm_pm_deg
+end
 
 .endc
 

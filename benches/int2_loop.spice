@@ -15,8 +15,8 @@ xbias   iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
 * Phases and selects
 * ============================================================================
 * The DC values freeze a phase for .op and .ac and are set in the control
-* section. The pulses clock the circuit in the transient that finds the CMFB
-* control voltage.
+* section. The pulses and the reset clock the circuit in the transient that
+* finds the CMFB control voltage.
 .param tclk = 3.90625u
 vphi1   phi1_src  0 dc 0 pulse(0 {vdd} 0      2n 2n 1.898u {tclk})
 rphi1   phi1_src  phi1  200
@@ -26,7 +26,9 @@ vphi2   phi2_src  0 dc 0 pulse(0 {vdd} 1.953u 2n 2n 1.898u {tclk})
 rphi2   phi2_src  phi2  200
 vphi2d  phi2d_src 0 dc 0 pulse(0 {vdd} 1.953u 2n 2n 1.906u {tclk})
 rphi2d  phi2d_src phi2d 200
-vrst    rst_src   0 dc 0
+
+* reset for the first four cycles of the transient, as after power-up
+vrst    rst_src   0 dc 0 pwl(0 {vdd} {4*tclk-20n} {vdd} {4*tclk-18n} 0)
 rrst    rst_src   rst   200
 
 * first integrator held in reset, its outputs on vcm through its own switches
@@ -89,9 +91,17 @@ let vsupply = v(vdd_src)
 set supply = $&vsupply
 let vstart = 3*v(vbn) - 2*v(vcm)
 alter vcmfb dc = vstart
-tran 10n 78.2u
-meas tran vc avg v(xint2.xota.cmc) from=70.3125u to=78.125u
-meas tran vo avg v(ap) from=70.3125u to=78.125u
+
+* With the code frozen, the z^-1 and -z^-2 paths make a double integrator,
+* so a small differential error ramps up and rails A after about 20 cycles.
+* The window is therefore taken at cycles 10 and 11, after the CMFB has
+* settled, and A is averaged over both sides.
+tran 10n 46.9u
+meas tran vc avg v(xint2.xota.cmc) from=39.0625u to=46.875u
+let a_cm = (v(ap) + v(an))/2
+meas tran vo avg a_cm from=39.0625u to=46.875u
+let a_diff = v(ap) - v(an)
+meas tran va_diff find a_diff at=46.875u
 let vset = 3*vc - 2*vo
 alter vcmfb dc = vset
 
@@ -209,10 +219,16 @@ end
 * ============================================================================
 * dc_gain_db is the OTA's own differential gain at 1 Hz, output over input,
 * the lower of the two phases
-let pm_deg = min($pm0, $pm1)
-let cm_pm_deg = min($cm_pm0, $cm_pm1)
 let dc_gain_db = min($gain0, $gain1)
-print pm_deg cm_pm_deg dc_gain_db
+print dc_gain_db
+if $?pm0 = 1 and $?pm1 = 1
+  let pm_deg = min($pm0, $pm1)
+  print pm_deg
+end
+if $?cm_pm0 = 1 and $?cm_pm1 = 1
+  let cm_pm_deg = min($cm_pm0, $cm_pm1)
+  print cm_pm_deg
+end
 
 .endc
 

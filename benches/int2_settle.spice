@@ -9,9 +9,10 @@ int2_settle: second integrator step settling into the quantizer load
 .include $ROOT/design/csd_int2.spice
 .include $ROOT/design/csd_quantizer.spice
 
-* first phase 1 after the release, and the start of the held phase
-.param tsum  = {6*tclk}
-.param thold = {6*tclk + 1u}
+* phase 1 of the step cycle, and the start of the held phase
+* The measure times in the control block are tied to tsum = 31.25 us.
+.param tsum  = {8*tclk}
+.param thold = {8*tclk + 1u}
 
 * ============================================================================
 * Devices under test
@@ -56,15 +57,18 @@ rphi2d_hold phi2d_hold_src phi2d_hold 200
 * Stimulus
 * ============================================================================
 
-* reset released 20 ns before the step cycle, as the logic does
-vreset reset_src 0 pwl(0 {vdd} {tsum - 20n} {vdd} {tsum - 18n} 0)
+* Reset is released five cycles ahead of the step, in the gap before
+* phase 1 as the logic does it. The SC CMFB needs those cycles to take the
+* output common mode over from the reset switches.
+vreset reset_src 0 pwl(0 {vdd} {tsum - 5*tclk - 20n} {vdd} {tsum - 5*tclk - 18n} 0)
 rreset reset_src reset 200
 
-* x1 held at +0.5 V, so the x1 array lifts A by 0.5 V in the first summing
-* phase after the release. Every other branch moves no charge: X = 0,
-* D(sel0) = D(sel1) = 0 and A = 0 on the last sample.
-vx1p      x1p_src  0 dc 1.15
-vx1n      x1n_src  0 dc 0.65
+* x1 steps to +0.5 V during the phase 1 before the step cycle, so the x1
+* array samples it on phase 2 and lifts A by 0.5 V on the next phase 1.
+* Every other branch moves no charge, with X = 0, D(sel0) = D(sel1) = 0 and
+* A = 0 until the step.
+vx1p      x1p_src  0 pwl(0 0.9 {tsum - tclk + 1u} 0.9 {tsum - tclk + 1.002u} 1.15)
+vx1n      x1n_src  0 pwl(0 0.9 {tsum - tclk + 1u} 0.9 {tsum - tclk + 1.002u} 0.65)
 rx1p      x1p_src  x1p      1k
 rx1n      x1n_src  x1n      1k
 rx1p_hold x1p_src  x1p_hold 1k
@@ -100,20 +104,20 @@ rpar    sel_low  par    1k
 * Run and figures
 * ============================================================================
 
-.tran 2n {tsum + 8u}
+.tran 5n {tsum + 5u}
 
 .control
 save ap an ap_hold an_hold
 run
 
-* A_final from the hold copy 8 us into its phase 1, well past settling, so
+* A_final from the hold copy near 5 us into its phase 1, past settling, so
 * the figure leaves out the static gain error both copies share
 let a_step = v(ap) - v(an)
 let a_held = v(ap_hold) - v(an_hold)
-meas tran a_before find a_step at=23.4275u
-meas tran a_settle find a_step at=25.1375u
-meas tran a_end    find a_step at=25.3275u
-meas tran a_final  find a_held at=31.4375u
+meas tran a_before find a_step at=31.24u
+meas tran a_settle find a_step at=32.95u
+meas tran a_end    find a_step at=33.14u
+meas tran a_final  find a_held at=36.2u
 
 let step_v    = a_final - a_before
 let error_pct = 100*abs(a_settle - a_final)/0.5

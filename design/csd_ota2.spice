@@ -5,28 +5,33 @@
 .subckt csd_ota2 inp inn outp outn senp senn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=115.2 l=6    ad=33.408 as=33.408 pd=230.98 ps=230.98
-xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=76.8  l=2    ad=22.272 as=22.272 pd=154.18 ps=154.18
-xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48    l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
-xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48    l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 4.8 uA tail and 1.6 uA folds, for 0.05% settling in 1.7 us at ss_cold
+xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=230.4  l=6    ad=66.816 as=66.816 pd=461.38 ps=461.38
+xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8    w=153.6  l=2    ad=44.544 as=44.544 pd=307.78 ps=307.78
+xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* NMOS sinks, part on the CMFB node
+* NMOS sinks, one unit in four on the CMFB node
 * Units of the bias diode size are repeated, because the narrow-width effect
 * makes a single wider device mirror about 15% high.
-xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkp2 foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn2 foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp2 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp3 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp4 foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn2 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn3 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn4 foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS cascodes
-xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8   w=12.8  l=2    ad=3.712 as=3.712 pd=26.18 ps=26.18
-xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8   w=12.8  l=2    ad=3.712 as=3.712 pd=26.18 ps=26.18
+* NMOS cascodes, at the bias diode's density
+xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8    w=25.6   l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
+xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8    w=25.6   l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
 
-* PMOS cascodes and sources
-xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8   w=25.6  l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
-xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8   w=25.6  l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
-xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=38.4  l=6    ad=11.136 as=11.136 pd=77.38 ps=77.38
-xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=38.4  l=6    ad=11.136 as=11.136 pd=77.38 ps=77.38
+* PMOS cascodes and 1.6 uA sources, at the bias diode's density
+xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8    w=51.2   l=2    ad=14.848 as=14.848 pd=102.98 ps=102.98
+xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8    w=51.2   l=2    ad=14.848 as=14.848 pd=102.98 ps=102.98
+xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
+xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
 
 * CMFB sense capacitors
 xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=5 l=5

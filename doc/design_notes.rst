@@ -14,4 +14,24 @@ Each note below records a failure met while the first transistor cut was built, 
 1.1 Whole-modulator run time
 ----------------------------
 
-A 24-cycle run of the whole modulator at tt took 373 s of CPU time with ngspice's default SPARSE solver and Gear integration, about 15 s a cycle, so one 144-cycle run would have taken 36 min. The cause is the size of the circuit (about 1,000 MOSFETs) and about 500 time points a cycle around the phase and logic edges. The modulator deck now selects KLU and the trapezoidal rule, which took a 4-cycle run from 68 s to 30 s at tt with the same time points. A 16-cycle run at ss_cold then took 161 s (on a loaded machine), so a full run at ss_cold is expected near 24 min, inside the 60 bench minutes.
+A 24-cycle run of the whole modulator at tt took 373 s of CPU time with ngspice's default SPARSE solver and Gear integration, about 15 s a cycle, so one 144-cycle run would have taken 36 min. The cause is the size of the circuit (about 1,000 MOSFETs) and about 500 time points a cycle around the phase and logic edges. The modulator deck now selects KLU and the trapezoidal rule, which took a 4-cycle run from 68 s to 30 s at tt with the same time points. A 16-cycle run at ss_cold then took 161 s (on a loaded machine), so a full run at ss_cold was expected near 24 min, inside the 60 bench minutes. The full 144-cycle runs through signoff sim, four at a time on the 8-core machine beside other work, then took 23 min at tt (0.17 V), 18 min at ss_cold and 18 min at ff_hot (0.25 V), with the first OTA2 (section 1.4).
+
+1.2 Comparator kickback on the thresholds
+-----------------------------------------
+
+With the comparators' signal pairs fed straight from a 1 kOhm source, the quantizer thresholds came out about four times too wide. The cause is the gate charge that each StrongARM draws from its inputs when its tail switches, which the ladder taps, decoupled differently, did not draw in the same way. The quantizer now feeds each signal input through about 5 kOhm of res_high_po into 0.8 pF of MIM per side, which matches the charge per gate on the signal and reference nodes. The +-0.125 V thresholds are then within 1.25 mV and the +-0.875 V thresholds within 13.75 mV at tt. A single 0.2 pF unit per side moved every threshold by more than 20 mV, so the larger network stays, at the price of load on OTA2 (section 1.4).
+
+1.3 Frozen-phase operating points
+---------------------------------
+
+In the noise and loop benches a 1 GOhm resistor from the CMFB control node to a fixed level railed the OTA outputs, because the common-mode gain from that node is about 80 dB and a 50 uV error in the level moves the outputs by volts. The benches now add 1 GOhm paths from the feedback-side outputs to the control node, which close the common-mode loop at DC, and set the level from a short clocked transient of the same circuit. In int2_loop the frozen code leaves the noise-coupling paths as a double integrator, so the settling transient drifts after about 20 cycles. The bench therefore averages cycles 10 and 11 and prints the drift (va_diff) beside the margins.
+
+1.4 Second-integrator settling
+------------------------------
+
+In the first whole-modulator run at tt with 0.17 V in, A missed the loop equations by up to 51 mV in cycles where it stepped by about 1.2 V, and by under 5 mV where it stepped little. The cause is incomplete settling of OTA2 in the summing phase. OTA2 had 4 uA with a feedback factor near 0.16, and the quantizer's input network (section 1.2) put 0.8 pF per side on ap and an, against the 0.5 pF of the plan. OTA2 was doubled to 8 uA, which took the 0.5 V step error at 1.7 us from 1.49% to 0.337% at ss_cold and to 0.003% at tt and ff_hot. The ss_cold figure still misses the 0.1% row. Its residual decays with about 270 ns against the 120 ns that the AC loop predicts, and a transient at tt showed OTA2's output common mode falling to about 0.14 V after reset and taking several cycles to return, because the CMFB refreshes only about 7% of its error per cycle (50 fF against about 0.5 pF on the sink gates). The row stays in signoff/pending. The next attempts are a faster CMFB (larger refresh capacitors with a smaller sink gate) and a lighter quantizer input that keeps the thresholds.
+
+1.5 Decisions near a threshold in simulation
+--------------------------------------------
+
+At ngspice's default tolerances a comparator decision within about 20 mV of its threshold came out at random in a quantizer ramp, and was clean at reltol = 1e-4. The modulator deck keeps the default tolerance for run time. Such an error acts as a threshold error, which the noise coupling shapes, and the loop check counts a quantizer decision as a miss only when A is more than 50 mV from the threshold.

@@ -30,7 +30,26 @@ The diagram below shows the signal path. Every analog block is a hand-written SP
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below lists the specification's rows and the project's own rows with the figure of the last run that made each. Every figure comes from `signoff sim` on 2026-12-22 with this revision's cells. "Transistors" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench on the schematic; nothing is extracted yet, because the core is not drawn. The model rows have no figure, because the model is not built. The open rows are listed with their reasons in signoff/pending.
+
+| Row | Limit | Figure | Corner | Kind |
+|---|---|---|---|---|
+| SQNDR, 0.5 Vpp tone, OSR 64 | >= 72 dB | not built | every | model |
+| Coupling gain, OSR 64 | >= 20 dB | not built | tt | model |
+| First-OTA noise, 1 Hz to 2 kHz | <= 20 uVrms | 10.5 uVrms | ss_cold, 70 C | schematic .noise |
+| Shared OTA phase margin, lower phase | >= 60 deg | 84.2 / 86.0 / 94.9 deg | ff_hot / tt / ss_cold | schematic (extracted when drawn) |
+| Shared OTA common-mode margin | >= 60 deg | 88.0 / 88.2 / 88.6 deg | ff_hot / tt / ss_cold | schematic |
+| First OTA phase margin, lower phase | >= 60 deg | 68.5 / 69.5 / 70.3 deg | ff_hot / tt / ss_cold | schematic |
+| First OTA common-mode margin | >= 60 deg | 80.8 deg | every | schematic |
+| Shared-integrator settling, 0.5 V step, 1.7 us | <= 0.1% | 0.337% (open) | ss_cold | schematic (extracted when drawn) |
+| Mean-code error at +0.25 V | <= 10 mV | MEAN025 | tt / ss_cold / ff_hot | transistors |
+| Mean-code error at -0.25, 0, +0.25 V | <= 10 mV | MEANTYP | tt | transistors |
+| Mean-code error at +0.25 V, 3 mismatch samples | <= 10 mV | MEANMC | every | transistors |
+| Total power with references | <= 100 uW | POWER | tt | transistors |
+| Mean-code error at +0.17 V | <= 10 mV | MEAN017 | tt | transistors |
+| Loop equations, largest miss in a cycle | <= 25 mV | LOOP017 | tt | transistors |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (4,132 cycles) | no corner | Icarus |
+| Logic setup and hold slack, routing | >= 0 ns, 0 | not built | slow, fast | flow |
 
 ## 3. Use
 
@@ -49,6 +68,7 @@ The entry points are listed in the table below. Each prints what it runs.
 |---|---|
 | `make typ` | the whole modulator on transistors at tt with the logic in d_cosim, for -0.25, 0 and +0.25 V DC, printing the mean code over 128 cycles after a 16-cycle reset |
 | `make corners` | ota1_noise, int1_loop, int2_loop and int2_settle at tt, ss_cold and ff_hot |
+| `make crossings` | the same block benches at five crossing corners of process, supply, temperature and passives, outside CI (benches/crossings.toml) |
 | `make mc` | the loop benches and the modulator with fixed-seed mismatch at tt |
 | `make core` | not built yet (the drawn shared integrator) |
 | `make model` | not built yet (the real-number model) |
