@@ -168,52 +168,47 @@ def test_missing_record_names_the_file(tmp_path):
         mr.read_record(os.path.join(tmp_path, "modulator_record.txt"))
 
 
-def test_truncated_record_fails(tmp_path):
+def damaged_run(folder, name, edit):
+    """An ideal run whose file name has its lines passed through edit."""
     a, x1, y = ideal_loop(0.0)
-    write_run(tmp_path, 0.0, a, x1, y)
-    path = os.path.join(tmp_path, "modulator_record.txt")
+    write_run(folder, 0.0, a, x1, y)
+    path = os.path.join(folder, name)
     with open(path) as handle:
         lines = handle.readlines()
     with open(path, "w") as handle:
-        handle.writelines(lines[: len(lines) // 2])
+        handle.writelines(edit(lines))
+    return path
+
+
+def test_truncated_record_fails(tmp_path):
+    path = damaged_run(tmp_path, "modulator_record.txt", lambda lines: lines[: len(lines) // 2])
     with pytest.raises(mr.RecordError, match="record ends at"):
         mr.read_record(path)
 
 
 def test_garbled_record_fails(tmp_path):
-    a, x1, y = ideal_loop(0.0)
-    write_run(tmp_path, 0.0, a, x1, y)
-    path = os.path.join(tmp_path, "modulator_record.txt")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[10] = lines[10].replace("e", "#", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    def garble(lines):
+        lines[10] = lines[10].replace("e", "#", 1)
+        return lines
+
+    path = damaged_run(tmp_path, "modulator_record.txt", garble)
     with pytest.raises(mr.RecordError, match="line 11 is not numeric"):
         mr.read_record(path)
 
 
 def test_cut_line_fails(tmp_path):
-    a, x1, y = ideal_loop(0.0)
-    write_run(tmp_path, 0.0, a, x1, y)
-    path = os.path.join(tmp_path, "modulator_record.txt")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[-1] = " ".join(lines[-1].split()[:3]) + "\n"
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    def cut(lines):
+        lines[-1] = " ".join(lines[-1].split()[:3]) + "\n"
+        return lines
+
+    path = damaged_run(tmp_path, "modulator_record.txt", cut)
     with pytest.raises(mr.RecordError, match="fields, expected"):
         mr.read_record(path)
 
 
 def test_missing_average_fails(tmp_path):
-    a, x1, y = ideal_loop(0.0)
-    write_run(tmp_path, 0.0, a, x1, y)
-    path = os.path.join(tmp_path, "modulator_averages.txt")
-    with open(path) as handle:
-        kept = [line for line in handle if not line.startswith("vdd_i")]
-    with open(path, "w") as handle:
-        handle.writelines(kept)
+    path = damaged_run(tmp_path, "modulator_averages.txt",
+                       lambda lines: [line for line in lines if not line.startswith("vdd_i")])
     with pytest.raises(mr.RecordError, match="modulator_averages.txt: averages file has no vdd_i"):
         mr.read_meta(path)
 

@@ -30,7 +30,7 @@ The diagram below shows the signal path. Every analog block is a hand-written SP
 
 ## 2. Results
 
-The table below lists the specification's rows and the project's own rows with the figure of the last run that made each. Every figure comes from `signoff sim` on 2026-12-22 with this revision's cells. "Transistors" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench on the schematic; nothing is extracted yet, because the core is not drawn. The model rows have no figure, because the model is not built. The open rows are listed with their reasons in signoff/pending.
+The table below lists the specification's rows and the project's own rows with the figure of the last run that made each. The block figures come from `signoff sim` runs on 2026-12-22 and the modulator figures from the `signoff run` of .ci/run in a clean clone on 2026-12-23, both on this revision's cells. "Transistors" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench on the schematic; nothing is extracted yet, because the core is not drawn. The model rows have no figure, because the model is not built. The open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Corner | Kind |
 |---|---|---|---|---|
@@ -42,12 +42,12 @@ The table below lists the specification's rows and the project's own rows with t
 | First OTA phase margin, lower phase | >= 60 deg | 68.5 / 69.5 / 70.3 deg | ff_hot / tt / ss_cold | schematic |
 | First OTA common-mode margin | >= 60 deg | 80.8 deg | every | schematic |
 | Shared-integrator settling, 0.5 V step, 1.7 us | <= 0.1% | 0.337% (open) | ss_cold | schematic (extracted when drawn) |
-| Mean-code error at +0.25 V | <= 10 mV | MEAN025 | tt / ss_cold / ff_hot | transistors |
-| Mean-code error at -0.25, 0, +0.25 V | <= 10 mV | MEANTYP | tt | transistors |
-| Mean-code error at +0.25 V, 3 mismatch samples | <= 10 mV | MEANMC | every | transistors |
-| Total power with references | <= 100 uW | POWER | tt | transistors |
-| Mean-code error at +0.17 V | <= 10 mV | MEAN017 | tt | transistors |
-| Loop equations, largest miss in a cycle | <= 25 mV | LOOP017 | tt | transistors |
+| Mean-code error at +0.25 V | <= 10 mV | 1.95 / 0 / 1.95 mV | tt / ss_cold / ff_hot | transistors |
+| Mean-code error at -0.25, 0, +0.25 V | <= 10 mV | 1.95 / 0 / 1.95 mV | tt | transistors |
+| Mean-code error at +0.25 V, 3 mismatch samples | <= 10 mV | 3.91 / 1.95 / 0 mV | tt | transistors |
+| Total power with references | <= 100 uW | 39.0 uW | tt | transistors |
+| Mean-code error at +0.17 V | <= 10 mV | 0.08 mV | tt | transistors |
+| Loop equations, largest miss in a cycle | <= 25 mV | 1.76 mV | tt | transistors |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (4,132 cycles) | no corner | Icarus |
 | Logic setup and hold slack, routing | >= 0 ns, 0 | not built | slow, fast | flow |
 
@@ -77,4 +77,4 @@ The entry points are listed in the table below. Each prints what it runs.
 
 ## 4. Documents
 
-The review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met while building are in doc/design_notes.rst.
+The review of the plan, with the test or run that covers each finding, is kept in coqui-sigma review, and the design failures met while building, with cause and fix, in coqui-sigma design notes. Both are in doc/.
