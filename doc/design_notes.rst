@@ -19,7 +19,7 @@ A 24-cycle run of the whole modulator at tt took 373 s of CPU time with ngspice'
 1.2 Comparator kickback on the thresholds
 -----------------------------------------
 
-With the comparators' signal pairs fed straight from a 1 kOhm source, the quantizer thresholds came out about four times too wide. The cause is the gate charge that each StrongARM draws from its inputs when its tail switches, which the ladder taps, decoupled differently, did not draw in the same way. The quantizer now feeds each signal input through about 5 kOhm of res_high_po into 0.8 pF of MIM per side, which matches the charge per gate on the signal and reference nodes. The +-0.125 V thresholds are then within 1.25 mV and the +-0.875 V thresholds within 13.75 mV at tt. A single 0.2 pF unit per side moved every threshold by more than 20 mV, so the larger network stays, at the price of load on OTA2 (section 1.4).
+With the comparators' signal pairs fed straight from a 1 kOhm source, the quantizer thresholds came out about four times too wide. The cause is the gate charge that each StrongARM draws from its inputs when its tail switches, which the ladder taps, decoupled differently, did not draw in the same way. The quantizer now feeds each signal input through about 5 kOhm of res_high_po into 0.8 pF of MIM per side, which matches the charge per gate on the signal and reference nodes. In a plain ngspice ramp of the quantizer schematic at tt (reltol = 1e-4, 2.5 mV steps, driven like OTA2 in its hold phase) the +-0.125 V thresholds are then within 1.25 mV and the +-0.875 V thresholds within 13.75 mV. A single 0.2 pF unit per side moved every threshold by more than 20 mV, so the larger network stays, at the price of load on OTA2 (section 1.4).
 
 1.3 Frozen-phase operating points
 ---------------------------------
@@ -29,7 +29,7 @@ In the noise and loop benches a 1 GOhm resistor from the CMFB control node to a 
 1.4 Second-integrator settling
 ------------------------------
 
-In the first whole-modulator run at tt with 0.17 V in, A missed the loop equations by up to 51 mV in cycles where it stepped by about 1.2 V, and by under 5 mV where it stepped little. The cause is incomplete settling of OTA2 in the summing phase. OTA2 had 4 uA with a feedback factor near 0.16, and the quantizer's input network (section 1.2) put 0.8 pF per side on ap and an, against the 0.5 pF of the plan. OTA2 was doubled to 8 uA, which took the 0.5 V step error at 1.7 us from 1.49% to 0.337% at ss_cold and to 0.003% at tt and ff_hot. The ss_cold figure still misses the 0.1% row. Its residual decays with about 270 ns against the 120 ns that the AC loop predicts, and a transient at tt showed OTA2's output common mode falling to about 0.14 V after reset and taking several cycles to return, because the CMFB refreshes only about 7% of its error per cycle (50 fF against about 0.5 pF on the sink gates). The crossing runs of section 1.7 then gave 0.015% at ss, 1.9 V, 0 C and 0.055% at ss, 1.7 V, 70 C, so the miss comes from the combination of low supply and low temperature, which points at the headroom of OTA2's output branches rather than its bandwidth. The row stays in signoff/pending after this first attempt. The next attempts are the OTA2 output-branch headroom at 1.7 V and 0 C (cascode bias and device sizes), a faster CMFB (larger refresh capacitors with a smaller sink gate) and a lighter quantizer input that keeps the thresholds.
+In the first whole-modulator run at tt with 0.17 V in, A missed the loop equations by up to 51 mV in cycles where it stepped by about 1.2 V, and by under 5 mV where it stepped little. The cause is incomplete settling of OTA2 in the summing phase. OTA2 had 4 uA with a feedback factor near 0.16, and the quantizer's input network (section 1.2) put 0.8 pF per side on ap and an, against the 0.5 pF of the plan. OTA2 was doubled to 8 uA, which took the 0.5 V step error at 1.7 us from 1.49% (plain ngspice run of the bench's circuit) to 0.337% at ss_cold and to 0.003% at tt and ff_hot (signoff sim of int2_settle, schematic). The loop-equation miss of the whole modulator at tt and 0.17 V fell from 51 mV to 1.8 mV (signoff sim, transistors). The ss_cold figure still misses the 0.1% row. Its residual decays with about 270 ns against the 120 ns that the AC loop predicts, and a transient at tt showed OTA2's output common mode falling to about 0.14 V after reset and taking several cycles to return, because the CMFB refreshes only about 7% of its error per cycle (50 fF against about 0.5 pF on the sink gates). The crossing runs of section 1.7 then gave 0.015% at ss, 1.9 V, 0 C and 0.055% at ss, 1.7 V, 70 C, so the miss comes from the combination of low supply and low temperature, which points at the headroom of OTA2's output branches rather than its bandwidth. The row stays in signoff/pending after this first attempt. The next attempts are the OTA2 output-branch headroom at 1.7 V and 0 C (cascode bias and device sizes), a faster CMFB (larger refresh capacitors with a smaller sink gate) and a lighter quantizer input that keeps the thresholds.
 
 1.5 Decisions near a threshold in simulation
 --------------------------------------------
