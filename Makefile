@@ -8,7 +8,6 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := ota1_noise int1_loop int2_loop int2_settle
-CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_passive_high ss_hot_passive_low
 
 .PHONY: all typ corners crossings mc core model datasheet test signoff setup
 
@@ -41,11 +40,12 @@ corners: dwa-lib
 	  $(SIM) $$bench --corner $$corner; \
 	done; done
 
+# every corner of benches/crossings.toml, run side by side for each bench
 crossings:
-	@set -e; for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
-	  echo "crossings: $$bench at $$corner (schematic)"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
-	done; done
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  echo "crossings: $$bench at the crossing corners of benches/crossings.toml (schematic)"; \
+	  signoff sim benches/crossings.toml $$bench; \
+	done
 
 mc: dwa-lib
 	@set -e; for bench in int1_loop int2_loop; do \
