@@ -29,11 +29,11 @@ xint_n5          sumn       fbn        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xint_n6          sumn       fbn        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xint_n7          sumn       fbn        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* reset to the input and output common modes
+* reset: virtual grounds to Vcmi, the two outputs shorted together; the
+* output common mode is left to the CMFB, which runs through reset
 xrst_sp          sump         vcmi         rst            rstb           vdd vss csd_tgate
 xrst_sn          sumn         vcmi         rst            rstb           vdd vss csd_tgate
-xrst_op          x1p          vcm          rst            rstb           vdd vss csd_tgate
-xrst_on          x1n          vcm          rst            rstb           vdd vss csd_tgate
+xrst_o           x1p          x1n          rst            rstb           vdd vss csd_tgate
 
 * ============================================================================
 * Phase drivers
@@ -86,75 +86,75 @@ xdac_invu7       dac_unsel7     dac_unsel_b7   vdd vss csd_inv
 * Input and DAC1 array
 * ============================================================================
 * samples X on phase 1, transfers D(sel0) on phase 2, straight
-* reference devices at twice minimum width for the 200 fF units
+* reference switches are unit transmission gates (4 ns on a 200 fF unit)
 
 * in units, p side
 xin_p0           in_topp    in_p0      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp0          vinp         in_p0        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp0         in_p0      dac_sel_b0       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp0         in_p0      dac_unsel0       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp0         in_p0        vrefp        dac_sel0       dac_sel_b0     vdd vss csd_tgate
+xin_rmp0         in_p0        vrefm        dac_unsel0     dac_unsel_b0   vdd vss csd_tgate
 xin_p1           in_topp    in_p1      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp1          vinp         in_p1        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp1         in_p1      dac_sel_b1       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp1         in_p1      dac_unsel1       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp1         in_p1        vrefp        dac_sel1       dac_sel_b1     vdd vss csd_tgate
+xin_rmp1         in_p1        vrefm        dac_unsel1     dac_unsel_b1   vdd vss csd_tgate
 xin_p2           in_topp    in_p2      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp2          vinp         in_p2        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp2         in_p2      dac_sel_b2       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp2         in_p2      dac_unsel2       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp2         in_p2        vrefp        dac_sel2       dac_sel_b2     vdd vss csd_tgate
+xin_rmp2         in_p2        vrefm        dac_unsel2     dac_unsel_b2   vdd vss csd_tgate
 xin_p3           in_topp    in_p3      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp3          vinp         in_p3        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp3         in_p3      dac_sel_b3       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp3         in_p3      dac_unsel3       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp3         in_p3        vrefp        dac_sel3       dac_sel_b3     vdd vss csd_tgate
+xin_rmp3         in_p3        vrefm        dac_unsel3     dac_unsel_b3   vdd vss csd_tgate
 xin_p4           in_topp    in_p4      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp4          vinp         in_p4        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp4         in_p4      dac_sel_b4       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp4         in_p4      dac_unsel4       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp4         in_p4        vrefp        dac_sel4       dac_sel_b4     vdd vss csd_tgate
+xin_rmp4         in_p4        vrefm        dac_unsel4     dac_unsel_b4   vdd vss csd_tgate
 xin_p5           in_topp    in_p5      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp5          vinp         in_p5        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp5         in_p5      dac_sel_b5       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp5         in_p5      dac_unsel5       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp5         in_p5        vrefp        dac_sel5       dac_sel_b5     vdd vss csd_tgate
+xin_rmp5         in_p5        vrefm        dac_unsel5     dac_unsel_b5   vdd vss csd_tgate
 xin_p6           in_topp    in_p6      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp6          vinp         in_p6        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp6         in_p6      dac_sel_b6       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp6         in_p6      dac_unsel6       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp6         in_p6        vrefp        dac_sel6       dac_sel_b6     vdd vss csd_tgate
+xin_rmp6         in_p6        vrefm        dac_unsel6     dac_unsel_b6   vdd vss csd_tgate
 xin_p7           in_topp    in_p7      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sp7          vinp         in_p7        phi1d          phi1db         vdd vss csd_tgate
-xin_rpp7         in_p7      dac_sel_b7       vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmp7         in_p7      dac_unsel7       vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpp7         in_p7        vrefp        dac_sel7       dac_sel_b7     vdd vss csd_tgate
+xin_rmp7         in_p7        vrefm        dac_unsel7     dac_unsel_b7   vdd vss csd_tgate
 
 * in units, n side
 xin_n0           in_topn    in_n0      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn0          vinn         in_n0        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn0         in_n0      dac_unsel_b0     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn0         in_n0      dac_sel0         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn0         in_n0        vrefp        dac_unsel0     dac_unsel_b0   vdd vss csd_tgate
+xin_rmn0         in_n0        vrefm        dac_sel0       dac_sel_b0     vdd vss csd_tgate
 xin_n1           in_topn    in_n1      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn1          vinn         in_n1        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn1         in_n1      dac_unsel_b1     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn1         in_n1      dac_sel1         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn1         in_n1        vrefp        dac_unsel1     dac_unsel_b1   vdd vss csd_tgate
+xin_rmn1         in_n1        vrefm        dac_sel1       dac_sel_b1     vdd vss csd_tgate
 xin_n2           in_topn    in_n2      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn2          vinn         in_n2        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn2         in_n2      dac_unsel_b2     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn2         in_n2      dac_sel2         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn2         in_n2        vrefp        dac_unsel2     dac_unsel_b2   vdd vss csd_tgate
+xin_rmn2         in_n2        vrefm        dac_sel2       dac_sel_b2     vdd vss csd_tgate
 xin_n3           in_topn    in_n3      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn3          vinn         in_n3        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn3         in_n3      dac_unsel_b3     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn3         in_n3      dac_sel3         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn3         in_n3        vrefp        dac_unsel3     dac_unsel_b3   vdd vss csd_tgate
+xin_rmn3         in_n3        vrefm        dac_sel3       dac_sel_b3     vdd vss csd_tgate
 xin_n4           in_topn    in_n4      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn4          vinn         in_n4        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn4         in_n4      dac_unsel_b4     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn4         in_n4      dac_sel4         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn4         in_n4        vrefp        dac_unsel4     dac_unsel_b4   vdd vss csd_tgate
+xin_rmn4         in_n4        vrefm        dac_sel4       dac_sel_b4     vdd vss csd_tgate
 xin_n5           in_topn    in_n5      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn5          vinn         in_n5        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn5         in_n5      dac_unsel_b5     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn5         in_n5      dac_sel5         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn5         in_n5        vrefp        dac_unsel5     dac_unsel_b5   vdd vss csd_tgate
+xin_rmn5         in_n5        vrefm        dac_sel5       dac_sel_b5     vdd vss csd_tgate
 xin_n6           in_topn    in_n6      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn6          vinn         in_n6        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn6         in_n6      dac_unsel_b6     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn6         in_n6      dac_sel6         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn6         in_n6        vrefp        dac_unsel6     dac_unsel_b6   vdd vss csd_tgate
+xin_rmn6         in_n6        vrefm        dac_sel6       dac_sel_b6     vdd vss csd_tgate
 xin_n7           in_topn    in_n7      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xin_sn7          vinn         in_n7        phi1d          phi1db         vdd vss csd_tgate
-xin_rpn7         in_n7      dac_unsel_b7     vrefp vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin_rmn7         in_n7      dac_sel7         vrefm vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin_rpn7         in_n7        vrefp        dac_unsel7     dac_unsel_b7   vdd vss csd_tgate
+xin_rmn7         in_n7        vrefm        dac_sel7       dac_sel_b7     vdd vss csd_tgate
 
 * top plates carry 1.6 pF, so each has two switches in parallel
 xin_vp           vcmi         in_topp      phi1           phi1b          vdd vss csd_tgate

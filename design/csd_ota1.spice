@@ -10,15 +10,28 @@ xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=96    l=2    ad=27
 xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* NMOS sinks, part on the CMFB node
+* NMOS sinks: per side two bias units, two quarter units on vbn and two
+* quarter units on the CMFB node
 * Units of the bias diode size are repeated, because the narrow-width effect
-* makes a single wider device mirror about 15% high.
+* makes a single wider device mirror about 15% high; the quarter unit is
+* 1.25/16, its W set for that effect. A full unit on cmc put about 0.35 pF
+* of gate on the node per side, and a short small device (1.25/4) doubled
+* the OTA1 noise with its flicker noise (21 uV at ss_cold, 70 C). A quarter
+* unit makes about a quarter of a unit's noise; two of them on cmc keep the
+* output common-mode offset of the quarter units' mirror error within
+* about 10 mV over the corners (one gave +15 to -23 mV).
 xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkp2 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkp3 foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp3 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xsinkp4 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcp1  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcp2  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn2 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn3 foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn3 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xsinkn4 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcn1  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcn2  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 
 * NMOS cascodes
 xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -30,13 +43,15 @@ xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13
 xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
 xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
 
-* CMFB sense capacitors
-xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* CMFB sense and refresh capacitors, about 130 fF each: cmc carries about
+* 620 fF (2 x 130 fF sense, about 360 fF of gate), so each pair is over a
+* quarter of the node and a refresh moves about 260/880 of the error
+xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * CMFB refresh capacitors
-xcrp    rtp    rbp    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcrn    rtn    rbn    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrp    rtp    rbp    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcrn    rtn    rbn    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * refresh on p1
 xs1     rtp    vcm    p1   p1b  vdd vss csd_tgate

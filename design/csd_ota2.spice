@@ -2,26 +2,43 @@
 * csd_ota2.spice  shared-integrator folded-cascode OTA with SC CMFB
 * ----------------------------------------------------------------------------
 
-.subckt csd_ota2 inp inn outp outn senp senn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
+.subckt csd_ota2 inp inn outp outn senp senn cmc vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-* 4.8 uA tail and 1.6 uA folds, for 0.05% settling in 1.7 us at ss_cold
+* 4.8 uA tail and 1.6 uA folds. The first cut's 0.337% settling miss at
+* ss_cold came from the eight x1 units' shared minimum switch to Vcm, not
+* from this OTA; with the unit switches the 0.5 V step settles within the
+* 0.1% row at ss_cold (int2_settle, schematic).
+* Open: at the swing ends A = +-1.125 V (ap at 1.46 V, an at 0.34 V) the DC
+* gain falls to about 56, 59 and 46 dB at tt, ss_cold and ff_hot (a DC sweep
+* with an ideal CMFB, schematic) against the 60 dB budget: the NMOS cascode
+* is left with under 0.1 V above a fold node near 0.26 V, and at ss_cold the
+* PMOS cascode with about 0.09 V. Widening the bias's wide-swing devices
+* (xpca, xnca) lifts the swing-end gain to about 62 dB at tt but costs the
+* mid-swing gain (68 dB against 70) and leaves 57 dB at ff_hot; the sinks
+* run near strong inversion (4/16 at 1 uA), which sets the bottom headroom.
 xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=230.4  l=6    ad=66.816 as=66.816 pd=461.38 ps=461.38
 xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8    w=153.6  l=2    ad=44.544 as=44.544 pd=307.78 ps=307.78
 xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
 xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* NMOS sinks, one unit in four on the CMFB node
+* NMOS sinks: three bias units and one small control device a side
 * Units of the bias diode size are repeated, because the narrow-width effect
 * makes a single wider device mirror about 15% high.
 xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkp2 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkp3 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkp4 foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn2 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn3 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn4 foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CMFB control devices, one a side on cmc
+* A fourth 4/16 unit on cmc put about 0.35 pF of gate on the node per side,
+* so 50 fF of sense capacitor moved only about 6% of the error a refresh.
+* 1.25/4 carries one unit's current at cmc = vbn within about 10% over the
+* corners (weak inversion, about the same gm as the unit) with 5 um2 of gate.
+xcmcp   foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=1.25   l=4    ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcn   foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=1.25   l=4    ad=0.363 as=0.363 pd=3.08 ps=3.08
 
 * NMOS cascodes, at the bias diode's density
 xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8    w=25.6   l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
@@ -33,7 +50,9 @@ xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8    w=51.2   l=2    ad=
 xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
 xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
 
-* CMFB sense capacitors
+* CMFB sense and refresh capacitors, 50 fF each: cmc carries about 160 fF
+* (2 x 50 fF sense, about 60 fF of gate), so each pair is over a quarter of
+* the node and a refresh moves about 100/260 of the remaining error
 xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -53,8 +72,6 @@ xs6     rbp    cmc    p2   p2b  vdd vss csd_tgate
 xs7     rtn    senn   p2   p2b  vdd vss csd_tgate
 xs8     rbn    cmc    p2   p2b  vdd vss csd_tgate
 
-* wire loads
-cwoutp  outp   vss    5f
-cwoutn  outn   vss    5f
-cwcmc   cmc    vss    5f
+* No wire loads here: csd_ota2 is drawn inside csd_int2_core, and the
+* estimated loads of its outputs and cmc stand in csd_int2.
 .ends csd_ota2
