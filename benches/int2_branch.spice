@@ -37,69 +37,69 @@ xint2 x1p x1n vinp vinn ap an ap an
 
 * reset, with par low and the selects at mid-scale as the logic holds them
 vreset reset_src 0 pwl(
-+ 0.0000u 1.8  23.4175u 1.8  23.4195u 0  35.1363u 0
-+ 35.1382u 1.8  46.8550u 1.8  46.8570u 0  58.5737u 0
-+ 58.5757u 1.8  70.2925u 1.8  70.2945u 0  82.0113u 0
-+ 82.0132u 1.8  93.7300u 1.8  93.7320u 0  105.4487u 0
-+ 105.4507u 1.8  117.1675u 1.8  117.1695u 0  128.8863u 0
-+ 128.8883u 1.8  140.6050u 1.8  140.6070u 0  156.2300u 0
-+ 156.2320u 1.8  167.9488u 1.8  167.9508u 0  187.4800u 0
-+ 187.4820u 1.8  199.1988u 1.8  199.2008u 0  210.9175u 0
-+ 210.9195u 1.8  222.6363u 1.8  222.6383u 0  230.4488u 0
-+ 230.4508u 1.8
++ 0 {vdd}  {6*tclk-20n} {vdd}  {6*tclk-18n} 0  {9*tclk-20n} 0
++ {9*tclk-18n} {vdd}  {12*tclk-20n} {vdd}  {12*tclk-18n} 0  {15*tclk-20n} 0
++ {15*tclk-18n} {vdd}  {18*tclk-20n} {vdd}  {18*tclk-18n} 0  {21*tclk-20n} 0
++ {21*tclk-18n} {vdd}  {24*tclk-20n} {vdd}  {24*tclk-18n} 0  {27*tclk-20n} 0
++ {27*tclk-18n} {vdd}  {30*tclk-20n} {vdd}  {30*tclk-18n} 0  {33*tclk-20n} 0
++ {33*tclk-18n} {vdd}  {36*tclk-20n} {vdd}  {36*tclk-18n} 0  {40*tclk-20n} 0
++ {40*tclk-18n} {vdd}  {43*tclk-20n} {vdd}  {43*tclk-18n} 0  {48*tclk-20n} 0
++ {48*tclk-18n} {vdd}  {51*tclk-20n} {vdd}  {51*tclk-18n} 0  {54*tclk-20n} 0
++ {54*tclk-18n} {vdd}  {57*tclk-20n} {vdd}  {57*tclk-18n} 0  {59*tclk-20n} 0
++ {59*tclk-18n} {vdd}
 + )
 rreset reset_src reset 200
 
 * parity toggles on clk after each release. It is held low in z1_a so
 * that neither -z^-2 array moves charge.
 vpar par_src 0 pwl(
-+ 0.0000u 0  25.3625u 0  25.3645u 1.8  29.2688u 1.8
-+ 29.2707u 0  33.1750u 0  33.1770u 1.8  35.1363u 1.8
-+ 35.1382u 0  48.8000u 0  48.8020u 1.8  52.7063u 1.8
-+ 52.7082u 0  56.6125u 0  56.6145u 1.8  58.5737u 1.8
-+ 58.5757u 0  72.2375u 0  72.2395u 1.8  76.1438u 1.8
-+ 76.1458u 0  80.0500u 0  80.0520u 1.8  82.0113u 1.8
-+ 82.0132u 0  95.6750u 0  95.6770u 1.8  99.5813u 1.8
-+ 99.5833u 0  103.4875u 0  103.4895u 1.8  105.4487u 1.8
-+ 105.4507u 0  142.5500u 0  142.5520u 1.8  146.4563u 1.8
-+ 146.4582u 0  150.3625u 0  150.3645u 1.8  154.2688u 1.8
-+ 154.2708u 0  169.8938u 0  169.8958u 1.8  173.8000u 1.8
-+ 173.8020u 0  177.7063u 0  177.7082u 1.8  181.6125u 1.8
-+ 181.6145u 0  185.5188u 0  185.5208u 1.8  187.4800u 1.8
-+ 187.4820u 0  201.1438u 0  201.1458u 1.8  205.0500u 1.8
-+ 205.0520u 0  208.9563u 0  208.9582u 1.8  210.9175u 1.8
-+ 210.9195u 0  224.5813u 0  224.5833u 1.8  228.4875u 1.8
-+ 228.4895u 0
++ 0 0  {6*tclk + 1.925u} 0  {6*tclk + 1.927u} {vdd}  {7*tclk + 1.925u} {vdd}
++ {7*tclk + 1.927u} 0  {8*tclk + 1.925u} 0  {8*tclk + 1.927u} {vdd}  {9*tclk-20n} {vdd}
++ {9*tclk-18n} 0  {12*tclk + 1.925u} 0  {12*tclk + 1.927u} {vdd}  {13*tclk + 1.925u} {vdd}
++ {13*tclk + 1.927u} 0  {14*tclk + 1.925u} 0  {14*tclk + 1.927u} {vdd}  {15*tclk-20n} {vdd}
++ {15*tclk-18n} 0  {18*tclk + 1.925u} 0  {18*tclk + 1.927u} {vdd}  {19*tclk + 1.925u} {vdd}
++ {19*tclk + 1.927u} 0  {20*tclk + 1.925u} 0  {20*tclk + 1.927u} {vdd}  {21*tclk-20n} {vdd}
++ {21*tclk-18n} 0  {24*tclk + 1.925u} 0  {24*tclk + 1.927u} {vdd}  {25*tclk + 1.925u} {vdd}
++ {25*tclk + 1.927u} 0  {26*tclk + 1.925u} 0  {26*tclk + 1.927u} {vdd}  {27*tclk-20n} {vdd}
++ {27*tclk-18n} 0  {36*tclk + 1.925u} 0  {36*tclk + 1.927u} {vdd}  {37*tclk + 1.925u} {vdd}
++ {37*tclk + 1.927u} 0  {38*tclk + 1.925u} 0  {38*tclk + 1.927u} {vdd}  {39*tclk + 1.925u} {vdd}
++ {39*tclk + 1.927u} 0  {43*tclk + 1.925u} 0  {43*tclk + 1.927u} {vdd}  {44*tclk + 1.925u} {vdd}
++ {44*tclk + 1.927u} 0  {45*tclk + 1.925u} 0  {45*tclk + 1.927u} {vdd}  {46*tclk + 1.925u} {vdd}
++ {46*tclk + 1.927u} 0  {47*tclk + 1.925u} 0  {47*tclk + 1.927u} {vdd}  {48*tclk-20n} {vdd}
++ {48*tclk-18n} 0  {51*tclk + 1.925u} 0  {51*tclk + 1.927u} {vdd}  {52*tclk + 1.925u} {vdd}
++ {52*tclk + 1.927u} 0  {53*tclk + 1.925u} 0  {53*tclk + 1.927u} {vdd}  {54*tclk-20n} {vdd}
++ {54*tclk-18n} 0  {57*tclk + 1.925u} 0  {57*tclk + 1.927u} {vdd}  {58*tclk + 1.925u} {vdd}
++ {58*tclk + 1.927u} 0
 + )
 rpar par_src par 1k
 
 * first integrator output
 vx1p x1p_src 0 pwl(
-+ 0.0000u 0.9  28.3438u 0.9  28.3458u 1.025  36.1562u 1.025
-+ 36.1583u 0.9
++ 0 0.9  {7*tclk + 1u} 0.9  {7*tclk + 1.002u} 1.025  {9*tclk + 1u} 1.025
++ {9*tclk + 1.002u} 0.9
 + )
 rx1p x1p_src x1p 1k
 vx1n x1n_src 0 pwl(
-+ 0.0000u 0.9  28.3438u 0.9  28.3458u 0.775  36.1562u 0.775
-+ 36.1583u 0.9
++ 0 0.9  {7*tclk + 1u} 0.9  {7*tclk + 1.002u} 0.775  {9*tclk + 1u} 0.775
++ {9*tclk + 1.002u} 0.9
 + )
 rx1n x1n_src x1n 1k
 
 * input, changed only while the input array holds the references
 vvinp vinp_src 0 pwl(
-+ 0.0000u 0.9  53.6813u 0.9  53.6833u 1.025  59.5937u 1.025
-+ 59.5957u 0.9  120.0875u 0.9  120.0895u 1.025  123.9937u 1.025
-+ 123.9957u 0.9  139.6188u 0.9  139.6208u 1.025  143.5250u 1.025
-+ 143.5270u 0.9  170.8688u 0.9  170.8708u 1.025  174.7750u 1.025
-+ 174.7770u 0.9
++ 0 0.9  {13*tclk + 2.9u} 0.9  {13*tclk + 2.902u} 1.025  {15*tclk + 1u} 1.025
++ {15*tclk + 1.002u} 0.9  {30*tclk + 2.9u} 0.9  {30*tclk + 2.902u} 1.025  {31*tclk + 2.9u} 1.025
++ {31*tclk + 2.902u} 0.9  {35*tclk + 2.9u} 0.9  {35*tclk + 2.902u} 1.025  {36*tclk + 2.9u} 1.025
++ {36*tclk + 2.902u} 0.9  {43*tclk + 2.9u} 0.9  {43*tclk + 2.902u} 1.025  {44*tclk + 2.9u} 1.025
++ {44*tclk + 2.902u} 0.9
 + )
 rvinp vinp_src vinp 1k
 vvinn vinn_src 0 pwl(
-+ 0.0000u 0.9  53.6813u 0.9  53.6833u 0.775  59.5937u 0.775
-+ 59.5957u 0.9  120.0875u 0.9  120.0895u 0.775  123.9937u 0.775
-+ 123.9957u 0.9  139.6188u 0.9  139.6208u 0.775  143.5250u 0.775
-+ 143.5270u 0.9  170.8688u 0.9  170.8708u 0.775  174.7750u 0.775
-+ 174.7770u 0.9
++ 0 0.9  {13*tclk + 2.9u} 0.9  {13*tclk + 2.902u} 0.775  {15*tclk + 1u} 0.775
++ {15*tclk + 1.002u} 0.9  {30*tclk + 2.9u} 0.9  {30*tclk + 2.902u} 0.775  {31*tclk + 2.9u} 0.775
++ {31*tclk + 2.902u} 0.9  {35*tclk + 2.9u} 0.9  {35*tclk + 2.902u} 0.775  {36*tclk + 2.9u} 0.775
++ {36*tclk + 2.902u} 0.9  {43*tclk + 2.9u} 0.9  {43*tclk + 2.902u} 0.775  {44*tclk + 2.9u} 0.775
++ {44*tclk + 2.902u} 0.9
 + )
 rvinn vinn_src vinn 1k
 
@@ -123,15 +123,15 @@ rsel1_5 sel_low sel1_5 1k
 rsel1_6 sel_low sel1_6 1k
 rsel1_7 sel_low sel1_7 1k
 vsel0_4 sel0_4_src 0 pwl(
-+ 0.0000u 0  76.1438u 0  76.1458u 1.8  78.0987u 1.8
-+ 78.1008u 0  101.5362u 0  101.5383u 1.8  103.4875u 1.8
-+ 103.4895u 0
++ 0 0  {19*tclk + 1.925u} 0  {19*tclk + 1.927u} {vdd}  {19*tclk + 3.88u} {vdd}
++ {19*tclk + 3.882u} 0  {25*tclk + 3.88u} 0  {25*tclk + 3.882u} {vdd}  {26*tclk + 1.925u} {vdd}
++ {26*tclk + 1.927u} 0
 + )
 rsel0_4 sel0_4_src sel0_4 1k
 vsel1_4 sel1_4_src 0 pwl(
-+ 0.0000u 0  205.0500u 0  205.0520u 1.8  208.9563u 1.8
-+ 208.9582u 0  224.5813u 0  224.5833u 1.8  228.4875u 1.8
-+ 228.4895u 0
++ 0 0  {52*tclk + 1.925u} 0  {52*tclk + 1.927u} {vdd}  {53*tclk + 1.925u} {vdd}
++ {53*tclk + 1.927u} 0  {57*tclk + 1.925u} 0  {57*tclk + 1.927u} {vdd}  {58*tclk + 1.925u} {vdd}
++ {58*tclk + 1.927u} 0
 + )
 rsel1_4 sel1_4_src sel1_4 1k
 
@@ -140,50 +140,51 @@ rsel1_4 sel1_4_src sel1_4 1k
 * ============================================================================
 .control
 save ap an
-tran 5n 230.4688u
+let tstop = 59*tclk
+tran 5n $&tstop
 let adiff = v(ap) - v(an)
 linearize adiff
 let step = time[1] - time[0]
 
 * A 10 ns before the end of each phase 1, on the linearized grid
-let a_x1_m1 = adiff[floor(21.4213e-6/step + 0.5)]
-let a_x1_0 = adiff[floor(25.3275e-6/step + 0.5)]
-let a_x1_1 = adiff[floor(29.2338e-6/step + 0.5)]
-let a_x1_2 = adiff[floor(33.1400e-6/step + 0.5)]
-let a_input_x_m1 = adiff[floor(44.8587e-6/step + 0.5)]
-let a_input_x_0 = adiff[floor(48.7650e-6/step + 0.5)]
-let a_input_x_1 = adiff[floor(52.6713e-6/step + 0.5)]
-let a_input_x_2 = adiff[floor(56.5775e-6/step + 0.5)]
-let a_input_d_m1 = adiff[floor(68.2963e-6/step + 0.5)]
-let a_input_d_0 = adiff[floor(72.2025e-6/step + 0.5)]
-let a_input_d_1 = adiff[floor(76.1088e-6/step + 0.5)]
-let a_input_d_2 = adiff[floor(80.0150e-6/step + 0.5)]
-let a_z1_d_m1 = adiff[floor(91.7338e-6/step + 0.5)]
-let a_z1_d_0 = adiff[floor(95.6400e-6/step + 0.5)]
-let a_z1_d_1 = adiff[floor(99.5463e-6/step + 0.5)]
-let a_z1_d_2 = adiff[floor(103.4525e-6/step + 0.5)]
-let a_z1_a_m1 = adiff[floor(115.1713e-6/step + 0.5)]
-let a_z1_a_0 = adiff[floor(119.0775e-6/step + 0.5)]
-let a_z1_a_1 = adiff[floor(122.9838e-6/step + 0.5)]
-let a_z1_a_2 = adiff[floor(126.8900e-6/step + 0.5)]
-let a_z2_a_par1_m1 = adiff[floor(138.6088e-6/step + 0.5)]
-let a_z2_a_par1_0 = adiff[floor(142.5150e-6/step + 0.5)]
-let a_z2_a_par1_1 = adiff[floor(146.4212e-6/step + 0.5)]
-let a_z2_a_par1_2 = adiff[floor(150.3275e-6/step + 0.5)]
-let a_z2_a_par1_3 = adiff[floor(154.2337e-6/step + 0.5)]
-let a_z2_a_par0_m1 = adiff[floor(165.9525e-6/step + 0.5)]
-let a_z2_a_par0_0 = adiff[floor(169.8588e-6/step + 0.5)]
-let a_z2_a_par0_1 = adiff[floor(173.7650e-6/step + 0.5)]
-let a_z2_a_par0_2 = adiff[floor(177.6712e-6/step + 0.5)]
-let a_z2_a_par0_3 = adiff[floor(181.5775e-6/step + 0.5)]
-let a_z2_a_par0_4 = adiff[floor(185.4837e-6/step + 0.5)]
-let a_z2_d_par1_m1 = adiff[floor(197.2025e-6/step + 0.5)]
-let a_z2_d_par1_0 = adiff[floor(201.1088e-6/step + 0.5)]
-let a_z2_d_par1_1 = adiff[floor(205.0150e-6/step + 0.5)]
-let a_z2_d_par1_2 = adiff[floor(208.9212e-6/step + 0.5)]
-let a_z2_d_par0_m1 = adiff[floor(220.6400e-6/step + 0.5)]
-let a_z2_d_par0_0 = adiff[floor(224.5463e-6/step + 0.5)]
-let a_z2_d_par0_1 = adiff[floor(228.4525e-6/step + 0.5)]
+let a_x1_m1 = adiff[floor((5*tclk + 1.89u)/step + 0.5)]
+let a_x1_0 = adiff[floor((6*tclk + 1.89u)/step + 0.5)]
+let a_x1_1 = adiff[floor((7*tclk + 1.89u)/step + 0.5)]
+let a_x1_2 = adiff[floor((8*tclk + 1.89u)/step + 0.5)]
+let a_input_x_m1 = adiff[floor((11*tclk + 1.89u)/step + 0.5)]
+let a_input_x_0 = adiff[floor((12*tclk + 1.89u)/step + 0.5)]
+let a_input_x_1 = adiff[floor((13*tclk + 1.89u)/step + 0.5)]
+let a_input_x_2 = adiff[floor((14*tclk + 1.89u)/step + 0.5)]
+let a_input_d_m1 = adiff[floor((17*tclk + 1.89u)/step + 0.5)]
+let a_input_d_0 = adiff[floor((18*tclk + 1.89u)/step + 0.5)]
+let a_input_d_1 = adiff[floor((19*tclk + 1.89u)/step + 0.5)]
+let a_input_d_2 = adiff[floor((20*tclk + 1.89u)/step + 0.5)]
+let a_z1_d_m1 = adiff[floor((23*tclk + 1.89u)/step + 0.5)]
+let a_z1_d_0 = adiff[floor((24*tclk + 1.89u)/step + 0.5)]
+let a_z1_d_1 = adiff[floor((25*tclk + 1.89u)/step + 0.5)]
+let a_z1_d_2 = adiff[floor((26*tclk + 1.89u)/step + 0.5)]
+let a_z1_a_m1 = adiff[floor((29*tclk + 1.89u)/step + 0.5)]
+let a_z1_a_0 = adiff[floor((30*tclk + 1.89u)/step + 0.5)]
+let a_z1_a_1 = adiff[floor((31*tclk + 1.89u)/step + 0.5)]
+let a_z1_a_2 = adiff[floor((32*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par1_m1 = adiff[floor((35*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par1_0 = adiff[floor((36*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par1_1 = adiff[floor((37*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par1_2 = adiff[floor((38*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par1_3 = adiff[floor((39*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_m1 = adiff[floor((42*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_0 = adiff[floor((43*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_1 = adiff[floor((44*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_2 = adiff[floor((45*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_3 = adiff[floor((46*tclk + 1.89u)/step + 0.5)]
+let a_z2_a_par0_4 = adiff[floor((47*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par1_m1 = adiff[floor((50*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par1_0 = adiff[floor((51*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par1_1 = adiff[floor((52*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par1_2 = adiff[floor((53*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par0_m1 = adiff[floor((56*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par0_0 = adiff[floor((57*tclk + 1.89u)/step + 0.5)]
+let a_z2_d_par0_1 = adiff[floor((58*tclk + 1.89u)/step + 0.5)]
 
 * other branches removed with unit z^-1 and -z^-2 terms
 let dA_x1 = a_x1_2 - 2*a_x1_1 + a_x1_0

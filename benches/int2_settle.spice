@@ -39,6 +39,32 @@ xint2_hold x1p_hold x1n_hold vinp vinn ap_hold an_hold ap_hold an_hold
 xquant_hold ap_hold an_hold vrefp vrefm phi1_hold
 + th0 th1 th2 th3 th4 th5 th6 th7 vdd 0 csd_quantizer
 
+* The swing copies take the same 0.5 V step from A = +0.625 V to the swing
+* end A = +1.125 V (ap at 1.4625 V, an at 0.3375 V), a step copy on the real
+* phases and a hold copy as its reference. One sign is enough: the step
+* drives the top of ap and the bottom of an together, and the other sign is
+* the mirror image of the same devices.
+isw       vdd iref_sw 1u
+risw      vdd iref_sw 100meg
+xbias_sw  iref_sw vbn_sw vbnc_sw vbp_sw vbpc_sw vcmi_sw vdd 0 csd_bias
+xint2_sw  x1p_sw x1n_sw vinp vinn ap_sw an_sw ap_sw an_sw
++ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
++ vrefp vrefm vcm vcmi_sw vbn_sw vbnc_sw vbp_sw vbpc_sw
++ phi1 phi1d phi2 phi2d reset vdd 0 csd_int2
+xquant_sw ap_sw an_sw vrefp vrefm phi1 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 vdd 0 csd_quantizer
+
+iswh       vdd iref_swh 1u
+riswh      vdd iref_swh 100meg
+xbias_swh  iref_swh vbn_swh vbnc_swh vbp_swh vbpc_swh vcmi_swh vdd 0 csd_bias
+xint2_swh  x1p_swh x1n_swh vinp vinn ap_swh an_swh ap_swh an_swh
++ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
++ vrefp vrefm vcm vcmi_swh vbn_swh vbnc_swh vbp_swh vbpc_swh
++ phi1_hold phi1d_hold phi2_hold phi2d_hold reset vdd 0 csd_int2
+xquant_swh ap_swh an_swh vrefp vrefm phi1_hold
++ tsh0 tsh1 tsh2 tsh3 tsh4 tsh5 tsh6 tsh7 vdd 0 csd_quantizer
+
 * ============================================================================
 * Held phases
 * ============================================================================
@@ -58,8 +84,10 @@ rphi2d_hold phi2d_hold_src phi2d_hold 200
 * ============================================================================
 
 * Reset is released five cycles ahead of the step, in the gap before
-* phase 1 as the logic does it. The SC CMFB needs those cycles to take the
-* output common mode over from the reset switches.
+* phase 1 as the logic does it. Reset shorts the outputs together and the
+* SC CMFB holds their common mode through it; cm_excursion_mv judges it
+* from the release on. The swing copies use the cycles between release and
+* the step to reach A = +0.625 V.
 vreset reset_src 0 pwl(0 {vdd} {tsum - 5*tclk - 20n} {vdd} {tsum - 5*tclk - 18n} 0)
 rreset reset_src reset 200
 
@@ -73,6 +101,24 @@ rx1p      x1p_src  x1p      1k
 rx1n      x1n_src  x1n      1k
 rx1p_hold x1p_src  x1p_hold 1k
 rx1n_hold x1n_src  x1n_hold 1k
+
+* The swing copies' x1 takes A to +0.625 V and holds it there before the
+* step. par is held low, so the -z^-2 arrays move no charge, and with D
+* fixed A[n] = 2 A[n-1] + x1[n-1]: x1 (per cycle, sampled on phase 2) runs
+* +0.625 V, then -0.625 V to hold A, then -0.125 V, which with the z^-1
+* branch's +0.625 V steps A by 0.5 V to +1.125 V.
+vx1p_sw   x1p_sw_src 0 pwl(0 0.9
++ {tsum - 3*tclk + 1u} 0.9 {tsum - 3*tclk + 1.002u} 1.2125
++ {tsum - 2*tclk + 1u} 1.2125 {tsum - 2*tclk + 1.002u} 0.5875
++ {tsum - tclk + 1u} 0.5875 {tsum - tclk + 1.002u} 0.8375)
+vx1n_sw   x1n_sw_src 0 pwl(0 0.9
++ {tsum - 3*tclk + 1u} 0.9 {tsum - 3*tclk + 1.002u} 0.5875
++ {tsum - 2*tclk + 1u} 0.5875 {tsum - 2*tclk + 1.002u} 1.2125
++ {tsum - tclk + 1u} 1.2125 {tsum - tclk + 1.002u} 0.9625)
+rx1p_sw   x1p_sw_src x1p_sw  1k
+rx1n_sw   x1n_sw_src x1n_sw  1k
+rx1p_swh  x1p_sw_src x1p_swh 1k
+rx1n_swh  x1n_sw_src x1n_swh 1k
 
 vvinp vinp_src 0 dc 0.9
 vvinn vinn_src 0 dc 0.9
@@ -107,7 +153,7 @@ rpar    sel_low  par    1k
 .tran 5n {tsum + 5u}
 
 .control
-save ap an ap_hold an_hold
+save ap an ap_hold an_hold ap_sw an_sw ap_swh an_swh vcm
 run
 
 * A_final from the hold copy near 5 us into its phase 1, past settling, so
@@ -127,9 +173,48 @@ if abs(step_v - 0.5) > 0.05
   echo "Error: A stepped by $&step_v V, not 0.5 V"
 end
 
+* the same step, ending at the swing end A = +1.125 V
+let s_step = v(ap_sw) - v(an_sw)
+let s_held = v(ap_swh) - v(an_swh)
+meas tran s_before find s_step at=31.24u
+meas tran s_settle find s_step at=32.95u
+meas tran s_final  find s_held at=36.2u
+
+let swing_step_v    = s_final - s_before
+let swing_error_pct = 100*abs(s_settle - s_final)/0.5
+
+if abs(swing_step_v - 0.5) > 0.05
+  echo "Error: A stepped by $&swing_step_v V at the swing end, not 0.5 V"
+end
+if abs(s_final - 1.125) > 0.05
+  echo "Error: the swing-end step ended at A = $&s_final V, not 1.125 V"
+end
+
+* output common mode of the step copies at the end of every phase, 20 ns
+* before it falls, from the first cycle after the release of reset to the
+* end of the run (the edges' switching glitches are left out)
+let cm_main  = abs((v(ap) + v(an))/2 - v(vcm))
+let cm_swing = abs((v(ap_sw) + v(an_sw))/2 - v(vcm))
+let cm_excursion_mv = 0
+let t_rel = 31.25e-6 - 5*3.90625e-6
+let k = 0
+while k < 6
+  let t_p1 = t_rel + k*3.90625e-6 + 1.88e-6
+  let t_p2 = t_rel + k*3.90625e-6 + 3.83e-6
+  meas tran cm1 find cm_main at=$&t_p1
+  meas tran cm2 find cm_main at=$&t_p2
+  meas tran cm3 find cm_swing at=$&t_p1
+  meas tran cm4 find cm_swing at=$&t_p2
+  let cm_excursion_mv = max(cm_excursion_mv, 1e3*max(max(cm1, cm2), max(cm3, cm4)))
+  let k = k + 1
+end
+
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
 echo "end_pct = $&end_pct"
+echo "swing_final_v = $&s_final"
+echo "swing_error_pct = $&swing_error_pct"
+echo "cm_excursion_mv = $&cm_excursion_mv"
 .endc
 
 .end

@@ -52,7 +52,7 @@ xmod vinp vinn vrefp vrefm vcm iref phi1 phi1d phi2 phi2d rst
 .tran {tclk/128} {144*tclk}
 
 .control
-save vdd_src vrefp_src vrefm_src vcm_src vinp_src vinn_src vinp vinn vrefp vrefm vdd ap an x1p x1n code0 code1 code2 code3
+save vdd_src vrefp_src vrefm_src vcm_src vinp_src vinn_src vinp vinn vrefp vrefm vcm vdd ap an x1p x1n code0 code1 code2 code3
 + i(vvdd) i(vvrefp) i(vvrefm) i(vvcm) xmod.vcmi xmod.xint1.xota.tail xmod.xint1.xota.tailc
 run
 
@@ -89,14 +89,16 @@ echo "vrefm_i $&vrefm_i" >> modulator_averages.txt
 echo "vcm_i $&vcm_i" >> modulator_averages.txt
 
 * record on a grid of 128 points a cycle
-linearize v(ap) v(an) v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefm) v(code0) v(code1) v(code2) v(code3) v(vdd)
+linearize v(ap) v(an) v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefm) v(vcm) v(code0) v(code1) v(code2) v(code3) v(vdd)
 let a = v(ap) - v(an)
 let x1 = v(x1p) - v(x1n)
 let x = v(vinp) - v(vinn)
 let ref = v(vrefp) - v(vrefm)
 let supply = v(vdd)
+let a_cm = (v(ap) + v(an))/2 - v(vcm)
+let x1_cm = (v(x1p) + v(x1n))/2 - v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata modulator_record.txt a x1 x ref code0 code1 code2 code3 supply
+wrdata modulator_record.txt a x1 x ref code0 code1 code2 code3 supply a_cm x1_cm
 .endc
 .end
