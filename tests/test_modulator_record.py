@@ -5,6 +5,8 @@
 import os
 import sys
 
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -13,43 +15,74 @@ import modulator_record as mr  # noqa: E402
 
 TOTAL = mr.RESET_CYCLES + mr.MEASURED_CYCLES
 VDD = 1.8
+CONFIG = os.path.join(os.path.dirname(__file__), "..", "signoff", "coqui_sigma.toml")
+
+
+def row_limit(name):
+    with open(CONFIG, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    return rows[name]["max"]
 
 
 # ----------------------------------------------------------------------------
 # Ideal loop and record writer
 # ----------------------------------------------------------------------------
 
-def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0, a_offset=0.0):
+def ideal_loop(vin, x1_gain=1.0, coupling_gain=1.0, a_offset=0.0, x_gain=1.0):
     a = np.zeros(TOTAL)
     x1 = np.zeros(TOTAL)
     y = np.zeros(TOTAL, dtype=int)
     for n in range(mr.RESET_CYCLES, TOTAL):
         error1 = a[n - 1] - 0.25 * y[n - 1]
         error2 = a[n - 2] - 0.25 * y[n - 2]
-        a[n] = (a[n - 1] + x1_gain * x1[n - 1] + vin - 0.25 * y[n - 1]
+        a[n] = (a[n - 1] + x1_gain * x1[n - 1] + x_gain * vin - 0.25 * y[n - 1]
                 + coupling_gain * (error1 - error2) + a_offset)
         y[n] = mr.quantize(np.array([a[n]]))[0]
         x1[n] = x1[n - 1] + vin - 0.25 * y[n]
     return a, x1, y
 
 
-def write_run(folder, vin, a, x1, y, currents=(-10e-6, -1e-6, 1e-6, 0.0)):
-    # each quantity holds its cycle value around its own sampling instant
-    offsets = {"a": mr.A_SAMPLE, "x1": mr.X1_SAMPLE, "code": mr.CODE_SAMPLE}
-    times = np.sort(np.concatenate([np.arange(TOTAL) * mr.PERIOD + offset for offset in offsets.values()]
-                                   + [[0.0, TOTAL * mr.PERIOD]]))
-    cycle = np.minimum(np.floor(times / mr.PERIOD).astype(int), TOTAL - 1)
-    bits = [(np.where(y < 0, y + 16, y) >> k) & 1 for k in range(4)]
-    columns = {
-        "time": times,
-        "a": a[cycle],
-        "x1": x1[cycle],
-        "x": np.full_like(times, vin),
-        "ref": np.full_like(times, 1.0),
-        "supply": np.full_like(times, VDD),
+# edges of benches/csd_phases.inc inside a cycle
+PHI1_RISE = 0.0
+PHI1_FALL = 1.900e-6
+CLK_RISE = 1.925e-6
+PHI2_RISE = 1.953e-6
+PHI2_FALL = 3.853e-6
+SETTLE = 0.3e-6
+LOGIC_DELAY = 1e-9
+
+
+def stepped(values, edge, settle):
+    """Breakpoints of a value that moves from cycle n-1 to cycle n during
+    [edge, edge + settle] of cycle n and holds until the next such edge. The
+    record runs one cycle past the last, so that a moved instant still finds
+    a value there."""
+    times, levels = [0.0], [values[0]]
+    for n in range(1, TOTAL):
+        times += [n * mr.PERIOD + edge, n * mr.PERIOD + edge + settle]
+        levels += [values[n - 1], values[n]]
+    times.append((TOTAL + 1) * mr.PERIOD)
+    levels.append(values[-1])
+    return np.array(times), np.array(levels, dtype=float)
+
+
+def write_run(folder, vin, a, x1, y, currents=(-10e-6, -1e-6, 1e-6, 0.0), a_cm=None, x1_cm=None):
+    # A settles in phase 1 and holds through phase 2, x1 settles in phase 2
+    # and holds through the next phase 1, and the code changes on clk
+    bits = [((np.where(y < 0, y + 16, y) >> k) & 1) * VDD for k in range(4)]
+    shapes = {
+        "a": stepped(a, PHI1_RISE, SETTLE),
+        "x1": stepped(x1, PHI2_RISE, SETTLE),
+        "a_cm": stepped(np.zeros(TOTAL) if a_cm is None else a_cm, PHI1_RISE, SETTLE),
+        "x1_cm": stepped(np.zeros(TOTAL) if x1_cm is None else x1_cm, PHI2_RISE, SETTLE),
     }
     for k in range(4):
-        columns[f"code{k}"] = bits[k][cycle] * VDD
+        shapes[f"code{k}"] = stepped(bits[k], CLK_RISE, LOGIC_DELAY)
+    times = np.unique(np.concatenate([shape[0] for shape in shapes.values()]))
+    columns = {name: np.interp(times, *shape) for name, shape in shapes.items()}
+    columns.update(time=times, x=np.full_like(times, vin), ref=np.full_like(times, 1.0),
+                   supply=np.full_like(times, VDD))
+
     names = list(mr.RECORD_COLUMNS)
     with open(os.path.join(folder, "modulator_record.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -129,13 +162,40 @@ def test_worst_residual_is_taken_in_both_orders(tmp_path):
 
 
 def test_constant_offset_is_split_from_the_error(tmp_path):
-    # a 10 mV OTA2 offset adds about 50 mV to every second-integrator step
+    # a constant 50 mV miss in every second-integrator step
     a, x1, y = ideal_loop(0.17, a_offset=0.05)
     write_run(tmp_path, 0.17, a, x1, y)
     result = run_figures(tmp_path)
     assert result["a_offset_mv"] == pytest.approx(50.0, abs=1e-3)
     assert result["a_error_mv"] < 1e-3
     assert result["x1_offset_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_negative_offset_prints_its_size(tmp_path):
+    a, x1, y = ideal_loop(0.17, a_offset=-0.02)
+    write_run(tmp_path, 0.17, a, x1, y)
+    assert run_figures(tmp_path)["a_offset_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("vin", [0.25, 0.17])
+@pytest.mark.parametrize("x_gain", [0.0, -1.0, 0.9])
+def test_feedforward_gain_error_fails_the_offset_row(tmp_path, vin, x_gain):
+    # a dead, sign-swapped or 10% low X branch into A is constant at a DC
+    # input, so the error figure stays clean and only the offset can see it
+    a, x1, y = ideal_loop(vin, x_gain=x_gain)
+    write_run(tmp_path, vin, a, x1, y)
+    result = run_figures(tmp_path)
+    expected = abs(1.0 - x_gain) * vin * 1e3
+    assert result["a_offset_mv"] == pytest.approx(expected, rel=1e-3)
+    assert result["a_offset_mv"] > row_limit("loop_offset_a")
+
+
+def test_ideal_loop_meets_the_offset_rows(tmp_path):
+    a, x1, y = ideal_loop(0.25)
+    write_run(tmp_path, 0.25, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["a_offset_mv"] < row_limit("loop_offset_a")
+    assert result["x1_offset_mv"] < row_limit("loop_offset_x1")
 
 
 def test_swapped_sign_of_input_is_seen(tmp_path):
@@ -145,18 +205,107 @@ def test_swapped_sign_of_input_is_seen(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Sampling instants against the edges
+# ----------------------------------------------------------------------------
+
+# Each instant is moved past the edge before the one that it reads, or past
+# the next edge that moves its quantity: A to the end of the previous phase 2
+# or into the next phase 1, the code to just before its clk or just after the
+# next one, x1 to the end of phase 1 or into the next phase 2.
+MOVED = [
+    ("A_SAMPLE", PHI1_RISE - 8e-9),
+    ("A_SAMPLE", mr.PERIOD + PHI1_RISE + SETTLE + 0.1e-6),
+    ("CODE_SAMPLE", PHI1_FALL),
+    ("CODE_SAMPLE", mr.PERIOD + CLK_RISE + 10e-9),
+    ("X1_SAMPLE", PHI1_FALL - 8e-9),
+    ("X1_SAMPLE", mr.PERIOD + PHI2_RISE + SETTLE + 0.1e-6),
+]
+
+
+def test_real_edges_meet_equations(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, 0.17, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["loop_error_mv"] < 1e-3
+    assert result["a_offset_mv"] < 1e-3
+    assert result["quantizer_misses"] == 0
+
+
+@pytest.mark.parametrize("name, instant", MOVED)
+def test_instant_one_edge_off_fails(tmp_path, monkeypatch, name, instant):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, 0.17, a, x1, y)
+    monkeypatch.setattr(mr, name, instant)
+    result = run_figures(tmp_path)
+    assert result["loop_error_mv"] > row_limit("loop_equations")
+
+
+# ----------------------------------------------------------------------------
+# Output common mode
+# ----------------------------------------------------------------------------
+
+def test_common_mode_excursion_known_answer(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    a_cm = np.zeros(TOTAL)
+    x1_cm = np.zeros(TOTAL)
+    a_cm[mr.RESET_CYCLES + 3] = -0.012
+    x1_cm[mr.RESET_CYCLES + 40] = 0.025
+    write_run(tmp_path, 0.17, a, x1, y, a_cm=a_cm, x1_cm=x1_cm)
+    assert run_figures(tmp_path)["cm_excursion_mv"] == pytest.approx(25.0, abs=1e-6)
+
+    # the larger excursion on the other side
+    a_cm[mr.RESET_CYCLES + 3] = -0.031
+    write_run(tmp_path, 0.17, a, x1, y, a_cm=a_cm, x1_cm=x1_cm)
+    assert run_figures(tmp_path)["cm_excursion_mv"] == pytest.approx(31.0, abs=1e-6)
+
+
+def test_common_mode_during_reset_is_not_judged(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    a_cm = np.zeros(TOTAL)
+    a_cm[mr.RESET_CYCLES - 2] = 0.3
+    write_run(tmp_path, 0.17, a, x1, y, a_cm=a_cm)
+    assert run_figures(tmp_path)["cm_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_common_mode_in_the_first_cycle_after_release_is_judged(tmp_path):
+    # A's value of cycle 16 settles in its phase 1 and is read at both ends
+    a, x1, y = ideal_loop(0.17)
+    a_cm = np.zeros(TOTAL)
+    a_cm[mr.RESET_CYCLES] = 0.021
+    write_run(tmp_path, 0.17, a, x1, y, a_cm=a_cm)
+    assert run_figures(tmp_path)["cm_excursion_mv"] == pytest.approx(21.0, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Power sum
 # ----------------------------------------------------------------------------
 
-def test_power_counts_delivered_power_positive():
+def test_power_counts_every_reference_positive():
     # 1.8 V delivering 10 uA, 1.4 V delivering 1 uA, 0.4 V absorbing 1 uA
-    pairs = [(1.8, -10e-6), (1.4, -1e-6), (0.4, 1e-6), (0.9, 0.0)]
-    assert mr.power_uw(pairs) == pytest.approx(18 + 1.4 - 0.4)
+    supply = (1.8, -10e-6)
+    references = [(1.4, -1e-6), (0.4, 1e-6), (0.9, 0.0)]
+    assert mr.power_uw(supply, references) == pytest.approx(18 + 1.4 + 0.4)
+
+
+def test_power_of_a_reference_is_the_same_in_both_directions():
+    assert mr.power_uw((1.8, 0.0), [(0.4, 2e-6)]) == pytest.approx(0.8)
+    assert mr.power_uw((1.8, 0.0), [(0.4, -2e-6)]) == pytest.approx(0.8)
 
 
 def test_power_factor_two_is_seen():
-    assert mr.power_uw([(1.8, -20e-6)]) == pytest.approx(36.0)
-    assert mr.power_uw([(1.8, 20e-6)]) == pytest.approx(-36.0)
+    assert mr.power_uw((1.8, -20e-6), []) == pytest.approx(36.0)
+    assert mr.power_uw((1.8, -10e-6), []) == pytest.approx(18.0)
+
+
+def test_supply_keeps_its_sign():
+    # a supply that absorbs current is a bench fault and must not look like power
+    assert mr.power_uw((1.8, 10e-6), []) == pytest.approx(-18.0)
+
+
+def test_record_power_from_the_averages(tmp_path):
+    a, x1, y = ideal_loop(0.0)
+    write_run(tmp_path, 0.0, a, x1, y, currents=(-10e-6, 1e-6, -1e-6, 2e-6))
+    assert run_figures(tmp_path)["power_uw"] == pytest.approx(18 + 1.4 + 0.4 + 1.8)
 
 
 # ----------------------------------------------------------------------------

@@ -20,7 +20,10 @@ RESET_CYCLES = 16
 MEASURED_CYCLES = 128
 UNIT_STEP = 0.25
 
-# sampling instants inside a cycle
+# sampling instants inside a cycle. phi1 is high from 0 to 1.900 us, clk
+# rises at 1.925 us and phi2 is high from 1.953 to 3.853 us, so A is read
+# 8 ns before the end of the phase that moves it, the code well after the
+# clk edge that registers it, and x1 8 ns before the end of phase 2
 A_SAMPLE = 1.892e-6
 CODE_SAMPLE = 3.05e-6
 X1_SAMPLE = 3.845e-6
@@ -28,11 +31,13 @@ X1_SAMPLE = 3.845e-6
 # first cycle whose equations are judged: two cycles of history after reset
 FIRST_CHECKED = RESET_CYCLES + 2
 
-# a threshold decision closer than this to the level is not counted as a miss,
-# because the outer comparators run their reference pair outside its linear range
+# A decision closer than this to an ideal threshold is not counted as a miss.
+# It equals the limit on the quantizer bench's threshold error, so that a
+# comparator within its row never shows up here as a wrong decision.
 THRESHOLD_GUARD = 0.05
 
-RECORD_COLUMNS = ("time", "a", "x1", "x", "ref", "code0", "code1", "code2", "code3", "supply")
+RECORD_COLUMNS = ("time", "a", "x1", "x", "ref", "code0", "code1", "code2", "code3", "supply",
+                  "a_cm", "x1_cm")
 META_KEYS = ("vin", "vdd_v", "vrefp_v", "vrefm_v", "vcm_v", "vdd_i", "vrefp_i", "vrefm_i", "vcm_i")
 
 
@@ -75,7 +80,7 @@ def read_record(path):
     record = {name: data[:, header.index(name)] for name in RECORD_COLUMNS}
     if np.any(np.diff(record["time"]) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    end = (RESET_CYCLES + MEASURED_CYCLES - 1) * PERIOD + X1_SAMPLE
+    end = (RESET_CYCLES + MEASURED_CYCLES - 1) * PERIOD + max(A_SAMPLE, CODE_SAMPLE, X1_SAMPLE)
     if record["time"][-1] < end:
         raise RecordError(f"{path}: record ends at {record['time'][-1]:.4g} s, before {end:.4g} s")
     return record
@@ -106,12 +111,15 @@ def read_meta(path):
 # Figures
 # ----------------------------------------------------------------------------
 
-def power_uw(pairs):
-    """Power delivered by the bench sources, from (voltage, current) pairs.
+def power_uw(supply, references):
+    """Power of the bench sources, from (voltage, current) pairs.
 
     ngspice gives a source's current as flowing into its positive terminal, so
-    a source that delivers power shows a negative current."""
-    return -sum(volts * amps for volts, amps in pairs) * 1e6
+    a supply that delivers power shows a negative current and counts as
+    -V I. A reference counts as |V I| in either direction, because its buffer
+    burns that power whether it sources or sinks the current."""
+    volts, amps = supply
+    return (-volts * amps + sum(abs(volts * amps) for volts, amps in references)) * 1e6
 
 
 def sampled(record, name, offset, cycles):
@@ -156,20 +164,28 @@ def figures(record, meta):
     result = {
         "mean_code": mean_code,
         "code_error_mv": abs(UNIT_STEP * mean_code - meta["vin"]) * 1e3,
-        "power_uw": power_uw([(meta[f"{name}_v"], meta[f"{name}_i"]) for name in ("vdd", "vrefp", "vrefm", "vcm")]),
+        "power_uw": power_uw((meta["vdd_v"], meta["vdd_i"]),
+                             [(meta[f"{name}_v"], meta[f"{name}_i"]) for name in ("vrefp", "vrefm", "vcm")]),
         "peak_a_v": float(np.max(np.abs(a))),
         "peak_x1_v": float(np.max(np.abs(x1))),
         "full_scale_cycles": int(np.sum(np.abs(y) == 4)),
     }
 
+    # output common mode against vcm at the end of both phases
+    ends = [sampled(record, name, instant, cycles)
+            for name in ("a_cm", "x1_cm") for instant in (A_SAMPLE, X1_SAMPLE)]
+    result["cm_excursion_mv"] = float(np.max(np.abs(ends))) * 1e3
+
     # loop equations, judged from two cycles after release. An OTA offset adds
-    # the same charge every cycle, so each equation's mean residual is taken
-    # out and printed on its own; a dead or wrong branch still varies
+    # the same charge every cycle, so each equation's mean residual is split
+    # off as its offset, and the error is what varies around it. A wrong gain
+    # on X at a DC input is also constant, so it shows in the offset alone,
+    # which therefore has its own row.
     skip = FIRST_CHECKED - RESET_CYCLES
     integrator1, integrator2 = loop_residuals(a, x1, x, y, step)
     for name, residual in (("x1", integrator1[skip - 1:]), ("a", integrator2[skip - 2:])):
         offset = float(np.mean(residual))
-        result[f"{name}_offset_mv"] = offset * 1e3
+        result[f"{name}_offset_mv"] = abs(offset) * 1e3
         result[f"{name}_error_mv"] = float(np.max(np.abs(residual - offset))) * 1e3
     result["loop_error_mv"] = max(result["x1_error_mv"], result["a_error_mv"])
 
