@@ -7,13 +7,15 @@ CONFIG  := signoff/coqui_sigma.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
-BLOCK_BENCHES := ota1_noise int1_loop int2_loop int2_settle
+BLOCK_BENCHES := switch quantizer ota1_noise int1_loop int2_loop int2_settle
+MC_BENCHES    := int1_loop int2_loop quantizer
 
 .PHONY: all typ corners crossings mc core model datasheet test signoff setup
 
-all: dwa-lib
+all: dwa-lib core-gds
 
 include rtl/dwa.mk
+include layout/core.mk
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -48,7 +50,7 @@ crossings:
 	done
 
 mc: dwa-lib
-	@set -e; for bench in int1_loop int2_loop; do \
+	@set -e; for bench in $(MC_BENCHES); do \
 	  echo "mc: $$bench at tt, 8 fixed-seed mismatch samples (schematic)"; \
 	  $(SIM) $$bench --corner tt --samples 8; \
 	done
@@ -59,7 +61,7 @@ mc: dwa-lib
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-core model datasheet:
+model datasheet:
 	@echo "$@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
@@ -67,11 +69,17 @@ core model datasheet:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# The DWA bench prints its counts and exits 0 for sign-off to judge, so the
+# test target reads its log and fails on any count other than zero.
 test: dwa-bench
-	@echo "test: pytest on tools/ and the integrator branch bench"
+	@echo "test: DWA bench counts, then pytest on tools/ and the integrator branch bench"
+	@log=$(DWA_BUILD)/bench/dwa_tb.log; \
+	  test "$$(grep -c '^failures = ' $$log)" = 1 && test "$$(grep -c '^unknown_outputs = ' $$log)" = 1 \
+	  && grep -qx 'failures = 0' $$log && grep -qx 'unknown_outputs = 0' $$log \
+	  || { echo "test: the DWA bench counted failures or unknown outputs ($$log)" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-signoff: dwa-lib
+signoff: dwa-lib core-gds
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; \

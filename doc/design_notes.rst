@@ -29,12 +29,12 @@ In the noise and loop benches a 1 GOhm resistor from the CMFB control node to a 
 1.4 Second-integrator settling
 ------------------------------
 
-In the first whole-modulator run at tt with 0.17 V in, A missed the loop equations by up to 51 mV in cycles where it stepped by about 1.2 V, and by under 5 mV where it stepped little. The cause is incomplete settling of OTA2 in the summing phase. OTA2 had 4 uA with a feedback factor near 0.16, and the quantizer's input network (section 1.2) put 0.8 pF per side on ap and an, against the 0.5 pF of the plan. OTA2 was doubled to 8 uA, which took the 0.5 V step error at 1.7 us from 1.49% (plain ngspice run of the bench's circuit) to 0.337% at ss_cold and to 0.003% at tt and ff_hot (signoff sim of int2_settle, schematic). The loop-equation miss of the whole modulator at tt and 0.17 V fell from 51 mV to 1.8 mV (signoff sim, transistors). The ss_cold figure still misses the 0.1% row. Its residual decays with about 270 ns against the 120 ns that the AC loop predicts, and a transient at tt showed OTA2's output common mode falling to about 0.14 V after reset and taking several cycles to return, because the CMFB refreshes only about 7% of its error per cycle (50 fF against about 0.5 pF on the sink gates). The crossing runs of section 1.7 then gave 0.015% at ss, 1.9 V, 0 C and 0.055% at ss, 1.7 V, 70 C, so the miss comes from the combination of low supply and low temperature, which points at the headroom of OTA2's output branches rather than its bandwidth. The row stays in signoff/pending after this first attempt. The next attempts are the OTA2 output-branch headroom at 1.7 V and 0 C (cascode bias and device sizes), a faster CMFB (larger refresh capacitors with a smaller sink gate) and a lighter quantizer input that keeps the thresholds.
+In the first whole-modulator run at tt with 0.17 V in, A missed the loop equations by up to 51 mV in cycles where it stepped by about 1.2 V. OTA2 had 4 uA with a feedback factor near 0.16, and the quantizer's input network (section 1.2) put 0.8 pF per side on ap and an. OTA2 was doubled to 8 uA, which took the 0.5 V step error at 1.7 us to 0.337% at ss_cold and 0.003% at tt and ff_hot, and the loop-equation miss at tt to 1.8 mV. The first cut then blamed the ss_cold miss on the headroom of OTA2's output branches, because it passed at ss, 1.9 V, 0 C. That cause was wrong. The eight x1 units of each side shared one minimum transmission gate to vcm and one to x1, about 400 kOhm at ss, 1.7 V, 0 C, which alone sets a 160 ns time constant on 400 fF, and the gate's resistance falls steeply with supply. With one switch per unit plate and the low-threshold unit switch of section 2.1, int2_settle gives 0.0128% at ss_cold and 0.0018% at tt (signoff sim int2_settle, schematic, split core).
 
 1.5 Decisions near a threshold in simulation
 --------------------------------------------
 
-At ngspice's default tolerances a comparator decision within about 20 mV of its threshold came out at random in a quantizer ramp, and was clean at reltol = 1e-4. The modulator deck keeps the default tolerance for run time. Such an error acts as a threshold error, which the noise coupling shapes, and the loop check counts a quantizer decision as a miss only when A is more than 50 mV from the threshold.
+On the quantizer bench's slow ramp at ngspice's default tolerances, decisions came out wrong up to about 1 V past a threshold (decision band 974 mV, threshold error 566 mV at tt, schematic, a copy of benches/quantizer.spice with its reltol option removed), and the ramp was clean at reltol = 1e-4. Numerical tolerance is therefore the one cause the runs show, not kickback (section 1.2) and not the outer reference pairs, which only move the outer thresholds by about 15 mV at reltol = 1e-4. The modulator deck keeps the default tolerance for run time, where the time step is bounded by the phase edges. The row quantizer_decisions judges it, because it counts every decision that differs from the ideal level with A more than 50 mV from a threshold.
 
 1.6 Swing at the edge of the stable input range
 -----------------------------------------------
@@ -81,3 +81,48 @@ The block benches ota1_noise, int1_loop, int2_loop and int2_settle were run once
      - 0.003
 
 The noise figures are at each corner's own temperature, not at the 70 C of the specification's row. The quantizer has no short bench of its own and was not run at these corners, which stays in signoff/pending.
+
+2. Corners and mismatch
+=======================
+
+Each note below records a failure met while the first cut was repaired and taken over the corners, with its cause, the fix or the attempts made, and the run that showed both. The figures are schematic unless a note says otherwise.
+
+2.1 Switch on-resistance
+------------------------
+
+A minimum nfet_01v8 and pfet_01v8 transmission gate passed 0.85 to 0.9 V at about 400 kOhm at ss, 1.7 V, 0 C, and its resistance changed fivefold over +-0.15 V, because the two thresholds with body effect nearly add up to the supply there. The unit switch is now an nfet_01v8_lvt of 0.8/0.25 and a pfet_01v8_lvt of 1.6/0.5. The switch bench gives at most 16.0 kOhm from 0.3 to 1.5 V at ss_cold, 8.3 kOhm at tt and 5.9 kOhm at ff_hot, against the 20 kOhm budget. With a 0.35 um pfet a floating 50 fF plate drooped about 0.8 mV in a cycle at ff_hot, and with 0.5 um it droops 0.21 mV (signoff sim switch at each corner). The bench holds the plate with one switch, while a -z^-2 plate has three, so the ff_hot droop on a real plate can reach about 0.6 mV against the 0.5 mV row. That case is not simulated yet.
+
+2.2 Common-mode feedback attenuation
+------------------------------------
+
+The first cut put a quarter of each fold's sink on the CMFB node, about 0.35 pF of gate a side, so 50 fF of sense capacitor moved only about 6% of the error in a refresh and OTA2's output common mode left reset at 0.71 V. OTA2 now has a control device of its own (nfet_01v8 1.25/4) a side on cmc, which leaves about 160 fF on the node, so a refresh moves about 100/260 of the error. In OTA1 the same short control device doubled the input-referred noise to 21.05 uV (ota1_noise at ss_cold, 70 C), because its flicker noise adds at the folds. OTA1 therefore keeps long quarter units (1.25/16), two of them on cmc a side, with 130 fF sense and refresh capacitors, and its noise is 10.47 uV at ss_cold and 70 C. Reset now shorts each OTA's outputs together and leaves their common mode to the CMFB.
+
+2.3 OTA2 gain at the swing ends
+-------------------------------
+
+With A shifted to +-1.125 V, OTA2's DC gain falls to 58.9 dB at tt, 59.2 dB at ss_cold and 47.7 dB at ff_hot against 60 dB, while the mid-swing gain is 72.0 dB at tt (int2_loop, signoff run of the models configuration). A DC sweep of OTA2 alone with an ideal common-mode loop gave 55.7, 58.9 and 46.4 dB at the same corners, so the drop belongs to the OTA and not to the bench. That its output branches leave saturation near the ends of the swing is a guess, because their margins were not printed. One attempt was made: wider wide-swing devices in the bias cell lifted the swing-end gain to 61.7 dB at tt but lowered the mid-swing gain to 68.4 dB, below its 70 dB row, and left ff_hot at 57 dB, so it was not adopted. The next attempts are sinks deeper in weak inversion with the cascode bias retuned to them, then longer output cascodes. The row int2_swing_gain stays in signoff/pending.
+
+2.4 Nodes past the hundredth of a subcircuit call
+-------------------------------------------------
+
+The first netlist of csd_int2_core put its supplies after the 150 switch controls, and OTA2 drew no current in simulation. ngspice 45 turns a node past the hundredth of a subcircuit call into a local node when the node shares its name with a .param, and the decks set .param vdd, so vdd became xint2.{vdd}. A small deck reproduced it (correct with 100 nodes, broken with 101). The core's references, bias and supplies now come before the switch controls.
+
+2.5 Operating point of the I2 loop bench
+----------------------------------------
+
+With the DC paths from each output plate to its own virtual ground, the I2 loop bench leaves an OTA2 input or output 21.8 mV from its target at ff_hot, 29.3 mV at ss_cold and 27.3 mV at tt, against 20 mV (int2_loop). The output common mode settles about 14 mV above Vcm, and the bench prints about 13 pA leaving each virtual ground through its 1 GOhm path in the summing phase, which moves the inputs by about 13 mV more. That the current is junction leakage of the switches on the virtual grounds is a guess that no run has shown. The row int2_operating_point stays in signoff/pending after this first attempt.
+
+2.6 Extracted core run time
+---------------------------
+
+A 16-cycle run of the whole modulator with the extracted core at ss_cold took 403 s of CPU time (466 s of wall time, beside eight other simulations, with every node saved), about 25 s a cycle against about 10 s for the schematic first cut. A 144-cycle run would then take about 60 min, past the modulator bench's 60 minutes and the 25-minute budget. That the extracted core's parasitic capacitors slow each time step is a guess, since the run was not compared with a 16-cycle run of this revision's schematic. The extracted core is therefore not yet in the models configuration, so every modulator and block bench still simulates the core's schematic.
+
+2.7 Mismatch runs
+-----------------
+
+The mismatch rows ran in the clean-clone sign-off run at tt with fixed seeds. The three modulator samples at +0.25 V gave 1.95, 1.95 and 3.91 mV of mean-code error. Their A-equation offsets were 12.5, 2.0 and 15.5 mV, above the 12 mV of the nominal loop_offset_a row, which judges only the nominal run, so the offset budget of OTA2 under mismatch is not yet judged. The I1 loop bench kept every one of 8 samples within 5.5 to 15.4 mV of its operating point, so the DC paths hold a mismatch sample away from the rails. The I2 loop bench gave 24.1 to 33.1 mV, which misses the 20 mV row as its nominal run does (section 2.5). The quantizer's largest threshold error over 8 samples ranged from 15.7 to 50.3 mV.
+
+2.8 Run times
+-------------
+
+The clean-clone run of .ci/run on 2026-12-23 took 4,143 s (69 min), exit 0, with SIGNOFF OPEN for the models configuration (30 of 46 spec items met, both planted faults caught) and SIGNOFF PASS for the core configuration (its planted layout fault caught) on the 8-core machine, with make test (which holds the 19 min int2_branch run) beside the sign-off. Each whole-modulator run took about 28 to 33 min of wall time, eight simulations at a time on eight cores, so close to its CPU time, against 18 to 23 min for the first cut, which ran four at a time. This revision holds 1,453 MOSFETs against 1,235, and the shares of the larger circuit and of the heavier load in the longer run time were not separated. int2_settle, which simulates four copies of the second integrator, took 25 to 27 min. Both stay inside their 60 bench minutes, but CI is well past its 30 minute aim.

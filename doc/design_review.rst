@@ -90,3 +90,103 @@ The plan was reviewed against the specification before design work began, and a 
      - blocks every row
      - A crossed branch swaps its left plates in both phases. The branch bench steps the signal and the DAC level apart.
      - int2_branch prints a signed figure for each input of each branch.
+
+2. Findings on the first transistor cut
+=======================================
+
+The first cut was read again as netlists, benches and records, and the settling deck was rerun at ss_cold with one change at a time. A later reading of the changed plan, with three short switch runs at ss, 1.7 V, 0 C and ff, 1.9 V, 70 C, added findings 27 to 31. Each finding below names its failing case, the fix that the design now carries and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The eight x1 units of each I2 side share one minimum switch to Vcm and one to x1, about 400 kOhm at ss, 1.7 V, 0 C, which alone sets a 160 ns time constant and misses the settling row (0.337%). The design note blamed OTA2 headroom.
+     - blocks int2_settling
+     - Every left plate is one unit with its own switches. The note, the pending reason and the OTA2 comment are corrected.
+     - int2_settling at ss_cold.
+   * - 16
+     - A minimum transmission gate passes 0.85 to 0.9 V at about 400 kOhm at ss, 1.7 V, 0 C, and its resistance changes fivefold over +-0.15 V. I1 sampling, x1 sampling, the CMFB and the reset switches all work there.
+     - risk at ss_cold
+     - Low-threshold devices sized to a 20 kOhm budget from 0.3 to 1.5 V, lengths above minimum for leakage on the floating -z^-2 plates.
+     - The switch bench at every corner, rows switch_on_resistance and switch_hold_droop.
+   * - 17
+     - The DAC reference switches are single devices, while the specification asks for transmission gates.
+     - departs from the specification
+     - Every reference switch of DAC1, DAC2 and the coupling arrays is a transmission gate.
+     - int2_branch through tests/test_int2_branch.py, and the modulator rows.
+   * - 18
+     - About 50 fF of CMFB sense capacitor drives about 0.7 pF of sink gate, so each refresh moves about 6% of the error. OTA2's output common mode leaves reset at 0.71 V and sags to 0.67 V at ss_cold.
+     - risk at ss_cold and at start-up
+     - Each CMFB drives a small control device of its own, with capacitors of at least a quarter of its node. Reset shorts each OTA's outputs together and leaves their common mode to the CMFB, which runs through reset.
+     - Common-mode excursion after release, printed by int2_settle and the modulator bench, rows int2_cm_excursion and output_cm_after_reset at every corner.
+   * - 19
+     - OTA2 gain and margin are judged only at balance and the settling step ends at 0.5 V. At ss_cold ap tops out near 1.45 V while peak abs(A) reached 1.25 V.
+     - hides a corner miss
+     - OTA2's output branches are sized for the swing ends. The loop bench shifts its operating point to A = +-1.125 V, and the settling bench adds a step that ends at the swing end.
+     - int2_loop (pm_deg is the lowest over A = 0 and +-1.125 V, row int2_swing_gain) and int2_settle (row int2_swing_settling) at every corner.
+   * - 20
+     - The loop benches tie the virtual grounds to Vcmi through 1 GOhm, so the differential loop is open at DC and a mismatch sample rails the outputs.
+     - voids make mc
+     - The DC path runs from each output plate to its own virtual ground, shifted by Vcm - Vcmi. The operating-point error is a figure.
+     - Rows int1_operating_point and int2_operating_point at every corner and with 8 samples at tt.
+   * - 21
+     - The loop-equation check takes each residual's mean out, so at a DC input a dead or sign-swapped I2 feedforward branch passes (at 0.17 V the loop error was 0 and the code error 2 to 4 mV).
+     - hides a dead branch
+     - The two offsets are judged against the OTA offsets they stand for.
+     - Rows loop_offset_x1 and loop_offset_a, and a record test with an X-gain error.
+   * - 22
+     - The synthetic records hold every value for the whole cycle, so sampling A, x1 or the code one edge early or late still passes.
+     - hides a swapped edge
+     - The records change at the phase and clock edges.
+     - Record tests that move each sampling instant by one edge.
+   * - 23
+     - Peak abs(A) and abs(x1), the OTA1 tail voltage, Vcmi and the quantizer misses are printed and named as covers, but no row judges them.
+     - covers that cannot fail
+     - Each has a project row with a limit from the budget.
+     - Rows peak_a, peak_x1, ota1_headroom, vcmi_level and quantizer_decisions.
+   * - 24
+     - The power sum counts a reference that sinks current as negative power.
+     - low
+     - Each reference counts abs(V i), since its buffer burns that power.
+     - The power test in both current directions.
+   * - 25
+     - make test passes with 4,058 logic failures under the planted sel1 patch, because the DWA bench exits 0 whatever it counts.
+     - low
+     - The test target fails on any failure or unknown output.
+     - make test, run once on a copy with the planted patch, failed with 4,058 failures, and passes on the clean tree.
+   * - 26
+     - The quantizer has no bench, and three different reasons are given for decisions near a threshold.
+     - no cover for the comparators at corners
+     - A threshold ramp bench at every corner and with mismatch, and one account in the design notes.
+     - Rows quantizer_thresholds, quantizer_thresholds_mismatch and comparator_decision.
+   * - 27
+     - A CMFB preset while reset pins the outputs to Vcm adds nothing, since the loop is open then. At release the common mode moves by the control error times the CMFB attenuation, up to about 116 mV at ss_cold.
+     - misses the common-mode row
+     - Reset shorts the outputs together and the CMFB runs through reset, as in finding 18.
+     - Rows int2_cm_excursion and output_cm_after_reset.
+   * - 28
+     - One switch per right plate puts 40 switches on each virtual ground. With wide switches that adds about 0.5 pF, the feedback factor falls from 0.19 to 0.15 and settling misses by scaling (0.117%).
+     - misses int2_settling
+     - Left plates one unit and one switch each, right plates one node per array, at most 50 fF of switch capacitance on each virtual ground.
+     - int2_settling at ss_cold.
+   * - 29
+     - The swing-end row cannot be measured, because the DC path holds A at zero and the bench fails any output 20 mV from Vcm.
+     - hides the ss_cold headroom
+     - A further +-0.5625 V differential shift in the DC paths, the operating point checked against that target.
+     - int2_loop at A = 0 and +-1.125 V in both phases.
+   * - 30
+     - One control pair per unit switch gives about 776 core pins, and pins on one net strapped in the layout are shorted ports in LVS.
+     - blocks LVS
+     - One port per distinct control net (about 150), the decode gates in csd_int2 above the core.
+     - LVS of csd_int2_core in signoff/core.toml.
+   * - 31
+     - The device count and run-time rows of the plan were below the first cut's 1,235 MOSFETs and 18 to 23 min, and the changes add about 500 devices, so the whole-modulator runs could take 90 to 116 min of CI.
+     - threatens the CI limit
+     - Shared right plates, budgets restated from measured figures, a 16-cycle run timed before a longer deck is adopted.
+     - The run times and the CI wall time recorded in the design notes.
