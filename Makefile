@@ -12,7 +12,7 @@ MC_BENCHES    := int1_loop int2_loop quantizer
 
 .PHONY: all typ corners crossings mc core model datasheet test signoff setup
 
-all: dwa-lib core-gds
+all: dwa-lib core-pex
 
 include rtl/dwa.mk
 include layout/core.mk
@@ -28,33 +28,33 @@ setup:
 # Whole modulator at typical
 # ----------------------------------------------------------------------------
 
-typ: dwa-lib
-	@echo "typ: whole modulator on transistors, logic in d_cosim, tt, vin = -0.25 0 +0.25 V"
+typ: dwa-lib core-pex
+	@echo "typ: whole modulator on transistors with the extracted csd_int2_core, logic in d_cosim, tt, vin = -0.25 0 +0.25 V"
 	$(SIM) modulator --corner tt --at vin=-0.25,0,0.25 --samples 0
 
 # ----------------------------------------------------------------------------
 # Block benches over corners and mismatch
 # ----------------------------------------------------------------------------
 
-corners: dwa-lib
+corners: dwa-lib core-pex
 	@set -e; for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-	  echo "corners: $$bench at $$corner (schematic)"; \
+	  echo "corners: $$bench at $$corner (schematic, extracted csd_int2_core)"; \
 	  $(SIM) $$bench --corner $$corner; \
 	done; done
 
 # every corner of benches/crossings.toml, run side by side for each bench
-crossings:
+crossings: dwa-lib core-pex
 	@set -e; for bench in $(BLOCK_BENCHES); do \
-	  echo "crossings: $$bench at the crossing corners of benches/crossings.toml (schematic)"; \
+	  echo "crossings: $$bench at the crossing corners of benches/crossings.toml (schematic, extracted csd_int2_core)"; \
 	  signoff sim benches/crossings.toml $$bench; \
 	done
 
-mc: dwa-lib
+mc: dwa-lib core-pex
 	@set -e; for bench in $(MC_BENCHES); do \
-	  echo "mc: $$bench at tt, 8 fixed-seed mismatch samples (schematic)"; \
+	  echo "mc: $$bench at tt, 8 fixed-seed mismatch samples (schematic, extracted csd_int2_core)"; \
 	  $(SIM) $$bench --corner tt --samples 8; \
 	done
-	@echo "mc: modulator at tt, vin = 0.25 V, 3 fixed-seed mismatch samples (transistors)"
+	@echo "mc: modulator at tt, vin = 0.25 V, 3 fixed-seed mismatch samples (transistors, extracted csd_int2_core)"
 	$(SIM) modulator --corner tt --at vin=0.25 --samples 3
 
 # ----------------------------------------------------------------------------
@@ -71,7 +71,7 @@ model datasheet:
 
 # The DWA bench prints its counts and exits 0 for sign-off to judge, so the
 # test target reads its log and fails on any count other than zero.
-test: dwa-bench
+test: dwa-bench core-pex
 	@echo "test: DWA bench counts, then pytest on tools/ and the integrator branch bench"
 	@log=$(DWA_BUILD)/bench/dwa_tb.log; \
 	  test "$$(grep -c '^failures = ' $$log)" = 1 && test "$$(grep -c '^unknown_outputs = ' $$log)" = 1 \
@@ -79,7 +79,7 @@ test: dwa-bench
 	  || { echo "test: the DWA bench counted failures or unknown outputs ($$log)" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-signoff: dwa-lib core-gds
+signoff: dwa-lib core-pex
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; \

@@ -207,177 +207,4 @@ xzb_inv7         zb_sel_b7      zb_sel7        vdd vss csd_inv
 xzb_nor7         phi1d_par_b    sel1_7      zb_unsel7      vdd vss csd_nor2
 xzb_invu7        zb_unsel7      zb_unsel_b7      vdd vss csd_inv
 
-* ============================================================================
-* Estimated wire loads of the core's ports
-* ============================================================================
-* ------------------------------------------------------------------------
-* These stand in until csd_int2_core is drawn and extracted; the core and
-* csd_ota2 carry no ideal capacitor. Remove them when the extracted core
-* replaces the schematic.
-* ------------------------------------------------------------------------
-* summing nodes, outputs and the CMFB node (with csd_ota2's former loads)
-cw_sump          sump           vss    10f
-cw_sumn          sumn           vss    10f
-cw_ap            ap             vss    10f
-cw_an            an             vss    10f
-cw_cmc           cmc            vss    5f
-cw_fbp           fbp            vss    3f
-cw_fbn           fbn            vss    3f
-cw_x1p           x1p            vss    5f
-cw_x1n           x1n            vss    5f
-cw_vinp          vinp           vss    5f
-cw_vinn          vinn           vss    5f
-
-* control nets
-cw_phi1          phi1           vss    5f
-cw_phi1b         phi1b          vss    5f
-cw_phi2          phi2           vss    5f
-cw_phi2b         phi2b          vss    5f
-cw_phi1d         phi1d          vss    5f
-cw_phi1db        phi1db         vss    5f
-cw_phi2d         phi2d          vss    5f
-cw_phi2db        phi2db         vss    5f
-cw_rst           rst            vss    5f
-cw_rstb          rstb           vss    5f
-cw_phi2_par      phi2_par       vss    5f
-cw_phi2_par_b    phi2_par_b     vss    5f
-cw_phi2_npar     phi2_npar      vss    5f
-cw_phi2_npar_b   phi2_npar_b    vss    5f
-cw_phi1_par      phi1_par       vss    5f
-cw_phi1_par_b    phi1_par_b     vss    5f
-cw_phi1_npar     phi1_npar      vss    5f
-cw_phi1_npar_b   phi1_npar_b    vss    5f
-cw_phi2d_par     phi2d_par      vss    5f
-cw_phi2d_par_b   phi2d_par_b    vss    5f
-cw_phi2d_npar    phi2d_npar     vss    5f
-cw_phi2d_npar_b  phi2d_npar_b   vss    5f
-cw_dac_sel0      dac_sel0       vss    2f
-cw_dac_sel1      dac_sel1       vss    2f
-cw_dac_sel2      dac_sel2       vss    2f
-cw_dac_sel3      dac_sel3       vss    2f
-cw_dac_sel4      dac_sel4       vss    2f
-cw_dac_sel5      dac_sel5       vss    2f
-cw_dac_sel6      dac_sel6       vss    2f
-cw_dac_sel7      dac_sel7       vss    2f
-cw_dac_sel_b0    dac_sel_b0     vss    2f
-cw_dac_sel_b1    dac_sel_b1     vss    2f
-cw_dac_sel_b2    dac_sel_b2     vss    2f
-cw_dac_sel_b3    dac_sel_b3     vss    2f
-cw_dac_sel_b4    dac_sel_b4     vss    2f
-cw_dac_sel_b5    dac_sel_b5     vss    2f
-cw_dac_sel_b6    dac_sel_b6     vss    2f
-cw_dac_sel_b7    dac_sel_b7     vss    2f
-cw_dac_unsel0    dac_unsel0     vss    2f
-cw_dac_unsel1    dac_unsel1     vss    2f
-cw_dac_unsel2    dac_unsel2     vss    2f
-cw_dac_unsel3    dac_unsel3     vss    2f
-cw_dac_unsel4    dac_unsel4     vss    2f
-cw_dac_unsel5    dac_unsel5     vss    2f
-cw_dac_unsel6    dac_unsel6     vss    2f
-cw_dac_unsel7    dac_unsel7     vss    2f
-cw_dac_unsel_b0  dac_unsel_b0   vss    2f
-cw_dac_unsel_b1  dac_unsel_b1   vss    2f
-cw_dac_unsel_b2  dac_unsel_b2   vss    2f
-cw_dac_unsel_b3  dac_unsel_b3   vss    2f
-cw_dac_unsel_b4  dac_unsel_b4   vss    2f
-cw_dac_unsel_b5  dac_unsel_b5   vss    2f
-cw_dac_unsel_b6  dac_unsel_b6   vss    2f
-cw_dac_unsel_b7  dac_unsel_b7   vss    2f
-cw_z1_sel0       z1_sel0        vss    2f
-cw_z1_sel1       z1_sel1        vss    2f
-cw_z1_sel2       z1_sel2        vss    2f
-cw_z1_sel3       z1_sel3        vss    2f
-cw_z1_sel4       z1_sel4        vss    2f
-cw_z1_sel5       z1_sel5        vss    2f
-cw_z1_sel6       z1_sel6        vss    2f
-cw_z1_sel7       z1_sel7        vss    2f
-cw_z1_sel_b0     z1_sel_b0      vss    2f
-cw_z1_sel_b1     z1_sel_b1      vss    2f
-cw_z1_sel_b2     z1_sel_b2      vss    2f
-cw_z1_sel_b3     z1_sel_b3      vss    2f
-cw_z1_sel_b4     z1_sel_b4      vss    2f
-cw_z1_sel_b5     z1_sel_b5      vss    2f
-cw_z1_sel_b6     z1_sel_b6      vss    2f
-cw_z1_sel_b7     z1_sel_b7      vss    2f
-cw_z1_unsel0     z1_unsel0      vss    2f
-cw_z1_unsel1     z1_unsel1      vss    2f
-cw_z1_unsel2     z1_unsel2      vss    2f
-cw_z1_unsel3     z1_unsel3      vss    2f
-cw_z1_unsel4     z1_unsel4      vss    2f
-cw_z1_unsel5     z1_unsel5      vss    2f
-cw_z1_unsel6     z1_unsel6      vss    2f
-cw_z1_unsel7     z1_unsel7      vss    2f
-cw_z1_unsel_b0   z1_unsel_b0    vss    2f
-cw_z1_unsel_b1   z1_unsel_b1    vss    2f
-cw_z1_unsel_b2   z1_unsel_b2    vss    2f
-cw_z1_unsel_b3   z1_unsel_b3    vss    2f
-cw_z1_unsel_b4   z1_unsel_b4    vss    2f
-cw_z1_unsel_b5   z1_unsel_b5    vss    2f
-cw_z1_unsel_b6   z1_unsel_b6    vss    2f
-cw_z1_unsel_b7   z1_unsel_b7    vss    2f
-cw_za_sel0       za_sel0        vss    2f
-cw_za_sel1       za_sel1        vss    2f
-cw_za_sel2       za_sel2        vss    2f
-cw_za_sel3       za_sel3        vss    2f
-cw_za_sel4       za_sel4        vss    2f
-cw_za_sel5       za_sel5        vss    2f
-cw_za_sel6       za_sel6        vss    2f
-cw_za_sel7       za_sel7        vss    2f
-cw_za_sel_b0     za_sel_b0      vss    2f
-cw_za_sel_b1     za_sel_b1      vss    2f
-cw_za_sel_b2     za_sel_b2      vss    2f
-cw_za_sel_b3     za_sel_b3      vss    2f
-cw_za_sel_b4     za_sel_b4      vss    2f
-cw_za_sel_b5     za_sel_b5      vss    2f
-cw_za_sel_b6     za_sel_b6      vss    2f
-cw_za_sel_b7     za_sel_b7      vss    2f
-cw_za_unsel0     za_unsel0      vss    2f
-cw_za_unsel1     za_unsel1      vss    2f
-cw_za_unsel2     za_unsel2      vss    2f
-cw_za_unsel3     za_unsel3      vss    2f
-cw_za_unsel4     za_unsel4      vss    2f
-cw_za_unsel5     za_unsel5      vss    2f
-cw_za_unsel6     za_unsel6      vss    2f
-cw_za_unsel7     za_unsel7      vss    2f
-cw_za_unsel_b0   za_unsel_b0    vss    2f
-cw_za_unsel_b1   za_unsel_b1    vss    2f
-cw_za_unsel_b2   za_unsel_b2    vss    2f
-cw_za_unsel_b3   za_unsel_b3    vss    2f
-cw_za_unsel_b4   za_unsel_b4    vss    2f
-cw_za_unsel_b5   za_unsel_b5    vss    2f
-cw_za_unsel_b6   za_unsel_b6    vss    2f
-cw_za_unsel_b7   za_unsel_b7    vss    2f
-cw_zb_sel0       zb_sel0        vss    2f
-cw_zb_sel1       zb_sel1        vss    2f
-cw_zb_sel2       zb_sel2        vss    2f
-cw_zb_sel3       zb_sel3        vss    2f
-cw_zb_sel4       zb_sel4        vss    2f
-cw_zb_sel5       zb_sel5        vss    2f
-cw_zb_sel6       zb_sel6        vss    2f
-cw_zb_sel7       zb_sel7        vss    2f
-cw_zb_sel_b0     zb_sel_b0      vss    2f
-cw_zb_sel_b1     zb_sel_b1      vss    2f
-cw_zb_sel_b2     zb_sel_b2      vss    2f
-cw_zb_sel_b3     zb_sel_b3      vss    2f
-cw_zb_sel_b4     zb_sel_b4      vss    2f
-cw_zb_sel_b5     zb_sel_b5      vss    2f
-cw_zb_sel_b6     zb_sel_b6      vss    2f
-cw_zb_sel_b7     zb_sel_b7      vss    2f
-cw_zb_unsel0     zb_unsel0      vss    2f
-cw_zb_unsel1     zb_unsel1      vss    2f
-cw_zb_unsel2     zb_unsel2      vss    2f
-cw_zb_unsel3     zb_unsel3      vss    2f
-cw_zb_unsel4     zb_unsel4      vss    2f
-cw_zb_unsel5     zb_unsel5      vss    2f
-cw_zb_unsel6     zb_unsel6      vss    2f
-cw_zb_unsel7     zb_unsel7      vss    2f
-cw_zb_unsel_b0   zb_unsel_b0    vss    2f
-cw_zb_unsel_b1   zb_unsel_b1    vss    2f
-cw_zb_unsel_b2   zb_unsel_b2    vss    2f
-cw_zb_unsel_b3   zb_unsel_b3    vss    2f
-cw_zb_unsel_b4   zb_unsel_b4    vss    2f
-cw_zb_unsel_b5   zb_unsel_b5    vss    2f
-cw_zb_unsel_b6   zb_unsel_b6    vss    2f
-cw_zb_unsel_b7   zb_unsel_b7    vss    2f
-
 .ends csd_int2

@@ -72,6 +72,6 @@ xs6     rbp    cmc    p2   p2b  vdd vss csd_tgate
 xs7     rtn    senn   p2   p2b  vdd vss csd_tgate
 xs8     rbn    cmc    p2   p2b  vdd vss csd_tgate
 
-* No wire loads here: csd_ota2 is drawn inside csd_int2_core, and the
-* estimated loads of its outputs and cmc stand in csd_int2.
+* No wire loads here: csd_ota2 is drawn inside csd_int2_core, whose
+* extraction carries them.
 .ends csd_ota2

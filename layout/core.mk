@@ -4,13 +4,31 @@
 
 PYTHON_EXE     ?= /opt/eda/bin/python3
 CORE_GDS       := build/gds/csd_int2_core.gds
+CORE_PEX       := build/pex/csd_int2_core.spice
 CORE_SCHEMATIC ?= design/csd_int2_core.spice
 
-.PHONY: core core-gds
+.PHONY: core core-gds core-pex
 
+# core-gds always draws, for the planted layout fault, and the files below
+# are remade only when a source changes, so make test and make signoff can
+# share them in CI.
 core-gds:
 	@mkdir -p $(dir $(CORE_GDS))
 	$(PYTHON_EXE) layout/csd_int2_core.py $(CORE_GDS)
+
+$(CORE_GDS): layout/csd_int2_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/csd_int2_core.py $@
+
+# Couplings under 1 fF go to ground on both of their nets. Magic's full
+# netlist made a 16-cycle modulator run 1.49 times slower than the
+# schematic, this one 1.08 times (design notes).
+$(CORE_PEX): $(CORE_GDS) $(CORE_SCHEMATIC) design/csd_ota2.spice design/csd_tgate.spice tools/lump_couplings.py
+	@mkdir -p $(dir $@)
+	signoff extract signoff/core.toml csd_int2_core
+	python3 tools/lump_couplings.py build/extracted/csd_int2_core.spice $@ vss 1
+
+core-pex: $(CORE_PEX)
 
 core: core-gds
 	@echo "core: csd_int2_core drawn into $(CORE_GDS) by layout/csd_int2_core.py"
