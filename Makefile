@@ -77,11 +77,12 @@ test: dwa-bench core-pex
 	  test "$$(grep -c '^failures = ' $$log)" = 1 && test "$$(grep -c '^unknown_outputs = ' $$log)" = 1 \
 	  && grep -qx 'failures = 0' $$log && grep -qx 'unknown_outputs = 0' $$log \
 	  || { echo "test: the DWA bench counted failures or unknown outputs ($$log)" >&2; exit 1; }
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
+# every configuration runs, and a failure of any fails the target
 signoff: dwa-lib core-pex
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status

@@ -10,9 +10,6 @@ int2_loop: second integrator loop gain in both frozen phases
 .include $ROOT/design/csd_int2.spice
 .include $ROOT/design/csd_quantizer.spice
 
-* reset for the first four cycles of the transient, as after power-up
-.param reset_cycles = 4
-
 xbias   iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
 
 * ============================================================================
@@ -78,10 +75,13 @@ rcmc1   vbn xint1.xota.cmc 1g noisy=0
 
 .control
 
-* With the code frozen, the z^-1 and -z^-2 paths make a double integrator,
-* so a differential error ramps up after release. The CMFB level is taken
-* at cycles 10 and 11, and what is left of A's drift at the end of cycle 11
-* is printed as drift_v.
+* The transient holds reset for its 16 cycles from csd_phases.inc, as the
+* logic does after power-up, because the CMFB converges through reset.
+* After a 4-cycle reset the output common mode was still 33 to 51 mV from
+* Vcm at cycles 10 and 11. With the code frozen, the z^-1 and -z^-2 paths
+* make a double integrator, so a differential error ramps up after release.
+* The CMFB level is taken over the two cycles after release, and what is
+* left of A's drift at their end is printed as drift_v.
 set vgp           = xint2.sump
 set vgn           = xint2.sumn
 set outp          = ap
@@ -89,7 +89,7 @@ set outn          = an
 set cmc           = xint2.cmc
 set transfer      = 1
 set transfer_name = summing
-set cmfb_cycle    = 10
+set cmfb_cycle    = 16
 set points        = ( 0 1 -1 )
 .include $ROOT/benches/csd_loop_control.inc
 

@@ -9,41 +9,36 @@ int2_settle: second integrator step settling into the quantizer load
 .include $ROOT/design/csd_int2.spice
 .include $ROOT/design/csd_quantizer.spice
 
-* phase 1 of the step cycle, and the start of the held phase
-* The measure times in the control block are tied to tsum = 31.25 us.
-.param tsum  = {8*tclk}
-.param thold = {8*tclk + 1u}
+* Reset holds for the 16 cycles of csd_phases.inc, as the logic does after
+* power-up, and is released five cycles ahead of the step cycle, whose
+* phase 1 starts at tsum. After a 3-cycle reset the output common mode was
+* still about 116 mV from Vcm at release, and on the extracted core A drifted
+* by about -0.11 V over the five cycles before the step (design notes).
+.param tsum  = {(reset_cycles + 5)*tclk}
+.param thold = {tsum + 1u}
 
 * ============================================================================
 * Devices under test
 * ============================================================================
 
-* The step copy runs on the real phases. The hold copy is identical and
-* shares every stimulus, but its phase 1 of the step cycle never ends, so its
-* A settles fully and is the reference for the step copy.
+* Each copy runs on the real phases until thold, inside phase 1 of the step
+* cycle, and then holds phase 1, so its A settles fully. Until phase 1 would
+* have fallen, 1.9 us into the step cycle, a copy is the same circuit with
+* the same inputs as one on the real phases, so A at 1.7 us is the step's
+* settled value and A 5 us into phase 1 is its final value, both from the
+* one copy.
 xbias iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
 xint2 x1p x1n vinp vinn ap an ap an
 + sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
-+ vrefp vrefm vcm vcmi vbn vbnc vbp vbpc phi1 phi1d phi2 phi2d reset vdd 0 csd_int2
-xquant ap an vrefp vrefm phi1 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 csd_quantizer
++ vrefp vrefm vcm vcmi vbn vbnc vbp vbpc
++ phi1_hold phi1d_hold phi2_hold phi2d_hold rst vdd 0 csd_int2
+xquant ap an vrefp vrefm phi1_hold t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 csd_quantizer
 
-ihold      vdd iref_hold 1u
-rihold     vdd iref_hold 100meg
-xbias_hold iref_hold vbn_hold vbnc_hold vbp_hold vbpc_hold vcmi_hold vdd 0 csd_bias
-xint2_hold x1p_hold x1n_hold vinp vinn ap_hold an_hold ap_hold an_hold
-+ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
-+ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
-+ vrefp vrefm vcm vcmi_hold vbn_hold vbnc_hold vbp_hold vbpc_hold
-+ phi1_hold phi1d_hold phi2_hold phi2d_hold reset vdd 0 csd_int2
-xquant_hold ap_hold an_hold vrefp vrefm phi1_hold
-+ th0 th1 th2 th3 th4 th5 th6 th7 vdd 0 csd_quantizer
-
-* The swing copies take the same 0.5 V step from A = +0.625 V to the swing
-* end A = +1.125 V (ap at 1.4625 V, an at 0.3375 V), a step copy on the real
-* phases and a hold copy as its reference. One sign is enough: the step
-* drives the top of ap and the bottom of an together, and the other sign is
-* the mirror image of the same devices.
+* The swing copy takes the same 0.5 V step from A = +0.625 V to the swing
+* end A = +1.125 V (ap at 1.4625 V, an at 0.3375 V). One sign is enough: the
+* step drives the top of ap and the bottom of an together, and the other
+* sign is the mirror image of the same devices.
 isw       vdd iref_sw 1u
 risw      vdd iref_sw 100meg
 xbias_sw  iref_sw vbn_sw vbnc_sw vbp_sw vbpc_sw vcmi_sw vdd 0 csd_bias
@@ -51,19 +46,8 @@ xint2_sw  x1p_sw x1n_sw vinp vinn ap_sw an_sw ap_sw an_sw
 + sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
 + vrefp vrefm vcm vcmi_sw vbn_sw vbnc_sw vbp_sw vbpc_sw
-+ phi1 phi1d phi2 phi2d reset vdd 0 csd_int2
-xquant_sw ap_sw an_sw vrefp vrefm phi1 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 vdd 0 csd_quantizer
-
-iswh       vdd iref_swh 1u
-riswh      vdd iref_swh 100meg
-xbias_swh  iref_swh vbn_swh vbnc_swh vbp_swh vbpc_swh vcmi_swh vdd 0 csd_bias
-xint2_swh  x1p_swh x1n_swh vinp vinn ap_swh an_swh ap_swh an_swh
-+ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
-+ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 par
-+ vrefp vrefm vcm vcmi_swh vbn_swh vbnc_swh vbp_swh vbpc_swh
-+ phi1_hold phi1d_hold phi2_hold phi2d_hold reset vdd 0 csd_int2
-xquant_swh ap_swh an_swh vrefp vrefm phi1_hold
-+ tsh0 tsh1 tsh2 tsh3 tsh4 tsh5 tsh6 tsh7 vdd 0 csd_quantizer
++ phi1_hold phi1d_hold phi2_hold phi2d_hold rst vdd 0 csd_int2
+xquant_sw ap_sw an_sw vrefp vrefm phi1_hold ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 vdd 0 csd_quantizer
 
 * ============================================================================
 * Held phases
@@ -83,14 +67,6 @@ rphi2d_hold phi2d_hold_src phi2d_hold 200
 * Stimulus
 * ============================================================================
 
-* Reset is released five cycles ahead of the step, in the gap before
-* phase 1 as the logic does it. Reset shorts the outputs together and the
-* SC CMFB holds their common mode through it; cm_excursion_mv judges it
-* from the release on. The swing copies use the cycles between release and
-* the step to reach A = +0.625 V.
-vreset reset_src 0 pwl(0 {vdd} {tsum - 5*tclk - 20n} {vdd} {tsum - 5*tclk - 18n} 0)
-rreset reset_src reset 200
-
 * x1 steps to +0.5 V during the phase 1 before the step cycle, so the x1
 * array samples it on phase 2 and lifts A by 0.5 V on the next phase 1.
 * Every other branch moves no charge, with X = 0, D(sel0) = D(sel1) = 0 and
@@ -99,10 +75,8 @@ vx1p      x1p_src  0 pwl(0 0.9 {tsum - tclk + 1u} 0.9 {tsum - tclk + 1.002u} 1.1
 vx1n      x1n_src  0 pwl(0 0.9 {tsum - tclk + 1u} 0.9 {tsum - tclk + 1.002u} 0.65)
 rx1p      x1p_src  x1p      1k
 rx1n      x1n_src  x1n      1k
-rx1p_hold x1p_src  x1p_hold 1k
-rx1n_hold x1n_src  x1n_hold 1k
 
-* The swing copies' x1 takes A to +0.625 V and holds it there before the
+* The swing copy's x1 takes A to +0.625 V and holds it there before the
 * step. par is held low, so the -z^-2 arrays move no charge, and with D
 * fixed A[n] = 2 A[n-1] + x1[n-1]: x1 (per cycle, sampled on phase 2) runs
 * +0.625 V, then -0.625 V to hold A, then -0.125 V, which with the z^-1
@@ -117,8 +91,6 @@ vx1n_sw   x1n_sw_src 0 pwl(0 0.9
 + {tsum - tclk + 1u} 1.2125 {tsum - tclk + 1.002u} 0.9625)
 rx1p_sw   x1p_sw_src x1p_sw  1k
 rx1n_sw   x1n_sw_src x1n_sw  1k
-rx1p_swh  x1p_sw_src x1p_swh 1k
-rx1n_swh  x1n_sw_src x1n_swh 1k
 
 vvinp vinp_src 0 dc 0.9
 vvinn vinn_src 0 dc 0.9
@@ -151,19 +123,25 @@ rpar    sel_low  par    1k
 * ============================================================================
 
 .tran 5n {tsum + 5u}
+.csparam tsum = {tsum}
 
 .control
-save ap an ap_hold an_hold ap_sw an_sw ap_swh an_swh vcm
+save ap an ap_sw an_sw vcm
 run
 
-* A_final from the hold copy near 5 us into its phase 1, past settling, so
-* the figure leaves out the static gain error both copies share
+* A before the step, 10 ns ahead of the step cycle; settled at 1.7 us and at
+* the end of phase 1 (1.89 us); final near 5 us into the held phase 1, past
+* settling, so the figure leaves out the static gain error
+let t_before = tsum - 10n
+let t_settle = tsum + 1.7u
+let t_end    = tsum + 1.89u
+let t_final  = tsum + 4.95u
+
 let a_step = v(ap) - v(an)
-let a_held = v(ap_hold) - v(an_hold)
-meas tran a_before find a_step at=31.24u
-meas tran a_settle find a_step at=32.95u
-meas tran a_end    find a_step at=33.14u
-meas tran a_final  find a_held at=36.2u
+meas tran a_before find a_step at=$&t_before
+meas tran a_settle find a_step at=$&t_settle
+meas tran a_end    find a_step at=$&t_end
+meas tran a_final  find a_step at=$&t_final
 
 let step_v    = a_final - a_before
 let error_pct = 100*abs(a_settle - a_final)/0.5
@@ -175,10 +153,9 @@ end
 
 * the same step, ending at the swing end A = +1.125 V
 let s_step = v(ap_sw) - v(an_sw)
-let s_held = v(ap_swh) - v(an_swh)
-meas tran s_before find s_step at=31.24u
-meas tran s_settle find s_step at=32.95u
-meas tran s_final  find s_held at=36.2u
+meas tran s_before find s_step at=$&t_before
+meas tran s_settle find s_step at=$&t_settle
+meas tran s_final  find s_step at=$&t_final
 
 let swing_step_v    = s_final - s_before
 let swing_error_pct = 100*abs(s_settle - s_final)/0.5
@@ -190,22 +167,25 @@ if abs(s_final - 1.125) > 0.05
   echo "Error: the swing-end step ended at A = $&s_final V, not 1.125 V"
 end
 
-* output common mode of the step copies at the end of every phase, 20 ns
-* before it falls, from the first cycle after the release of reset to the
-* end of the run (the edges' switching glitches are left out)
+* output common mode at the end of every phase, 20 ns before it falls, from
+* the first cycle after the release of reset to phase 1 of the step cycle,
+* after which phase 1 is held (the edges' switching glitches are left out)
 let cm_main  = abs((v(ap) + v(an))/2 - v(vcm))
 let cm_swing = abs((v(ap_sw) + v(an_sw))/2 - v(vcm))
 let cm_excursion_mv = 0
-let t_rel = 31.25e-6 - 5*3.90625e-6
+let t_rel = tsum - 5*tclk
 let k = 0
 while k < 6
-  let t_p1 = t_rel + k*3.90625e-6 + 1.88e-6
-  let t_p2 = t_rel + k*3.90625e-6 + 3.83e-6
+  let t_p1 = t_rel + k*tclk + 1.88e-6
   meas tran cm1 find cm_main at=$&t_p1
-  meas tran cm2 find cm_main at=$&t_p2
   meas tran cm3 find cm_swing at=$&t_p1
-  meas tran cm4 find cm_swing at=$&t_p2
-  let cm_excursion_mv = max(cm_excursion_mv, 1e3*max(max(cm1, cm2), max(cm3, cm4)))
+  let cm_excursion_mv = max(cm_excursion_mv, 1e3*max(cm1, cm3))
+  if k < 5
+    let t_p2 = t_rel + k*tclk + 3.83e-6
+    meas tran cm2 find cm_main at=$&t_p2
+    meas tran cm4 find cm_swing at=$&t_p2
+    let cm_excursion_mv = max(cm_excursion_mv, 1e3*max(cm2, cm4))
+  end
   let k = k + 1
 end
 

@@ -8,7 +8,8 @@
 * 4.8 uA tail and 1.6 uA folds. The first cut's 0.337% settling miss at
 * ss_cold came from the eight x1 units' shared minimum switch to Vcm, not
 * from this OTA; with the unit switches the 0.5 V step settles within the
-* 0.1% row at ss_cold (int2_settle, schematic).
+* 0.1% row at ss_cold (int2_settle, schematic), but not on the extracted
+* core, whose output and summing-node wiring doubles the time constant.
 * Open: at the swing ends A = +-1.125 V (ap at 1.46 V, an at 0.34 V) the DC
 * gain falls to about 56, 59 and 46 dB at tt, ss_cold and ff_hot (a DC sweep
 * with an ideal CMFB, schematic) against the 60 dB budget: the NMOS cascode

@@ -115,14 +115,61 @@ With the DC paths from each output plate to its own virtual ground, the I2 loop 
 2.6 Extracted core run time
 ---------------------------
 
-A 16-cycle run of the whole modulator with the extracted core at ss_cold took 403 s of CPU time (466 s of wall time, beside eight other simulations, with every node saved), about 25 s a cycle against about 10 s for the schematic first cut. A 144-cycle run would then take about 60 min, past the modulator bench's 60 minutes and the 25-minute budget. That the extracted core's parasitic capacitors slow each time step is a guess, since the run was not compared with a 16-cycle run of this revision's schematic. The extracted core is therefore not yet in the models configuration, so every modulator and block bench still simulates the core's schematic.
+A first 16-cycle run of the whole modulator with Magic's extraction of the core at ss_cold took 403 s of CPU time beside eight other simulations, about 25 s a cycle, and the core was kept out of the models configuration. Four 16-cycle runs at ss_cold and +0.25 V were then made side by side through signoff sim, one thread each, with ngspice's rusage. They are listed in the table below.
 
-2.7 Mismatch runs
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - Capacitors
+     - Run time
+     - Load time
+     - Factor time
+   * - schematic
+     - none
+     - 172 s
+     - 122 s
+     - 20 s
+   * - Magic's extraction
+     - 8,947
+     - 256 s
+     - 165 s
+     - 46 s
+   * - couplings under 1 fF lumped to ground
+     - 1,925
+     - 187 s
+     - 128 s
+     - 23 s
+   * - couplings under 5 fF lumped to ground
+     - 757
+     - 188 s
+     - 127 s
+     - 24 s
+
+Most of Magic's capacitors are couplings of under 1 fF between two signal or control nets (7,292 of 8,947), and each adds entries off the diagonal of the matrix, so the factor time more than doubles. tools/lump_couplings.py replaces each such coupling by a capacitor of the same value from each of its two nets to vss, which keeps every net's capacitance and leaves 1.08 times the schematic's run time. The 5 fF threshold gained nothing over 1 fF, so 1 fF is used. make core-pex writes that netlist into build/pex, and signoff/coqui_sigma.toml names it as the core's extracted netlist, so every deck that holds csd_int2_core simulates it, and the estimated wire loads of csd_int2 are gone. The core configuration still judges Magic's full extraction.
+
+The extraction puts about 255 fF on sump and 271 fF on sumn, of which about 90 fF and 106 fF go to the substrate, and about 107 fF more on the CMFB node cmc, against the 50 fF switch budget of a virtual ground and the 160 fF node of section 2.2. Both come from the length of the drawn runs. Their effect on settling, margins and the common-mode rows is in sections 2.7, 2.8 and 2.10.
+
+2.7 Virtual grounds beside the DAC plates
+-----------------------------------------
+
+On the first extracted core, int2_branch at tt gave branch gains of +0.2440 (x1), +0.2444 (X), -0.2565 (D), -0.2565 (z^-1 D) and -0.2584 (-z^-2 A, parity 1) for a 0.25 V step, against 1% on the schematic's 0.2496 to 0.2500. Each pair of one array (X and D) is off by the same -6 mV, which is a charge added every cycle, not a ratio error. The channel put every summing node, top plate, output and -z^-2 plate on a track of its own, one empty track apart, so sump ran 2 um beside the plates za_n1 and za_p2 (3.9 fF each) and sumn beside za_p2 and za_n2, and each top plate beside other plates. At mid-scale four of those plates swing between the references every cycle. Three copies of the extraction with classes of coupling moved to ground, each run through int2_branch at tt, separated the cause: with every coupling of a summing node or top plate to a signal net moved, each gain came within 1.1% and the -6 mV went; with only the couplings to left plates moved, the offset went too, and every gain fell by about 5%, since a unit's own fringe to its top plate is part of its capacitance; with only the clock couplings moved, the offset stayed. The fix draws a grounded met3 shield on each empty track of the channel, tied by via3 to the grounded met4 stubs that cross it. int2_branch at tt then gives +0.2499, +0.2501, -0.2519, +0.2515, -0.2519, -0.2537, -0.2516, +0.2505 and +0.2532. The -z^-2 pairs stay about 0.9% high with an offset under 2 mV, and the parity-1 A and parity-0 D gains stay past 1%; their cause is not separated yet. The shields add about 30 fF to ground on each summing node and about 100 fF on each output.
+
+2.8 Second-integrator settling on the extracted core
+----------------------------------------------------
+
+The first runs of int2_settle on the extracted core at tt and ss_cold stopped with "A stepped by 0.39 V, not 0.5 V": A had drifted to -0.112 V (tt) and -0.063 V (ss_cold) over the five cycles between the release of reset and the step, where the z^-1 branch doubles any error each cycle. The bench then held reset for 3 cycles only, and the output common mode left reset about 116 mV from Vcm. The bench now holds the 16-cycle reset of csd_phases.inc, as the logic does. Its step copies were the same circuits as its hold copies until phase 1 would fall, 1.9 us into the step cycle, so the bench keeps only the copies whose phase 1 is held and takes the value at 1.7 us and the final value from each, which keeps its run time near that of the old four copies. On the schematic at ss_cold the new bench gives 0.01156% (the old one 0.0119%). On the extracted core it gives A before the step of -19 mV (tt) and -0.9 mV (ss_cold), a 0.48 V and 0.50 V step, and a settling error of 1.37% (tt) and 1.42% (ss_cold) at 1.7 us, 0.83% and 0.87% at 1.89 us (signoff sim int2_settle, extracted core with shields). Those two figures fit one exponential with a time constant of about 0.4 us against about 0.19 us on the schematic. A copy of the extraction with every coupling moved to ground still gave 1.69% at tt, so the slower settling follows from the extracted capacitance to ground, not from the couplings. The extraction puts about 550 fF on each output (about 300 fF to ground, 37 fF to phi2d_par and about 5 fF to each -z^-2 plate that the output samples) and about 290 fF on each summing node, against none in the schematic, which lowers the feedback factor and adds output load. int2_settling therefore stays open. Shorter output runs, from a floorplan that puts the -z^-2 and z^-1 sampling switches beside the outputs, or more OTA2 current, are the two fixes left to try; neither was run here.
+
+2.9 Mismatch runs
 -----------------
 
-The mismatch rows ran in the clean-clone sign-off run at tt with fixed seeds. The three modulator samples at +0.25 V gave 1.95, 1.95 and 3.91 mV of mean-code error. Their A-equation offsets were 12.5, 2.0 and 15.5 mV, above the 12 mV of the nominal loop_offset_a row, which judges only the nominal run, so the offset budget of OTA2 under mismatch is not yet judged. The I1 loop bench kept every one of 8 samples within 5.5 to 15.4 mV of its operating point, so the DC paths hold a mismatch sample away from the rails. The I2 loop bench gave 24.1 to 33.1 mV, which misses the 20 mV row as its nominal run does (section 2.5). The quantizer's largest threshold error over 8 samples ranged from 15.7 to 50.3 mV.
+The mismatch rows ran at tt with fixed seeds in a whole signoff run of the models configuration on the working tree with the shielded extracted core (build/diag, before the last clean-clone run). The three modulator samples at +0.25 V gave 1.95, 0 and 3.91 mV of mean-code error. Their A-equation offsets were 4.1, 28.6 and 14.8 mV, two above the 12 mV of the nominal loop_offset_a row, which judges only the nominal run, so the offset budget of OTA2 under mismatch is not yet judged. The I1 loop bench kept every one of 8 samples within 5.7 to 14.0 mV of its operating point, so the DC paths hold a mismatch sample away from the rails. The I2 loop bench gave 53.0 to 71.7 mV on the extracted core, which misses the 20 mV row as its nominal run does (section 2.5). The quantizer, which is not in the core, gave its largest threshold error over 8 samples from 15.7 to 50.3 mV, as before.
 
-2.8 Run times
--------------
+2.10 Run times
+--------------
 
-The clean-clone run of .ci/run on 2026-12-23 took 4,143 s (69 min), exit 0, with SIGNOFF OPEN for the models configuration (30 of 46 spec items met, both planted faults caught) and SIGNOFF PASS for the core configuration (its planted layout fault caught) on the 8-core machine, with make test (which holds the 19 min int2_branch run) beside the sign-off. Each whole-modulator run took about 28 to 33 min of wall time, eight simulations at a time on eight cores, so close to its CPU time, against 18 to 23 min for the first cut, which ran four at a time. This revision holds 1,453 MOSFETs against 1,235, and the shares of the larger circuit and of the heavier load in the longer run time were not separated. int2_settle, which simulates four copies of the second integrator, took 25 to 27 min. Both stay inside their 60 bench minutes, but CI is well past its 30 minute aim.
+The clean-clone run of .ci/run on 2026-12-23 with the first cut of the core still simulated from its schematic took 4,143 s (69 min), exit 0, with SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core configuration on the 8-core machine, with make test (which holds the 19 min int2_branch run) beside the sign-off. Each whole-modulator run took about 28 to 33 min of wall time, eight simulations at a time on eight cores, and int2_settle, with four copies of the second integrator, 25 to 27 min.
+
+The next clean-clone run, the first with the extracted core in the models configuration and before the channel shields, took 4,479 s (75 min) and ended SIGNOFF FAIL for the models configuration (spec 25 of 46 met) and 7 failed tests. The make signoff loop stopped at that first failure, so the core configuration did not run; the target now runs every configuration and fails at the end.
+
+In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim.

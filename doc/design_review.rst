@@ -190,3 +190,13 @@ The first cut was read again as netlists, benches and records, and the settling 
      - threatens the CI limit
      - Shared right plates, budgets restated from measured figures, a 16-cycle run timed before a longer deck is adopted.
      - The run times and the CI wall time recorded in the design notes.
+   * - 32
+     - On the first extracted core the channel ran sump and sumn 2 um beside -z^-2 plates that swing between the references every cycle, and each top plate beside other arrays' plates. A charge of about -6 mV of A entered every cycle, and int2_branch missed by up to 3.4%.
+     - misses the branch gains and the loop equations
+     - A grounded met3 shield on each empty channel track between the summing nodes, plates and outputs.
+     - int2_branch at tt on the extracted core, run by tests/test_int2_branch.py; two -z^-2 gains stay past 1% as listed misses.
+   * - 33
+     - int2_settle released a 3-cycle reset, which left the output common mode about 116 mV from Vcm; on the extracted core A drifted by -0.11 V before the step, so the step was 0.39 V and the bench voided its figures.
+     - hides int2_settling on the extracted core
+     - The bench holds the 16-cycle reset of csd_phases.inc, as the logic does, and takes A at 1.7 us and its final value from one copy whose phase 1 is held.
+     - int2_settle at every corner in the sign-off run.

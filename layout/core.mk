@@ -85,10 +85,10 @@ core-bench:
 	  grep -E '^r_on_max_kohm = [-+0-9.]' core_bench.log || { tail -20 core_bench.log >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Picture
+# Picture, committed in doc/ for the datasheet
 # ----------------------------------------------------------------------------
 
-CORE_PNG := build/csd_int2_core.png
+CORE_PNG := doc/csd_int2_core.png
 KIT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 .PHONY: core-png

@@ -343,13 +343,30 @@ def channel(d, y_bottom, ports, quiet):
         track_ends[index] = high
         track_of[net] = index
 
-    # summing nodes, plates and outputs on their own tracks, one track apart
+    # summing nodes, plates and outputs on their own tracks, each between
+    # two grounded shield tracks
+    shield_tracks = []
     for net in sorted(quiet, key=lambda n: spans[n]):
+        shield_tracks.append(len(track_ends))
         track_of[net] = len(track_ends) + 1
         track_ends += [None, None]
+    shield_tracks.append(len(track_ends))
+    track_ends.append(None)
 
     def track_y(net):
         return y_bottom + 0.5 + track_of[net] * TRACK_PITCH
+
+    # shields, tied by via3 to the grounded met4 stubs that cross them
+    low = min(spans[net][0] for net in quiet) - 0.3
+    high = max(spans[net][1] for net in quiet) + 0.3
+    ties = [x for (layer, x), (net, _) in columns.items() if layer == "m4" and net == "vss" and low <= x <= high]
+    if not ties:
+        raise SystemExit("no grounded met4 stub crosses the shield tracks")
+    for index in shield_tracks:
+        y = y_bottom + 0.5 + index * TRACK_PITCH
+        d.box("met3", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        for x in ties:
+            d.square("via3", x, y, 0.1)
 
     for net, (low, high) in spans.items():
         y = track_y(net)

@@ -32,41 +32,41 @@ The diagram below shows the signal path. Every analog block is a hand-written SP
 
 ## 2. Results
 
-The table below lists the specification's rows and the project's own rows with the figures of the `signoff run` that .ci/run made in a clean clone on 2026-12-23 (commit f525eef). "Transistors" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench on the schematic. The core of the second integrator is drawn and extracted, but the models configuration still simulates its schematic, so no row of this table is extracted yet (signoff/pending, row core). The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
+The table below lists the specification's rows and the project's own rows with the figures of a whole `signoff run signoff/coqui_sigma.toml` made on 2026-12-23 on the working tree of this revision, before its clean-clone CI run. "Extracted" is a bench or the whole modulator with the core of the second integrator simulated from its Magic extraction (couplings under 1 fF lumped to ground); every other block is its schematic. "Transistors, extracted core" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench with no drawn block in it. The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless stated) | Kind |
 |---|---|---|---|
 | SQNDR, 0.5 Vpp tone, OSR 64 | >= 72 dB | not built | model |
 | Coupling gain, OSR 64, tt | >= 20 dB | not built | model |
 | First-OTA noise, 1 Hz to 2 kHz, ss_cold at 70 C | <= 20 uVrms | 10.5 uVrms | schematic .noise |
-| Shared OTA phase margin, lowest over both phases and A = 0, +-1.125 V | >= 60 deg | 85.8 / 87.0 / 84.9 deg | schematic (extracted once adopted) |
-| Shared OTA common-mode margin | >= 60 deg | 87.8 / 88.2 / 87.4 deg | schematic |
-| First OTA phase margin, lower phase | >= 60 deg | 71.6 / 72.3 / 70.7 deg | schematic |
-| First OTA common-mode margin | >= 60 deg | 81.9 / 82.0 / 81.9 deg | schematic |
-| Shared-integrator settling, 0.5 V step, 1.7 us, ss_cold | <= 0.1% | 0.0119% | schematic (extracted once adopted) |
-| Mean-code error at +0.25 V | <= 10 mV | 1.95 / 1.95 / 1.95 mV | transistors |
-| Mean-code error at -0.25, 0, +0.25 V, tt | <= 10 mV | 0 / 0 / 1.95 mV | transistors |
-| Mean-code error at +0.25 V, 3 mismatch samples, tt | <= 10 mV | 1.95 / 1.95 / 3.91 mV | transistors |
-| Total power with references, tt | <= 100 uW | 42.2 uW | transistors |
-| Mean-code error at +0.17 V, tt | <= 10 mV | 2.03 mV | transistors |
-| Loop equations, largest miss in a cycle, tt, +0.17 V | <= 25 mV | 3.08 mV | transistors |
-| Loop offsets of x1 and A at +0.25 V | <= 3 mV, <= 12 mV | 0.007, 0.77 / 0.001, 0.63 / 0.028, 0.90 mV | transistors |
-| Peak abs(A) and abs(x1) after release at +0.25 V | <= 1.125 V, <= 0.5 V | 1.21, 0.514 / 1.24, 0.515 / 0.83, 0.275 V (open) | transistors |
-| Output common mode after release, A and x1 | <= 20 mV | 20.3 / 23.7 / 12.5 mV (open) | transistors |
-| Quantizer decisions wrong away from a threshold | 0 | 0 / 0 / 0 | transistors |
-| Switch on-resistance, 0.3 to 1.5 V | <= 20 kOhm | 8.3 / 16.0 / 5.9 kOhm | schematic |
-| Floating-plate droop in one cycle | <= 0.5 mV | 0.092 / 0.083 / 0.207 mV | schematic |
-| OTA2 DC gain at mid-swing, tt, and at A = +-1.125 V | >= 70 dB, >= 60 dB | 72.0; 58.9 / 59.2 / 47.7 dB (open) | schematic |
-| OTA1 DC gain | >= 60 dB | 75.5 / 75.8 / 74.8 dB | schematic |
+| Shared OTA phase margin, lowest over both phases and A = 0, +-1.125 V | >= 60 deg | lowest 87.5 deg (3 values 87.5 to 88.9) | extracted |
+| Shared OTA common-mode margin | >= 60 deg | lowest 88.5 deg (3 values 88.5 to 88.7) | extracted |
+| First OTA phase margin, lower phase | >= 60 deg | lowest 77.6 deg (3 values 77.6 to 78.3) | schematic |
+| First OTA common-mode margin | >= 60 deg | lowest 86.6 deg (3 values 86.6 to 86.7) | schematic |
+| Shared-integrator settling, 0.5 V step, 1.7 us, ss_cold | <= 0.1% | 1.42% (1.37% tt, 1.48% ff_hot; 0.0116% on the schematic) (open) | extracted |
+| Mean-code error at +0.25 V | <= 10 mV | 1.95 / 1.95 / 1.95 mV | transistors, extracted core |
+| Mean-code error at -0.25, 0, +0.25 V, tt | <= 10 mV | 0 / 1.95 / 1.95 mV | transistors, extracted core |
+| Mean-code error at +0.25 V, 3 mismatch samples, tt | <= 10 mV | 1.95 / 0 / 3.91 mV | transistors, extracted core |
+| Total power with references, tt | <= 100 uW | 45.8 uW | transistors, extracted core |
+| Mean-code error at +0.17 V, tt | <= 10 mV | 0.08 mV | transistors, extracted core |
+| Loop equations, largest miss in a cycle, tt, +0.17 V | <= 25 mV | 40.8 mV (open) | transistors, extracted core |
+| Loop offsets of x1 and A at +0.25 V | <= 3 mV, <= 12 mV | 0.22 to 0.64, 1.39 to 2.78 mV over the three corners | transistors, extracted core |
+| Peak abs(A) and abs(x1) after release at +0.25 V | <= 1.125 V, <= 0.5 V | 1.20, 0.491 / 1.32, 0.744 / 1.08, 0.448 V (open) | transistors, extracted core |
+| Output common mode after release, A and x1 | <= 20 mV | 61.8 / 69.6 / 51.7 mV (open) | transistors, extracted core |
+| Quantizer decisions wrong away from a threshold | 0 | 1 / 5 / 0 (open) | transistors, extracted core |
+| Switch on-resistance, 0.3 to 1.5 V | <= 20 kOhm | highest 16.0 kOhm (3 values 5.9 to 16.0) | schematic |
+| Floating-plate droop in one cycle | <= 0.5 mV | highest 0.207 mV (3 values 0.083 to 0.207) | schematic |
+| OTA2 DC gain at mid-swing, tt, and at A = +-1.125 V | >= 70 dB, >= 60 dB | 71.7; 64.1 / 52.4 / 56.0 dB (open) | extracted |
+| OTA1 DC gain | >= 60 dB | lowest 74.8 dB (3 values 74.8 to 75.8) | schematic |
 | OTA1 margin above saturation | >= 100 mV | 87 / 80 / 96 mV (open) | schematic |
-| I1 and I2 loop-bench operating point | <= 20 mV | 6.3, 27.3 / 12.9, 29.3 / 9.1, 21.8 mV (I2 open) | schematic |
-| I2 output common mode after release, int2_settle | <= 20 mV | 123 / 98 / 143 mV (open) | schematic |
-| Shared-integrator settling of a step to A = +1.125 V | <= 0.1% | 0.0012 / 0.014 / 0.0056% | schematic |
-| Quantizer threshold error, and with 8 mismatch samples at tt | <= 50 mV | 15.8 / 15.2 / 20.9 mV; 15.7 to 50.3 mV over 8 samples (open) | schematic |
-| Comparator decision time | <= 10 ns | 1.3 / 2 / 1 ns | schematic |
+| I1 and I2 loop-bench operating point | <= 20 mV | 8.0, 59.2 / 7.0, 62.2 / 19.4, 48.1 mV (I2 open) | schematic (I1), extracted (I2) |
+| I2 output common mode after release, int2_settle | <= 20 mV | 61.3 / 67.2 / 51.2 mV, ff_hot voided by the bench (open) | extracted |
+| Shared-integrator settling of a step to A = +1.125 V | <= 0.1% | 1.32 / 1.49% / voided at ff_hot (open) | extracted |
+| Quantizer threshold error, and with 8 mismatch samples at tt | <= 50 mV | highest 20.9 mV (3 values 15.2 to 20.9); 15.7 to 50.3 mV over 8 samples (open) | schematic |
+| Comparator decision time | <= 10 ns | highest 2 ns (3 values 1 to 2) | schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (4,132 cycles) | Icarus |
 | Logic setup and hold slack, routing | >= 0 ns, 0 | not built | flow |
-| Drawn core: DRC (KLayout, Magic), LVS, reset switch on the extracted core | 0, match, <= 20 kOhm | 0, 628 devices and 171 ports match, 8.2 / 15.8 / 5.9 kOhm | extracted |
+| Drawn core: DRC (KLayout, Magic), LVS, reset switch on the extracted core | 0, match, <= 20 kOhm | 0, match, highest 15.8 kOhm (3 values 5.9 to 15.8); area 0.395 mm2 | extracted (signoff run signoff/core.toml, working tree) |
 
 ## 3. Use
 
@@ -94,4 +94,4 @@ The entry points are listed in the table below. Each prints what it runs.
 
 ## 4. Documents
 
-The review of the plan, with the test or run that covers each finding, is kept in coqui-sigma review, and the design failures met while building, with cause and fix, in coqui-sigma design notes. Both are in doc/.
+The review of the plan, with the test or run that covers each finding, is kept in coqui-sigma review, and the design failures met while building, with cause and fix, in coqui-sigma design notes. Both are in doc/. doc/csd_int2_core.png is the drawn core, made from the built GDS by `make core-png` (layout of this revision).
