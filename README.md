@@ -32,7 +32,7 @@ The diagram below shows the signal path. Every analog block is a hand-written SP
 
 ## 2. Results
 
-The table below lists the specification's rows and the project's own rows with the figures of a whole `signoff run signoff/coqui_sigma.toml` made on 2026-12-23 on the working tree of this revision, before its clean-clone CI run. "Extracted" is a bench or the whole modulator with the core of the second integrator simulated from its Magic extraction (couplings under 1 fF lumped to ground); every other block is its schematic. "Transistors, extracted core" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench with no drawn block in it. The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
+The table below lists the specification's rows and the project's own rows with the figures of a whole `signoff run signoff/coqui_sigma.toml` made on 2026-12-23 on the working tree of commit 26f6db0; the clean-clone CI run of that commit ended with the same verdicts (SIGNOFF OPEN, spec 26 of 46 met, and SIGNOFF PASS for the core). "Extracted" is a bench or the whole modulator with the core of the second integrator simulated from its Magic extraction (couplings under 1 fF lumped to ground); every other block is its schematic. "Transistors, extracted core" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench with no drawn block in it. The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless stated) | Kind |
 |---|---|---|---|
