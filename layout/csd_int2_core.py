@@ -353,18 +353,22 @@ def channel(d, y_bottom, ports, quiet):
     shield_tracks.append(len(track_ends))
     track_ends.append(None)
 
+    def index_y(index):
+        return y_bottom + 0.5 + index * TRACK_PITCH
+
     def track_y(net):
-        return y_bottom + 0.5 + track_of[net] * TRACK_PITCH
+        return index_y(track_of[net])
 
     # shields, tied by via3 to the grounded met4 stubs that cross them
-    low = min(spans[net][0] for net in quiet) - 0.3
-    high = max(spans[net][1] for net in quiet) + 0.3
-    ties = [x for (layer, x), (net, _) in columns.items() if layer == "m4" and net == "vss" and low <= x <= high]
+    shield_low = min(spans[net][0] for net in quiet) - 0.3
+    shield_high = max(spans[net][1] for net in quiet) + 0.3
+    ties = [x for (layer, x), (net, _) in columns.items()
+            if layer == "m4" and net == "vss" and shield_low <= x <= shield_high]
     if not ties:
         raise SystemExit("no grounded met4 stub crosses the shield tracks")
     for index in shield_tracks:
-        y = y_bottom + 0.5 + index * TRACK_PITCH
-        d.box("met3", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        y = index_y(index)
+        d.box("met3", shield_low, y - TRACK_WIDTH / 2, shield_high, y + TRACK_WIDTH / 2)
         for x in ties:
             d.square("via3", x, y, 0.1)
 
