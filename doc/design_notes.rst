@@ -158,7 +158,7 @@ On the first extracted core, int2_branch at tt gave branch gains of +0.2440 (x1)
 2.8 Second-integrator settling on the extracted core
 ----------------------------------------------------
 
-The first runs of int2_settle on the extracted core at tt and ss_cold stopped with "A stepped by 0.39 V, not 0.5 V": A had drifted to -0.112 V (tt) and -0.063 V (ss_cold) over the five cycles between the release of reset and the step, where the z^-1 branch doubles any error each cycle. The bench then held reset for 3 cycles only, and the output common mode left reset about 116 mV from Vcm. The bench now holds the 16-cycle reset of csd_phases.inc, as the logic does. Its step copies were the same circuits as its hold copies until phase 1 would fall, 1.9 us into the step cycle, so the bench keeps only the copies whose phase 1 is held and takes the value at 1.7 us and the final value from each, which keeps its run time near that of the old four copies. On the schematic at ss_cold the new bench gives 0.01156% (the old one 0.0119%). On the extracted core it gives A before the step of -19 mV (tt) and -0.9 mV (ss_cold), a 0.48 V and 0.50 V step, and a settling error of 1.37% (tt) and 1.42% (ss_cold) at 1.7 us, 0.83% and 0.87% at 1.89 us (signoff sim int2_settle, extracted core with shields). Those two figures fit one exponential with a time constant of about 0.4 us against about 0.19 us on the schematic. A copy of the extraction with every coupling moved to ground still gave 1.69% at tt, so the slower settling follows from the extracted capacitance to ground, not from the couplings. The extraction puts about 550 fF on each output (about 300 fF to ground, 37 fF to phi2d_par and about 5 fF to each -z^-2 plate that the output samples) and about 290 fF on each summing node, against none in the schematic, which lowers the feedback factor and adds output load. int2_settling therefore stays open. Shorter output runs, from a floorplan that puts the -z^-2 and z^-1 sampling switches beside the outputs, or more OTA2 current, are the two fixes left to try; neither was run here.
+The first runs of int2_settle on the extracted core at tt and ss_cold stopped with "A stepped by 0.39 V, not 0.5 V": A had drifted to -0.112 V (tt) and -0.063 V (ss_cold) over the five cycles between the release of reset and the step, where the z^-1 branch doubles any error each cycle. The bench then held reset for 3 cycles only, and the output common mode left reset about 116 mV from Vcm. The bench now holds the 16-cycle reset of csd_phases.inc, as the logic does. Its step copies were the same circuits as its hold copies until phase 1 would fall, 1.9 us into the step cycle, so the bench keeps only the copies whose phase 1 is held and takes the value at 1.7 us and the final value from each, which keeps its run time near that of the old four copies. On the schematic at ss_cold the new bench gives 0.01156% (the old one 0.0119%). On the extracted core it gives A before the step of -19 mV (tt) and -0.9 mV (ss_cold), a 0.48 V and 0.50 V step, and a settling error of 1.37% (tt) and 1.42% (ss_cold) at 1.7 us, 0.83% and 0.87% at 1.89 us (signoff sim int2_settle, extracted core with shields). Those two figures fit one exponential with a time constant of about 0.4 us against about 0.19 us on the schematic. A copy of the extraction with every coupling moved to ground still gave 1.69% at tt, so the slower settling follows from the extracted capacitance to ground, not from the couplings. The extraction puts about 550 fF on each output (about 300 fF to ground, 37 fF to phi2d_par and about 5 fF to each -z^-2 plate that the output samples) and about 290 fF on each summing node, against none in the schematic, which lowers the feedback factor and adds output load; which of the two dominates was not separated by a run. int2_settling therefore stays open. Shorter output runs, from a floorplan that puts the -z^-2 and z^-1 sampling switches beside the outputs, or more OTA2 current, are the two fixes left to try; neither was run here.
 
 2.9 Mismatch runs
 -----------------
