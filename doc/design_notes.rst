@@ -158,7 +158,7 @@ On the first extracted core, int2_branch at tt gave branch gains of +0.2440 (x1)
 2.8 Second-integrator settling on the extracted core
 ----------------------------------------------------
 
-The first runs of int2_settle on the extracted core at tt and ss_cold stopped with "A stepped by 0.39 V, not 0.5 V": A had drifted to -0.112 V (tt) and -0.063 V (ss_cold) over the five cycles between the release of reset and the step, where the z^-1 branch doubles any error each cycle. The bench then held reset for 3 cycles only, and the output common mode left reset about 116 mV from Vcm. The bench now holds the 16-cycle reset of csd_phases.inc, as the logic does. Its step copies were the same circuits as its hold copies until phase 1 would fall, 1.9 us into the step cycle, so the bench keeps only the copies whose phase 1 is held and takes the value at 1.7 us and the final value from each, which keeps its run time near that of the old four copies. On the schematic at ss_cold the new bench gives 0.01156% (the old one 0.0119%). On the extracted core it gives A before the step of -19 mV (tt) and -0.9 mV (ss_cold), a 0.48 V and 0.50 V step, and a settling error of 1.37% (tt) and 1.42% (ss_cold) at 1.7 us, 0.83% and 0.87% at 1.89 us (signoff sim int2_settle, extracted core with shields). Those two figures fit one exponential with a time constant of about 0.4 us against about 0.19 us on the schematic. A copy of the extraction with every coupling moved to ground still gave 1.69% at tt, so the slower settling follows from the extracted capacitance to ground, not from the couplings. The extraction puts about 550 fF on each output (about 300 fF to ground, 37 fF to phi2d_par and about 5 fF to each -z^-2 plate that the output samples) and about 290 fF on each summing node, against none in the schematic, which lowers the feedback factor and adds output load; which of the two dominates was not separated by a run. int2_settling therefore stays open. Shorter output runs, from a floorplan that puts the -z^-2 and z^-1 sampling switches beside the outputs, or more OTA2 current, are the two fixes left to try; neither was run here.
+The first runs of int2_settle on the extracted core at tt and ss_cold stopped with "A stepped by 0.39 V, not 0.5 V": A had drifted to -0.112 V (tt) and -0.063 V (ss_cold) over the five cycles between the release of reset and the step, where the z^-1 branch doubles any error each cycle. The bench then held reset for 3 cycles only, and the output common mode left reset about 116 mV from Vcm. The bench now holds the 16-cycle reset of csd_phases.inc, as the logic does. Its step copies were the same circuits as its hold copies until phase 1 would fall, 1.9 us into the step cycle, so the bench keeps only the copies whose phase 1 is held and takes the value at 1.7 us and the final value from each, which keeps its run time near that of the old four copies. On the schematic at ss_cold the new bench gives 0.01156% (the old one 0.0119%). On the extracted core it gives A before the step of -19 mV (tt) and -0.9 mV (ss_cold), a 0.48 V and 0.50 V step, and a settling error of 1.37% (tt) and 1.42% (ss_cold) at 1.7 us, 0.83% and 0.87% at 1.89 us (signoff sim int2_settle, extracted core with shields). Those two figures fit one exponential with a time constant of about 0.4 us against about 0.19 us on the schematic. A copy of the extraction with every coupling moved to ground still gave 1.69% at tt, so the slower settling follows from the extracted capacitance to ground, not from the couplings. The extraction puts about 550 fF on each output (about 300 fF to ground, 37 fF to phi2d_par and about 5 fF to each -z^-2 plate that the output samples) and about 290 fF on each summing node, against none in the schematic, which lowers the feedback factor and adds output load; which of the two dominates was not separated by a run. int2_settling therefore stays open. Shorter output runs, from a floorplan that puts the -z^-2 and z^-1 sampling switches beside the outputs, or more OTA2 current, are the two fixes left to try; section 2.11 tries both.
 
 2.9 Mismatch runs
 -----------------
@@ -173,3 +173,14 @@ The clean-clone run of .ci/run on 2026-12-23 with the first cut of the core stil
 The next clean-clone run, the first with the extracted core in the models configuration and before the channel shields, took 4,479 s (75 min) and ended SIGNOFF FAIL for the models configuration (spec 25 of 46 met) and 7 failed tests. The make signoff loop stopped at that first failure, so the core configuration did not run; the target now runs every configuration and fails at the end.
 
 In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. The clean-clone run of .ci/run on commit 26f6db0, with the shields and this int2_settle, took 4,468 s (74 min), exit 0, on the 8-core machine with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, every failure in signoff/pending, both planted faults caught), SIGNOFF PASS for the core configuration (its planted layout fault caught), and make test with 55 passed and the 2 listed misses. Its spec check took 4,424 s. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim.
+
+2.11 Causes of the slow settling, and a second floorplan not adopted
+--------------------------------------------------------------------
+
+Runs of int2_settle at ss_cold on the schematic, each with one change, separated the causes of section 2.8 (signoff sim on copies of the tree outside the repository). Adding the extraction's capacitance of each output net to ground (about 1 pF a side, ap and fbp together) gave 0.583%; adding its 290 fF on each summing node gave 0.040%; against 0.0116% without either. The output load dominates. With that output load, a 4.0 uA tail with 2.0 uA folds (the same current) gave 1.29%, and 2.4 uA folds with the 4.8 uA tail 0.571%, so the step settles at a rate set by the input pair's gm, not by slewing of the folds.
+
+The extraction showed where the output capacitance comes from. Each of the eight integrating units of a side has its own met4 stub from the grid down the whole channel, between grounded stubs 0.4 um away (fbp: about 390 fF to ground), and ap runs 1,130 um on the highest channel tracks, from the left-half sampling switches to the output cascodes at the far end of the row, on m2 stubs that climb the packed control tracks. A second floorplan was drawn and measured on Magic's extraction before simulation (ap plus fbp, p side): 1,009 fF as landed, 771 fF with ap, an and the CMFB nodes on the lowest channel tracks, 597 fF with one stub per column side of the integrating array, 523 fF with 2 um gaps to the shields of the output tracks, 466 fF with the output cascodes beside the input pair, 418 fF with the integrating array in the middle columns and 375 fF with the CMFB switches, control devices and capacitors beside it. At 523 fF the extracted core gave 0.555% at ss_cold.
+
+The same work found that csd_ota2.spice writes the PMOS sources and tail as single wide devices, while the core draws 9.6 um fingers. A plain ngspice deck at ss_cold with the bias cell's single 48 um diode at 1 uA gave 1.566 uA in one 76.8 um device against 1.703 uA in eight 9.6 um fingers, and 6.21 uA in one 307.2 um device against 6.81 uA in 32 fingers. The drawn OTA therefore runs about 9% above its schematic, and its CMFB control device takes up the difference. LVS matches total widths, so it does not see this.
+
+With the second floorplan, the schematic written as the drawn fingers and a 6.4 uA tail (30 fingers, four sink units a side), int2_settle at ss_cold gave 0.108% with a 0.565 V step, which the bench voids, and an output common mode 100.5 mV from Vcm; int2_loop left the operating point 93 to 101 mV from its target and the swing-end gain at 45.6 dB at ss_cold (64.7 dB at tt and ff_hot); int2_branch at tt missed by up to 2.4% (four gains past 1%); and the whole modulator at tt with +0.25 V missed the loop equations by 139 mV, with 26 wrong decisions, peak abs(A) 1.60 V and 48.3 uW (ff_hot 167 mV, ss_cold 270 mV, tt at 0 V 566 mV). int2_loop put cmc 2 to 13 mV above vbn at each corner (vbn from an ngspice operating point of the bias cell alone), so that offset was not a current imbalance; the extraction showed the CMFB refresh nodes coupling about 3 fF each to a single gate stub of their switches on 46 to 86 fF nodes, and that these kicks set the offset is a guess that no run has separated. The attempt was not adopted, and the landed design stays as in section 2.8. Its sources are kept on the branch wip/floorplan2. The next attempts are CMFB refresh nodes that see both gates of each switch, or larger CMFB capacitors, checked with int2_settle at ss_cold before the floorplan is taken up again, one change a run.

@@ -200,3 +200,13 @@ The first cut was read again as netlists, benches and records, and the settling 
      - hides int2_settling on the extracted core
      - The bench holds the 16-cycle reset of csd_phases.inc, as the logic does, and takes A at 1.7 us and its final value from one copy whose phase 1 is held.
      - int2_settle at every corner in the sign-off run.
+   * - 34
+     - On the extracted core each output carries about 1 pF of wiring (ap and fbp together): one integrating-unit stub per unit down the whole channel beside grounded stubs, and ap on the highest channel tracks across the whole row. Schematic runs with each load added show it dominating the settling.
+     - misses int2_settling on the extracted core
+     - Not adopted yet: a second floorplan cut the load to about 375 fF, but with it the whole modulator missed its loop equations (design notes section 2.11).
+     - Not built; row int2_settling in signoff/pending.
+   * - 35
+     - csd_ota2.spice writes OTA2's PMOS sources and tail as single wide devices while the core draws 9.6 um fingers, which carry about 9% more per um against the bias cell's single diode; LVS matches total widths and does not see it.
+     - the schematic mispredicts the drawn currents and the CMFB control range
+     - Not adopted yet: the schematic written as the drawn fingers, with the finger counts chosen for the currents (design notes section 2.11).
+     - Not built; rows int2_cm_excursion and output_cm_after_reset in signoff/pending.
