@@ -172,7 +172,7 @@ The clean-clone run of .ci/run on 2026-12-23 with the first cut of the core stil
 
 The next clean-clone run, the first with the extracted core in the models configuration and before the channel shields, took 4,479 s (75 min) and ended SIGNOFF FAIL for the models configuration (spec 25 of 46 met) and 7 failed tests. The make signoff loop stopped at that first failure, so the core configuration did not run; the target now runs every configuration and fails at the end.
 
-In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. The clean-clone run of .ci/run on commit 26f6db0, with the shields and this int2_settle, took 4,468 s (74 min), exit 0, on the 8-core machine with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, every failure in signoff/pending, both planted faults caught), SIGNOFF PASS for the core configuration (its planted layout fault caught), and make test with 55 passed and the 2 listed misses. Its spec check took 4,424 s. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim.
+In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. The clean-clone run of .ci/run on commit 26f6db0, with the shields and this int2_settle, took 4,468 s (74 min), exit 0, on the 8-core machine with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, every failure in signoff/pending, both planted faults caught), SIGNOFF PASS for the core configuration (its planted layout fault caught), and make test with 55 passed and the 2 listed misses. Its spec check took 4,424 s. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim. The clean-clone run of .ci/run on commit 1cee734 (the same circuits, notes changed) took 5,883 s (98 min), exit 0, with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, spec check 5,818 s), SIGNOFF PASS for the core configuration, and make test with 55 passed and the 2 listed misses. No other simulations ran beside it, and the cause of the longer time was not separated.
 
 2.11 Causes of the slow settling, and a second floorplan not adopted
 --------------------------------------------------------------------
