@@ -179,8 +179,8 @@ In the whole signoff run of section 2.9 (working tree, two more simulations besi
 
 Runs of int2_settle at ss_cold on the schematic, each with one change, separated the causes of section 2.8 (signoff sim on copies of the tree outside the repository). Adding the extraction's capacitance of each output net to ground (about 1 pF a side, ap and fbp together) gave 0.583%; adding its 290 fF on each summing node gave 0.040%; against 0.0116% without either. The output load dominates. With that output load, a 4.0 uA tail with 2.0 uA folds (the same current) gave 1.29%, and 2.4 uA folds with the 4.8 uA tail 0.571%, so the step settles at a rate set by the input pair's gm, not by slewing of the folds.
 
-The extraction showed where the output capacitance comes from. Each of the eight integrating units of a side has its own met4 stub from the grid down the whole channel, between grounded stubs 0.4 um away (fbp: about 390 fF to ground), and ap runs 1,130 um on the highest channel tracks, from the left-half sampling switches to the output cascodes at the far end of the row, on m2 stubs that climb the packed control tracks. A second floorplan was drawn and measured on Magic's extraction before simulation (ap plus fbp, p side): 1,009 fF as landed, 771 fF with ap, an and the CMFB nodes on the lowest channel tracks, 597 fF with one stub per column side of the integrating array, 523 fF with 2 um gaps to the shields of the output tracks, 466 fF with the output cascodes beside the input pair, 418 fF with the integrating array in the middle columns and 375 fF with the CMFB switches, control devices and capacitors beside it. At 523 fF the extracted core gave 0.555% at ss_cold.
+The extraction showed where the output capacitance comes from. Each of the eight integrating units of a side has its own met4 stub from the grid down the whole channel, between grounded stubs 0.4 um away (fbp: about 390 fF to ground), and ap runs 1,130 um on the highest channel tracks, from the left-half sampling switches to the output cascodes at the far end of the row, on m2 stubs that climb the packed control tracks. A second floorplan was drawn and measured on Magic's extraction before simulation (ap plus fbp, p side): 1,009 fF as landed, 771 fF with ap, an and the CMFB nodes on the lowest channel tracks, 597 fF with one stub per column side of the integrating array, 523 fF with 2 um gaps to the shields of the output tracks, 466 fF with the output cascodes beside the input pair, 418 fF with the integrating array in the middle columns and 375 fF with the CMFB switches, control devices and capacitors beside it. At 523 fF the extracted core gave 0.555% at ss_cold (signoff sim int2_settle, extracted).
 
 The same work found that csd_ota2.spice writes the PMOS sources and tail as single wide devices, while the core draws 9.6 um fingers. A plain ngspice deck at ss_cold with the bias cell's single 48 um diode at 1 uA gave 1.566 uA in one 76.8 um device against 1.703 uA in eight 9.6 um fingers, and 6.21 uA in one 307.2 um device against 6.81 uA in 32 fingers. The drawn OTA therefore runs about 9% above its schematic, and its CMFB control device takes up the difference. LVS matches total widths, so it does not see this.
 
-With the second floorplan, the schematic written as the drawn fingers and a 6.4 uA tail (30 fingers, four sink units a side), int2_settle at ss_cold gave 0.108% with a 0.565 V step, which the bench voids, and an output common mode 100.5 mV from Vcm; int2_loop left the operating point 93 to 101 mV from its target and the swing-end gain at 45.6 dB at ss_cold (64.7 dB at tt and ff_hot); int2_branch at tt missed by up to 2.4% (four gains past 1%); and the whole modulator at tt with +0.25 V missed the loop equations by 139 mV, with 26 wrong decisions, peak abs(A) 1.60 V and 48.3 uW (ff_hot 167 mV, ss_cold 270 mV, tt at 0 V 566 mV). int2_loop put cmc 2 to 13 mV above vbn at each corner (vbn from an ngspice operating point of the bias cell alone), so that offset was not a current imbalance; the extraction showed the CMFB refresh nodes coupling about 3 fF each to a single gate stub of their switches on 46 to 86 fF nodes, and that these kicks set the offset is a guess that no run has separated. The attempt was not adopted, and the landed design stays as in section 2.8. Its sources are kept on the branch wip/floorplan2. The next attempts are CMFB refresh nodes that see both gates of each switch, or larger CMFB capacitors, checked with int2_settle at ss_cold before the floorplan is taken up again, one change a run.
+With the second floorplan, the schematic written as the drawn fingers and a 6.4 uA tail (30 fingers, four sink units a side), a signoff run of the models configuration on that working tree (extracted core, stopped before int2_settle at tt and ff_hot and the mismatch samples ended) and signoff sim int2_branch at tt (extracted) gave these figures: int2_settle at ss_cold gave 0.108% with a 0.565 V step, which the bench voids, and an output common mode 100.5 mV from Vcm; int2_loop left the operating point 93 to 101 mV from its target and the swing-end gain at 45.6 dB at ss_cold (64.7 dB at tt and ff_hot); int2_branch at tt missed by up to 2.4% (four gains past 1%); and the whole modulator at tt with +0.25 V missed the loop equations by 139 mV, with 26 wrong decisions, peak abs(A) 1.60 V and 48.3 uW (ff_hot 167 mV, ss_cold 270 mV, tt at 0 V 566 mV). int2_loop put cmc 2 to 13 mV above vbn at each corner (vbn from an ngspice operating point of the bias cell alone), so that offset was not a current imbalance; the extraction showed the CMFB refresh nodes coupling about 3 fF each to a single gate stub of their switches on 46 to 86 fF nodes, and that these kicks set the offset is a guess that no run has separated. The attempt was not adopted, and the landed design stays as in section 2.8. Its sources are kept on the branch wip/floorplan2. The next attempts are CMFB refresh nodes that see both gates of each switch, or larger CMFB capacitors, checked with int2_settle at ss_cold before the floorplan is taken up again, one change a run.
