@@ -24,7 +24,9 @@ let twindow = $cmfb_cycle*tclk
 let tend = ($cmfb_cycle + 2)*tclk
 set twindow = $&twindow
 set tend = $&tend
-tran 10n $&tstop 0 10n
+* A 30 ns step, the modulator's, gave the same figures as 10 ns in int2_loop
+* at tt in about two thirds of the transient's time.
+tran 30n $&tstop 0 30n
 meas tran vc avg v($cmc) from=$twindow to=$tend
 let out_cm = (v($outp) + v($outn))/2
 meas tran vo avg out_cm from=$twindow to=$tend
@@ -150,6 +152,9 @@ foreach point $points
     let cm_t = (tv*ti - 1)/(tv + ti + 2)
 
     * margins at the last unity crossing
+    * cph unwraps from 1 Hz and can end a full turn high (a 447 degree margin
+    * at tt), which hid that phase from the lowest margin, so each margin is
+    * taken into -180 to 180 degrees
     let dm_mag = mag(dm_t)
     let dm_phase = 180/pi*cph(dm_t)
     let cm_mag = mag(cm_t)
@@ -161,6 +166,7 @@ foreach point $points
       meas ac dm_ugf when dm_mag=1 fall=last
       meas ac dm_crossing find dm_phase at=dm_ugf
       let dm_pm = 180 + dm_crossing
+      let dm_pm = dm_pm - 360*floor((dm_pm + 180)/360)
       let dm_ugf_mhz = dm_ugf/1e6
       echo "dm_pm_{$name}_deg = $&dm_pm"
       echo "dm_ugf_{$name}_mhz = $&dm_ugf_mhz"
@@ -175,6 +181,7 @@ foreach point $points
       meas ac cm_ugf when cm_mag=1 fall=last
       meas ac cm_crossing find cm_phase at=cm_ugf
       let cm_pm = 180 + cm_crossing
+      let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
       let cm_ugf_mhz = cm_ugf/1e6
       echo "cm_pm_{$name}_deg = $&cm_pm"
       echo "cm_ugf_{$name}_mhz = $&cm_ugf_mhz"

@@ -13,12 +13,16 @@ xrtie   iref   vbn    vss  sky130_fd_pr__res_high_po w=0.35 l=10
 * mirrors, 1 uA each
 xnm1    vbp    vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnm2    vbpc   vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm3    vbnc   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=48    l=6    ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpm4    vcmi   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=48    l=6    ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpm3    vbnc   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9.6   l=6    m=5  ad=2.784 as=2.784 pd=19.78 ps=19.78
+xpm4    vcmi   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9.6   l=6    m=5  ad=2.784 as=2.784 pd=19.78 ps=19.78
 
 * PMOS source gate
+* Every PMOS mirror device is made of 9.6 um fingers, as OTA2 is drawn. A
+* 9.6 um finger carries about 8% more per um than one wide device, so a wide
+* diode set the drawn OTA2 about 9% high and its output common mode about
+* 60 mV above Vcm.
 * The diode is cascoded like the OTA sources, so that their drain voltages match.
-xpd     midd   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=48    l=6    ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpd     midd   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9.6   l=6    m=5  ad=2.784 as=2.784 pd=19.78 ps=19.78
 xpdc    vbp    vbpc   midd   vdd  sky130_fd_pr__pfet_01v8   w=32    l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PMOS cascode gate, wide swing

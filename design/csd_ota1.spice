@@ -5,8 +5,11 @@
 .subckt csd_ota1 inp inn outp outn senp senn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=144   l=6    ad=41.76 as=41.76 pd=288.58 ps=288.58
-xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=96    l=2    ad=27.84 as=27.84 pd=192.58 ps=192.58
+* The tail cascode runs at a third of the output cascodes' current per
+* square, so that its lower |Vgs| leaves the tail source about 125 mV above
+* saturation at ss_cold; at their density it had 80 mV.
+xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9.6   l=6    m=15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=288   l=2    ad=83.52 as=83.52 pd=576.58 ps=576.58
 xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -38,10 +41,12 @@ xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.
 xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * PMOS cascodes and sources
+* 72 um as eight 9 um fingers, within about 1% of the bias diode's 9.6 um
+* fingers per um
 xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
-xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=72    l=6    ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9     l=6    m=8  ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9     l=6    m=8  ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * CMFB sense and refresh capacitors, about 130 fF each: cmc carries about
 * 620 fF (2 x 130 fF sense, about 360 fF of gate), so each pair is over a

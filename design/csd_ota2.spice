@@ -5,23 +5,24 @@
 .subckt csd_ota2 inp inn outp outn senp senn cmc vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-* 4.8 uA tail and 1.6 uA folds. The first cut's 0.337% settling miss at
-* ss_cold came from the eight x1 units' shared minimum switch to Vcm, not
-* from this OTA; with the unit switches the 0.5 V step settles within the
-* 0.1% row at ss_cold (int2_settle, schematic), but not on the extracted
-* core, whose output and summing-node wiring doubles the time constant.
+* 4.8 uA tail and 1.6 uA folds. Every device is written as the fingers that
+* csd_int2_core draws, and the bias cell's PMOS diode has the same 9.6 um
+* fingers, so the drawn currents are the schematic's. The 0.5 V step settles
+* within the 0.1% row at ss_cold on the schematic (int2_settle), but not on
+* the extracted core, whose output wiring doubles the time constant.
 * Open: at the swing ends A = +-1.125 V (ap at 1.46 V, an at 0.34 V) the DC
-* gain falls to about 56, 59 and 46 dB at tt, ss_cold and ff_hot (a DC sweep
-* with an ideal CMFB, schematic) against the 60 dB budget: the NMOS cascode
+* gain of the first cut's single wide devices fell to about 56, 59 and 46 dB
+* at tt, ss_cold and ff_hot (a DC sweep with an ideal CMFB, schematic)
+* against the 60 dB budget: the NMOS cascode
 * is left with under 0.1 V above a fold node near 0.26 V, and at ss_cold the
 * PMOS cascode with about 0.09 V. Widening the bias's wide-swing devices
 * (xpca, xnca) lifts the swing-end gain to about 62 dB at tt but costs the
 * mid-swing gain (68 dB against 70) and leaves 57 dB at ff_hot; the sinks
 * run near strong inversion (4/16 at 1 uA), which sets the bottom headroom.
-xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=230.4  l=6    ad=66.816 as=66.816 pd=461.38 ps=461.38
-xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8    w=153.6  l=2    ad=44.544 as=44.544 pd=307.78 ps=307.78
-xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
-xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=48     l=0.8  ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=6    m=24 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=2    m=16 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=6      l=0.8  m=8  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=6      l=0.8  m=8  ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NMOS sinks: three bias units and one small control device a side
 * Units of the bias diode size are repeated, because the narrow-width effect
@@ -41,15 +42,15 @@ xsinkn3 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8    w=4      l=16   ad=
 xcmcp   foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=1.25   l=4    ad=0.363 as=0.363 pd=3.08 ps=3.08
 xcmcn   foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=1.25   l=4    ad=0.363 as=0.363 pd=3.08 ps=3.08
 
-* NMOS cascodes, at the bias diode's density
-xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8    w=25.6   l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
-xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8    w=25.6   l=2    ad=7.424 as=7.424 pd=51.78 ps=51.78
+* NMOS cascodes
+xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=2    m=4  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=2    m=4  ad=1.856 as=1.856 pd=13.38 ps=13.38
 
-* PMOS cascodes and 1.6 uA sources, at the bias diode's density
-xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8    w=51.2   l=2    ad=14.848 as=14.848 pd=102.98 ps=102.98
-xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8    w=51.2   l=2    ad=14.848 as=14.848 pd=102.98 ps=102.98
-xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
-xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=76.8   l=6    ad=22.272 as=22.272 pd=154.18 ps=154.18
+* PMOS cascodes and 1.6 uA sources
+xpcp    outp   vbpc   topp   vdd  sky130_fd_pr__pfet_01v8    w=6.4    l=2    m=8  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8    w=6.4    l=2    m=8  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=6    m=8  ad=2.784 as=2.784 pd=19.78 ps=19.78
+xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=6    m=8  ad=2.784 as=2.784 pd=19.78 ps=19.78
 
 * CMFB sense and refresh capacitors, 50 fF each: cmc carries about 160 fF
 * (2 x 50 fF sense, about 60 fF of gate), so each pair is over a quarter of

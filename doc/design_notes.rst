@@ -172,7 +172,7 @@ The clean-clone run of .ci/run on 2026-12-23 with the first cut of the core stil
 
 The next clean-clone run, the first with the extracted core in the models configuration and before the channel shields, took 4,479 s (75 min) and ended SIGNOFF FAIL for the models configuration (spec 25 of 46 met) and 7 failed tests. The make signoff loop stopped at that first failure, so the core configuration did not run; the target now runs every configuration and fails at the end.
 
-In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. The clean-clone run of .ci/run on commit 26f6db0, with the shields and this int2_settle, took 4,468 s (74 min), exit 0, on the 8-core machine with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, every failure in signoff/pending, both planted faults caught), SIGNOFF PASS for the core configuration (its planted layout fault caught), and make test with 55 passed and the 2 listed misses. Its spec check took 4,424 s. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim. The clean-clone run of .ci/run on commit 1cee734 (the same circuits, notes changed) took 5,883 s (98 min), exit 0, with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, spec check 5,818 s), SIGNOFF PASS for the core configuration, and make test with 55 passed and the 2 listed misses. No other simulations ran beside it, and the cause of the longer time was not separated.
+In the whole signoff run of section 2.9 (working tree, two more simulations beside it), the spec check took 4,363 s (73 min). Each whole-modulator run took 31 to 36 min of wall time, and int2_settle, now two copies over 22 cycles, 23 to 28 min. The clean-clone run of .ci/run on commit 26f6db0, with the shields and this int2_settle, took 4,468 s (74 min), exit 0, on the 8-core machine with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, every failure in signoff/pending, both planted faults caught), SIGNOFF PASS for the core configuration (its planted layout fault caught), and make test with 55 passed and the 2 listed misses. Its spec check took 4,424 s. Every run stays inside its 60 bench minutes, but CI is well past its 30 minute aim. The clean-clone run of .ci/run on commit 1cee734 (the same circuits, notes changed) took 5,883 s (98 min), exit 0, with an empty HOME: SIGNOFF OPEN for the models configuration (spec 26 of 46 met, spec check 5,818 s), SIGNOFF PASS for the core configuration, and make test with 55 passed and the 2 listed misses. No other simulations ran beside it. Its whole-modulator runs took 43 to 46 min of wall time each, against 31 to 36 min in the run of section 2.9 with the same decks, so each simulation ran slower; the cause of that was not separated. The spec check of that run was bound by CPU time: its simulations add up to about 45,700 s, or about 95 min on eight cores, of which the nine whole-modulator runs take about 52%, the 22 loop-bench runs about 30% and int2_settle about 13%. In int2_loop at tt the frozen-phase AC sweeps take about 40% of the bench's time and the CMFB transient the rest.
 
 2.11 Causes of the slow settling, and a second floorplan not adopted
 --------------------------------------------------------------------
@@ -184,3 +184,27 @@ The extraction showed where the output capacitance comes from. Each of the eight
 The same work found that csd_ota2.spice writes the PMOS sources and tail as single wide devices, while the core draws 9.6 um fingers. A plain ngspice deck at ss_cold with the bias cell's single 48 um diode at 1 uA gave 1.566 uA in one 76.8 um device against 1.703 uA in eight 9.6 um fingers, and 6.21 uA in one 307.2 um device against 6.81 uA in 32 fingers. The drawn OTA therefore runs about 9% above its schematic, and its CMFB control device takes up the difference. LVS matches total widths, so it does not see this.
 
 With the second floorplan, the schematic written as the drawn fingers and a 6.4 uA tail (30 fingers, four sink units a side), a signoff run of the models configuration on that working tree (extracted core, stopped before int2_settle at tt and ff_hot and the mismatch samples ended) and signoff sim int2_branch at tt (extracted) gave these figures: int2_settle at ss_cold gave 0.108% with a 0.565 V step, which the bench voids, and an output common mode 100.5 mV from Vcm; int2_loop left the operating point 93 to 101 mV from its target and the swing-end gain at 45.6 dB at ss_cold (64.7 dB at tt and ff_hot); int2_branch at tt missed by up to 2.4% (four gains past 1%); and the whole modulator at tt with +0.25 V missed the loop equations by 139 mV, with 26 wrong decisions, peak abs(A) 1.60 V and 48.3 uW (ff_hot 167 mV, ss_cold 270 mV, tt at 0 V 566 mV). int2_loop put cmc 2 to 13 mV above vbn at each corner (vbn from an ngspice operating point of the bias cell alone), so that offset was not a current imbalance; the extraction showed the CMFB refresh nodes coupling about 3 fF each to a single gate stub of their switches on 46 to 86 fF nodes, and that these kicks set the offset is a guess that no run has separated. The attempt was not adopted, and the landed design stays as in section 2.8. Its sources are kept on the branch wip/floorplan2. The next attempts are CMFB refresh nodes that see both gates of each switch, or larger CMFB capacitors, checked with int2_settle at ss_cold before the floorplan is taken up again, one change a run.
+
+2.12 Finger width of the PMOS mirrors
+-------------------------------------
+
+The bias cell's PMOS diode was one 48 um device, OTA1's sources and tail single wide devices, and the drawn OTA2 9.6 um fingers. In a plain ngspice deck with a 0.6 V drain, a mirror off a diode of five 9.6 um fingers gave 3.02 uA from 15 such fingers, 1.61 uA from eight, 1.52 uA from eight 9 um fingers and 1.39 uA from one 72 um device at tt, while off the single 48 um diode one 72 um device gave 1.50 uA. A finger therefore carries about 8% more per um than a wide device, and only mirrors of one finger width copy their ratio. The drawn OTA2 ran about 9% above its diode, and its CMFB control devices took up the excess with cmc above vbn, which set the output common mode about 60 mV above Vcm.
+
+Two runs of int2_settle at ss_cold on the extracted core, each with one change, separated the cause. With the couplings of the CMFB refresh nodes and cmc to the clock nets moved to ground (nine capacitors, 20 fF in all) the common mode reached 89.6 mV from Vcm against 67.2 mV, so those clock kicks are not the cause, and the guess of section 2.11 is wrong. With the bias diode and mirrors written as five 9.6 um fingers it stayed within 19.4 mV.
+
+The bias cell's PMOS diode and mirrors are now five 9.6 um fingers, OTA1's tail 15 such fingers and its sources eight 9 um fingers (72 um, which 9.6 um does not divide), and csd_ota2.spice is written as the drawn fingers. In the whole signoff run of the models configuration on this tree (build/diag, extracted core) the whole modulator at +0.25 V gave peak abs(A) of 0.84 V (tt), 0.83 V (ss_cold) and 0.82 V (ff_hot) against 1.08 to 1.32 V before, peak abs(x1) at most 0.30 V, and a largest loop-equation miss of 13.1 mV at +0.17 V against 40.8 mV, so peak_a, peak_x1 and loop_equations now meet their rows. int2_loop left OTA2 8.7 mV (tt) and 15.3 mV (ss_cold) from its operating point, against 59.2 and 62.2 mV, but 21.7 mV at ff_hot. Four figures moved the wrong way. The swing-end gain of OTA2 fell to 54.1 dB at tt and 40.7 dB at ff_hot (64.1 and 56.0 dB before), since an at 0.34 V no longer has the extra 60 mV of common mode under it. The common mode of A now sits 23.8 mV (tt) and 43.5 mV (ff_hot) below Vcm at the end of phase 1 while it stays within 10 mV at the end of phase 2, a step between the phases whose cause is not separated. The whole modulator at ff_hot made 7 decisions that differ from the ideal level away from a threshold, and 1 at tt and +0.17 V. int2_settle now sees A drift to -50 mV (tt), -28 mV (ss_cold) and -84 mV (ff_hot) over the five cycles between the release of reset and the step, so it voids its figures at every corner (the voided runs print 1.70 to 1.79% of settling error), and int2_branch at tt moved the gains by -2.3 to +0.4 mV of A, most by about -1.6 mV, which puts dA_input_d and dA_z1_d past 1% and brings dA_z2_d_par0 inside it. Both fit a differential charge added every cycle after release; its source is not separated. In the I1 loop bench OTA1's operating-point error at ss_cold rose from 9.0 mV with the new tail cascode alone (section 2.13) to 16.4 mV, and one of 8 mismatch samples at tt reached 26.5 mV against 20 mV. The change is kept, because the schematic now predicts the drawn currents, and the rows it leaves open are in signoff/pending.
+
+2.13 OTA1 tail headroom
+-----------------------
+
+The OTA1 tail source had 80 mV above saturation at ss_cold against the 100 mV row, because the wide-swing cascode bias that suits the output cascodes also set the tail cascode, which ran at the output cascodes' current per square. The tail cascode is now 288/2 instead of 96/2, a third of that density, and its lower |Vgs| leaves the tail source 124.7 mV (ss_cold), 135.2 mV (tt) and 149.5 mV (ff_hot) above saturation in int1_loop, with margins and DC gain as before.
+
+2.14 Quantizer input pairs
+--------------------------
+
+One attempt was made on quantizer_thresholds_mismatch, whose worst sample at tt puts a threshold 50.3 mV from ideal, about 15 mV of it the nominal error of the outer thresholds. Comparator input pairs of 4/1 instead of 4/0.5, twice the gate area for matching and twice the overdrive, moved the nominal outer thresholds to 25 mV from ideal, and the samples that ran gave up to 45.8 mV (signoff sim quantizer at tt with 8 samples, stopped after six). The outer error grows with the gate area, so it follows the gate charge rather than the pair's linearity, and the attempt was not adopted.
+
+2.15 Margins and transient step of the loop benches
+---------------------------------------------------
+
+The loop benches took each margin as 180 degrees plus the phase at the last unity crossing. The phase is unwrapped from 1 Hz, and in some phases it ended a full turn high, so int2_loop printed 447.4 degrees for the hold phase at tt and chose 88.9 degrees from another phase instead of its true 87.4 degrees. Each margin is now taken into -180 to 180 degrees before the lowest is chosen. No row changed its verdict. The CMFB transient of the loop benches now runs with a 30 ns maximum step instead of 10 ns. In int2_loop at tt, two runs side by side gave the same figures to the printed digits, with 236 s of transient against 372 s and 483 s against 590 s in all.

@@ -194,7 +194,7 @@ The first cut was read again as netlists, benches and records, and the settling 
      - On the first extracted core the channel ran sump and sumn 2 um beside -z^-2 plates that swing between the references every cycle, and each top plate beside other arrays' plates. A charge of about -6 mV of A entered every cycle, and int2_branch missed by up to 3.4%.
      - misses the branch gains and the loop equations
      - A grounded met3 shield on each empty channel track between the summing nodes, plates and outputs.
-     - int2_branch at tt on the extracted core, run by tests/test_int2_branch.py; two -z^-2 gains stay past 1% as listed misses.
+     - int2_branch at tt on the extracted core, run by tests/test_int2_branch.py; three gains (D, z^-1 D and -z^-2 A of parity 1) stay past 1% as listed misses.
    * - 33
      - int2_settle released a 3-cycle reset, which left the output common mode about 116 mV from Vcm; on the extracted core A drifted by -0.11 V before the step, so the step was 0.39 V and the bench voided its figures.
      - hides int2_settling on the extracted core
@@ -208,5 +208,10 @@ The first cut was read again as netlists, benches and records, and the settling 
    * - 35
      - csd_ota2.spice writes OTA2's PMOS sources and tail as single wide devices while the core draws 9.6 um fingers, which carry about 9% more per um against the bias cell's single diode; LVS matches total widths and does not see it.
      - the schematic mispredicts the drawn currents and the CMFB control range
-     - Not adopted yet: the schematic written as the drawn fingers, with the finger counts chosen for the currents (design notes section 2.11).
-     - Not built; rows int2_cm_excursion and output_cm_after_reset in signoff/pending.
+     - The bias cell's PMOS diode and mirrors are five 9.6 um fingers, OTA1's tail 15 such fingers and its sources eight 9 um fingers, and csd_ota2.spice is written as the drawn fingers, so that every PMOS mirror shares one finger width (design notes section 2.12).
+     - int2_settle, int2_loop and the whole modulator on the extracted core in the sign-off run; the output common mode at the end of phase 1 still misses at tt and ff_hot, row output_cm_after_reset in signoff/pending.
+   * - 36
+     - The loop benches took each margin as 180 degrees plus the phase at the last unity crossing, from a phase unwrapped from 1 Hz that ended a full turn high in some phases (447 degrees in the hold phase of int2_loop at tt), so the lowest margin left those phases out.
+     - hides a phase from int1_phase_margin and int2_phase_margin
+     - Each margin is taken into -180 to 180 degrees before the lowest is chosen.
+     - int1_loop and int2_loop at every corner in the sign-off run, each printing the margin of every phase.
