@@ -32,36 +32,37 @@ The diagram below shows the signal path. Every analog block is a hand-written SP
 
 ## 2. Results
 
-The table below lists the specification's rows and the project's own rows with the figures of a whole `signoff run signoff/coqui_sigma.toml` made on 2026-12-23 on the working tree of commit 26f6db0; the clean-clone CI run of that commit ended with the same verdicts (SIGNOFF OPEN, spec 26 of 46 met, and SIGNOFF PASS for the core). "Extracted" is a bench or the whole modulator with the core of the second integrator simulated from its Magic extraction (couplings under 1 fF lumped to ground); every other block is its schematic. "Transistors, extracted core" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench with no drawn block in it. The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
+The table below lists the specification's rows and the project's own rows with the figures of a whole `signoff run signoff/coqui_sigma.toml` made on 2026-12-24 on the working tree of commit c5f2ccf (spec 28 of 46 met, SIGNOFF OPEN); the clean-clone CI run of that commit ended with the same verdicts (SIGNOFF OPEN, spec 28 of 46 met, and SIGNOFF PASS for the core) in 76 min. "Extracted" is a bench or the whole modulator with the core of the second integrator simulated from its Magic extraction (couplings under 1 fF lumped to ground); every other block is its schematic. "Transistors, extracted core" is the whole modulator with every analog block as transistors and the logic in d_cosim. "Schematic" is a block bench with no drawn block in it. The model rows have no figure, because the model is not built. Every open row is listed with its reason in signoff/pending.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot unless stated) | Kind |
 |---|---|---|---|
 | SQNDR, 0.5 Vpp tone, OSR 64 | >= 72 dB | not built | model |
 | Coupling gain, OSR 64, tt | >= 20 dB | not built | model |
-| First-OTA noise, 1 Hz to 2 kHz, ss_cold at 70 C | <= 20 uVrms | 10.5 uVrms | schematic .noise |
-| Shared OTA phase margin, lowest over both phases and A = 0, +-1.125 V | >= 60 deg | lowest 87.5 deg (3 values 87.5 to 88.9) | extracted |
-| Shared OTA common-mode margin | >= 60 deg | lowest 88.5 deg (3 values 88.5 to 88.7) | extracted |
-| First OTA phase margin, lower phase | >= 60 deg | lowest 77.6 deg (3 values 77.6 to 78.3) | schematic |
-| First OTA common-mode margin | >= 60 deg | lowest 86.6 deg (3 values 86.6 to 86.7) | schematic |
-| Shared-integrator settling, 0.5 V step, 1.7 us, ss_cold | <= 0.1% | 1.42% (1.37% tt, 1.48% ff_hot; 0.0116% on the schematic) (open) | extracted |
-| Mean-code error at +0.25 V | <= 10 mV | 1.95 / 1.95 / 1.95 mV | transistors, extracted core |
+| First-OTA noise, 1 Hz to 2 kHz, ss_cold at 70 C | <= 20 uVrms | 10.4 uVrms | schematic .noise |
+| Shared OTA phase margin, lowest over both phases and A = 0, +-1.125 V | >= 60 deg | lowest 87.2 deg (3 values 87.2 to 87.6) | extracted |
+| Shared OTA common-mode margin | >= 60 deg | lowest 88.5 deg (3 values 88.5 to 88.8) | extracted |
+| First OTA phase margin, lower phase | >= 60 deg | lowest 77.5 deg (3 values 77.5 to 78.2) | schematic |
+| First OTA common-mode margin | >= 60 deg | lowest 89.1 deg (3 values 89.1 to 89.3) | schematic |
+| Shared-integrator settling, 0.5 V step, 1.7 us, ss_cold | <= 0.1% | voided by the bench at every corner, A drifts before the step (1.42% before the mirror fingers; 0.0116% on the schematic) (open) | extracted |
+| Mean-code error at +0.25 V | <= 10 mV | 1.95 / 1.95 / 0 mV | transistors, extracted core |
 | Mean-code error at -0.25, 0, +0.25 V, tt | <= 10 mV | 0 / 1.95 / 1.95 mV | transistors, extracted core |
-| Mean-code error at +0.25 V, 3 mismatch samples, tt | <= 10 mV | 1.95 / 0 / 3.91 mV | transistors, extracted core |
-| Total power with references, tt | <= 100 uW | 45.8 uW | transistors, extracted core |
-| Mean-code error at +0.17 V, tt | <= 10 mV | 0.08 mV | transistors, extracted core |
-| Loop equations, largest miss in a cycle, tt, +0.17 V | <= 25 mV | 40.8 mV (open) | transistors, extracted core |
-| Loop offsets of x1 and A at +0.25 V | <= 3 mV, <= 12 mV | 0.22 to 0.64, 1.39 to 2.78 mV over the three corners | transistors, extracted core |
-| Peak abs(A) and abs(x1) after release at +0.25 V | <= 1.125 V, <= 0.5 V | 1.20, 0.491 / 1.32, 0.744 / 1.08, 0.448 V (open) | transistors, extracted core |
-| Output common mode after release, A and x1 | <= 20 mV | 61.8 / 69.6 / 51.7 mV (open) | transistors, extracted core |
-| Quantizer decisions wrong away from a threshold | 0 | 1 / 5 / 0 (open) | transistors, extracted core |
+| Mean-code error at +0.25 V, 3 mismatch samples, tt | <= 10 mV | 1.95 / 1.95 / 1.95 mV | transistors, extracted core |
+| Total power with references, tt | <= 100 uW | 44.9 uW | transistors, extracted core |
+| Mean-code error at +0.17 V, tt | <= 10 mV | 1.88 mV | transistors, extracted core |
+| Loop equations, largest miss in a cycle, tt, +0.17 V | <= 25 mV | 13.1 mV | transistors, extracted core |
+| Loop offsets of x1 and A at +0.25 V | <= 3 mV, <= 12 mV | 0.13 to 0.64, 1.61 to 4.86 mV over the three corners | transistors, extracted core |
+| Peak abs(A) and abs(x1) after release at +0.25 V | <= 1.125 V, <= 0.5 V | 0.843, 0.270 / 0.828, 0.261 / 0.823, 0.296 V | transistors, extracted core |
+| Output common mode after release, A and x1 | <= 20 mV | 23.8 / 19.4 / 43.5 mV (open) | transistors, extracted core |
+| Quantizer decisions wrong away from a threshold, +0.25 V and at tt +0.17 V | 0 | 0 / 0 / 7; 1 (open) | transistors, extracted core |
 | Switch on-resistance, 0.3 to 1.5 V | <= 20 kOhm | highest 16.0 kOhm (3 values 5.9 to 16.0) | schematic |
 | Floating-plate droop in one cycle | <= 0.5 mV | highest 0.207 mV (3 values 0.083 to 0.207) | schematic |
-| OTA2 DC gain at mid-swing, tt, and at A = +-1.125 V | >= 70 dB, >= 60 dB | 71.7; 64.1 / 52.4 / 56.0 dB (open) | extracted |
-| OTA1 DC gain | >= 60 dB | lowest 74.8 dB (3 values 74.8 to 75.8) | schematic |
-| OTA1 margin above saturation | >= 100 mV | 87 / 80 / 96 mV (open) | schematic |
-| I1 and I2 loop-bench operating point | <= 20 mV | 8.0, 59.2 / 7.0, 62.2 / 19.4, 48.1 mV (I2 open) | schematic (I1), extracted (I2) |
-| I2 output common mode after release, int2_settle | <= 20 mV | 61.3 / 67.2 / 51.2 mV, ff_hot voided by the bench (open) | extracted |
-| Shared-integrator settling of a step to A = +1.125 V | <= 0.1% | 1.32 / 1.49% / voided at ff_hot (open) | extracted |
+| OTA2 DC gain at mid-swing, tt, and at A = +-1.125 V | >= 70 dB, >= 60 dB | 71.8; 54.1 / 59.2 / 40.7 dB (open) | extracted |
+| OTA1 DC gain | >= 60 dB | lowest 74.7 dB (3 values 74.7 to 75.7) | schematic |
+| OTA1 margin above saturation | >= 100 mV | 135 / 125 / 150 mV | schematic |
+| I1 and I2 loop-bench operating point | <= 20 mV | 8.8, 8.7 / 16.4, 15.3 / 8.0, 21.7 mV (I2 open) | schematic (I1), extracted (I2) |
+| I1 and I2 loop-bench operating point, 8 mismatch samples at tt | <= 20 mV | 5.9 to 26.5, 7.8 to 34.1 mV (open) | schematic (I1), extracted (I2) |
+| I2 output common mode after release, int2_settle | <= 20 mV | voided by the bench at every corner (open) | extracted |
+| Shared-integrator settling of a step to A = +1.125 V | <= 0.1% | voided by the bench at every corner (open) | extracted |
 | Quantizer threshold error, and with 8 mismatch samples at tt | <= 50 mV | highest 20.9 mV (3 values 15.2 to 20.9); 15.7 to 50.3 mV over 8 samples (open) | schematic |
 | Comparator decision time | <= 10 ns | highest 2 ns (3 values 1 to 2) | schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (4,132 cycles) | Icarus |
