@@ -8,13 +8,14 @@
 * 4.8 uA tail and 1.6 uA folds. Every device is written as the fingers that
 * csd_int2_core draws, and the bias cell's PMOS diode has the same 9.6 um
 * fingers, so the drawn currents are the schematic's. The 0.5 V step settles
-* within the 0.1% row at ss_cold on the schematic (int2_settle), but not on
-* the extracted core, whose output wiring doubles the time constant.
+* to 0.00018% at tt on this schematic (int2_settle), and settled to 0.0116%
+* at ss_cold with the first cut's single wide devices, but not on the
+* extracted core, whose output wiring doubles the time constant.
 * Open: at the swing ends A = +-1.125 V (ap at 1.46 V, an at 0.34 V) the DC
 * gain of the first cut's single wide devices fell to about 56, 59 and 46 dB
 * at tt, ss_cold and ff_hot (a DC sweep with an ideal CMFB, schematic)
-* against the 60 dB budget: the NMOS cascode
-* is left with under 0.1 V above a fold node near 0.26 V, and at ss_cold the
+* against the 60 dB budget: the NMOS cascode is left with under 0.1 V above
+* a fold node near 0.26 V, and at ss_cold the
 * PMOS cascode with about 0.09 V. Widening the bias's wide-swing devices
 * (xpca, xnca) lifts the swing-end gain to about 62 dB at tt but costs the
 * mid-swing gain (68 dB against 70) and leaves 57 dB at ff_hot; the sinks

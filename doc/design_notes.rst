@@ -188,11 +188,11 @@ With the second floorplan, the schematic written as the drawn fingers and a 6.4 
 2.12 Finger width of the PMOS mirrors
 -------------------------------------
 
-The bias cell's PMOS diode was one 48 um device, OTA1's sources and tail single wide devices, and the drawn OTA2 9.6 um fingers. In a plain ngspice deck with a 0.6 V drain, a mirror off a diode of five 9.6 um fingers gave 3.02 uA from 15 such fingers, 1.61 uA from eight, 1.52 uA from eight 9 um fingers and 1.39 uA from one 72 um device at tt, while off the single 48 um diode one 72 um device gave 1.50 uA. A finger therefore carries about 8% more per um than a wide device, and only mirrors of one finger width copy their ratio. The drawn OTA2 ran about 9% above its diode, and its CMFB control devices took up the excess with cmc above vbn, which set the output common mode about 60 mV above Vcm.
+The bias cell's PMOS diode was one 48 um device, OTA1's sources and tail single wide devices, and the drawn OTA2 9.6 um fingers. In a plain ngspice deck with a 0.6 V drain, a mirror off a diode of five 9.6 um fingers gave 3.02 uA from 15 such fingers, 1.61 uA from eight, 1.52 uA from eight 9 um fingers and 1.39 uA from one 72 um device at tt, while off the single 48 um diode one 72 um device gave 1.50 uA. A finger therefore carries about 8% more per um than a wide device, and only mirrors of one finger width copy their ratio. The drawn OTA2 therefore ran about 9% above its diode. That its CMFB control devices took up the excess with cmc above vbn, and so set the output common mode about 60 mV above Vcm, is the expected path; the runs below show the finger width as the cause, but cmc was not printed.
 
 Two runs of int2_settle at ss_cold on the extracted core, each with one change, separated the cause. With the couplings of the CMFB refresh nodes and cmc to the clock nets moved to ground (nine capacitors, 20 fF in all) the common mode reached 89.6 mV from Vcm against 67.2 mV, so those clock kicks are not the cause, and the guess of section 2.11 is wrong. With the bias diode and mirrors written as five 9.6 um fingers it stayed within 19.4 mV.
 
-The bias cell's PMOS diode and mirrors are now five 9.6 um fingers, OTA1's tail 15 such fingers and its sources eight 9 um fingers (72 um, which 9.6 um does not divide), and csd_ota2.spice is written as the drawn fingers. In the whole signoff run of the models configuration on this tree (build/diag, extracted core) the whole modulator at +0.25 V gave peak abs(A) of 0.84 V (tt), 0.83 V (ss_cold) and 0.82 V (ff_hot) against 1.08 to 1.32 V before, peak abs(x1) at most 0.30 V, and a largest loop-equation miss of 13.1 mV at +0.17 V against 40.8 mV, so peak_a, peak_x1 and loop_equations now meet their rows. int2_loop left OTA2 8.7 mV (tt) and 15.3 mV (ss_cold) from its operating point, against 59.2 and 62.2 mV, but 21.7 mV at ff_hot. Four figures moved the wrong way. The swing-end gain of OTA2 fell to 54.1 dB at tt and 40.7 dB at ff_hot (64.1 and 56.0 dB before), since an at 0.34 V no longer has the extra 60 mV of common mode under it. The common mode of A now sits 23.8 mV (tt) and 43.5 mV (ff_hot) below Vcm at the end of phase 1 while it stays within 10 mV at the end of phase 2, a step between the phases whose cause is not separated. The whole modulator at ff_hot made 7 decisions that differ from the ideal level away from a threshold, and 1 at tt and +0.17 V. int2_settle now sees A drift to -50 mV (tt), -28 mV (ss_cold) and -84 mV (ff_hot) over the five cycles between the release of reset and the step, so it voids its figures at every corner (the voided runs print 1.70 to 1.79% of settling error), and int2_branch at tt moved the gains by -2.3 to +0.4 mV of A, most by about -1.6 mV, which puts dA_input_d and dA_z1_d past 1% and brings dA_z2_d_par0 inside it. Both fit a differential charge added every cycle after release; its source is not separated. Magic's extraction of the core shows asymmetries that could add such a charge, none of them tested by a run: 26.7 fF from phi1b to OTA2's fold node foldp against 0.25 fF to foldn, 10.8 fF from the z^-1 plate z1_p5 to foldn against 0.15 fF to foldp, 8.7 fF from vbn to topp against 0.27 fF to topn, and about 5.3 fF from ap to each of the eight -z^-2 plates za_n0 to za_n7 against 0.2 to 0.5 fF from an. Two runs after the clean-clone CI run separated part of it. int2_settle at tt on the schematic of this tree gave A before the step of -0.18 mV, a settling error of 0.00018% and 0.0026% at the swing end, so the drift belongs to the extracted core, not to the circuit. A copy of the layout with foldp, foldn, topp and topn on shielded channel tracks removed the 26.7 fF from phi1b, but int2_settle at tt on its extraction still drifted to -46.9 mV (against -50.3 mV) and int2_branch at tt moved no gain by more than 0.2 mV, so those couplings are not the cause, and that copy was not adopted. The same schematic run put the output common mode 26.2 to 26.7 mV from Vcm at the end of phase 1 and 12.3 to 12.8 mV at the end of phase 2, so the step of the common mode between the phases belongs to the circuit. In the I1 loop bench OTA1's operating-point error at ss_cold rose from 9.0 mV with the new tail cascode alone (section 2.13) to 16.4 mV, and one of 8 mismatch samples at tt reached 26.5 mV against 20 mV. The change is kept, because the schematic now predicts the drawn currents, and the rows it leaves open are in signoff/pending.
+The bias cell's PMOS diode and mirrors are now five 9.6 um fingers, OTA1's tail 15 such fingers and its sources eight 9 um fingers (72 um, which 9.6 um does not divide), and csd_ota2.spice is written as the drawn fingers. In the whole signoff run of the models configuration on this tree (build/diag, extracted core) the whole modulator at +0.25 V gave peak abs(A) of 0.84 V (tt), 0.83 V (ss_cold) and 0.82 V (ff_hot) against 1.08 to 1.32 V before, peak abs(x1) at most 0.30 V, and a largest loop-equation miss of 13.1 mV at +0.17 V against 40.8 mV, so peak_a, peak_x1 and loop_equations now meet their rows. int2_loop left OTA2 8.7 mV (tt) and 15.3 mV (ss_cold) from its operating point, against 59.2 and 62.2 mV, but 21.7 mV at ff_hot. Four figures moved the wrong way. The swing-end gain of OTA2 fell to 54.1 dB at tt and 40.7 dB at ff_hot (64.1 and 56.0 dB before); that an at 0.34 V lost the headroom that the extra 60 mV of common mode gave it is a guess, since the device margins were not printed. The common mode of A now sits 23.8 mV (tt) and 43.5 mV (ff_hot) below Vcm at the end of phase 1 while it stays within 10 mV at the end of phase 2, a step between the phases whose cause is not separated. The whole modulator at ff_hot made 7 decisions that differ from the ideal level away from a threshold, and 1 at tt and +0.17 V. int2_settle now sees A drift to -50 mV (tt), -28 mV (ss_cold) and -84 mV (ff_hot) over the five cycles between the release of reset and the step, so it voids its figures at every corner (the voided runs print 1.70 to 1.79% of settling error), and int2_branch at tt moved the gains by -2.3 to +0.4 mV of A, most by about -1.6 mV, which puts dA_input_d and dA_z1_d past 1% and brings dA_z2_d_par0 inside it. Both fit a differential charge added every cycle after release; its source is not separated. Magic's extraction of the core shows asymmetries that could add such a charge, none of them tested by a run: 26.7 fF from phi1b to OTA2's fold node foldp against 0.25 fF to foldn, 10.8 fF from the z^-1 plate z1_p5 to foldn against 0.15 fF to foldp, 8.7 fF from vbn to topp against 0.27 fF to topn, and about 5.3 fF from ap to each of the eight -z^-2 plates za_n0 to za_n7 against 0.2 to 0.5 fF from an. Two runs after the clean-clone CI run separated part of it. int2_settle at tt on the schematic of this tree gave A before the step of -0.18 mV, a settling error of 0.00018% and 0.0026% at the swing end, so the drift belongs to the extracted core, not to the circuit. A copy of the layout with foldp, foldn, topp and topn on shielded channel tracks removed the 26.7 fF from phi1b, but int2_settle at tt on its extraction still drifted to -46.9 mV (against -50.3 mV) and int2_branch at tt moved no gain by more than 0.2 mV, so those couplings are not the cause, and that copy was not adopted. The same schematic run put the output common mode 26.2 to 26.7 mV from Vcm at the end of phase 1 and 12.3 to 12.8 mV at the end of phase 2, so the step of the common mode between the phases belongs to the circuit. In the I1 loop bench OTA1's operating-point error at ss_cold rose from 9.0 mV with the new tail cascode alone (section 2.13) to 16.4 mV, and one of 8 mismatch samples at tt reached 26.5 mV against 20 mV. The change is kept, because the schematic now predicts the drawn currents, and the rows it leaves open are in signoff/pending.
 
 2.13 OTA1 tail headroom
 -----------------------
@@ -202,7 +202,7 @@ The OTA1 tail source had 80 mV above saturation at ss_cold against the 100 mV ro
 2.14 Quantizer input pairs
 --------------------------
 
-One attempt was made on quantizer_thresholds_mismatch, whose worst sample at tt puts a threshold 50.3 mV from ideal, about 15 mV of it the nominal error of the outer thresholds. Comparator input pairs of 4/1 instead of 4/0.5, twice the gate area for matching and twice the overdrive, moved the nominal outer thresholds to 25 mV from ideal, and the samples that ran gave up to 45.8 mV (signoff sim quantizer at tt with 8 samples, stopped after six). The outer error grows with the gate area, so it follows the gate charge rather than the pair's linearity, and the attempt was not adopted.
+One attempt was made on quantizer_thresholds_mismatch, whose worst sample at tt puts a threshold 50.3 mV from ideal, about 15 mV of it the nominal error of the outer thresholds. Comparator input pairs of 4/1 instead of 4/0.5, twice the gate area for matching and twice the overdrive, moved the nominal outer thresholds to 25 mV from ideal, and the samples that ran gave up to 45.8 mV (signoff sim quantizer at tt with 8 samples, stopped after six). The outer error grew although the overdrive rose, so that it follows the gate charge rather than the pair's linearity is a guess; the attempt changed both and was not adopted.
 
 2.15 Margins and transient step of the loop benches
 ---------------------------------------------------
