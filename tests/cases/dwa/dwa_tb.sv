@@ -2,6 +2,12 @@
 // dwa_tb.sv  self-checking testbench and reset test of dwa
 // ----------------------------------------------------------------------------
 
+// The checks sample this long after each rising edge. A gate-level run sets
+// it beyond the unit delay of the cell models' flops.
+`ifndef DWA_SAMPLE_DELAY
+`define DWA_SAMPLE_DELAY 1
+`endif
+
 module dwa_tb;
 
   localparam int SEED   = 20211;
@@ -47,7 +53,7 @@ module dwa_tb;
 
   // sample just after every rising edge
   always @(posedge clk) begin
-    #1;
+    #(`DWA_SAMPLE_DELAY);
     checked++;
 
     if ($isunknown({sel0, sel1, par, code})) begin
