@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# test_calibrate.py  calibration driver without simulation
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "calibrate"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import calibrate  # noqa: E402
+from calibrate import CalibrationError  # noqa: E402
+
+NOISE_FIGURES = ("op_vgp_v", "op_vgn_v", "op_outp_v", "op_outn_v", "vn_uvrms")
+
+
+# ============================================================================
+# ngspice output
+# ============================================================================
+
+def test_known_log():
+    path = CASES / "ota1_noise.log"
+    figures = calibrate.parse_figures(path.read_text(), NOISE_FIGURES, path)
+    assert figures["vn_uvrms"] == pytest.approx(9.9472181839)
+    assert figures["op_vgp_v"] == pytest.approx(1.3244691241e-05)
+    assert figures["op_outn_v"] == pytest.approx(1.3244690913e-05)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_figure.log", "figure vn_uvrms missing"),
+    ("failed_measure.log", "simulation failed"),
+    ("garbled.log", "figure vn_uvrms garbled"),
+])
+def test_bad_log(case, message):
+    path = CASES / case
+    with pytest.raises(CalibrationError, match=message) as error:
+        calibrate.parse_figures(path.read_text(), NOISE_FIGURES, path)
+    assert case in str(error.value)
+
+
+def test_figure_printed_twice():
+    text = "offset_v = 1e-3\noffset_v = 2e-3\n"
+    with pytest.raises(CalibrationError, match="twice"):
+        calibrate.parse_figures(text, ("offset_v",), "twice.log")
+
+
+def test_sweep_table():
+    table = calibrate.read_table(CASES / "sweep.dat", ("adiff", "sdiff"))
+    assert table["scale"].tolist() == [1.0, 1e3, 1e6]
+    assert table["adiff"][2] == pytest.approx(0.5 - 0.5j)
+    assert table["sdiff"][0] == pytest.approx(-2.5e-4 + 2.5e-10j)
+
+
+def test_table_missing_column():
+    with pytest.raises(CalibrationError, match="sweep.dat: column vdiff missing"):
+        calibrate.read_table(CASES / "sweep.dat", ("vdiff",))
+
+
+def test_table_garbled(tmp_path):
+    path = tmp_path / "broken.dat"
+    path.write_text(" frequency adiff adiff\n 1.0 0.5 x\n")
+    with pytest.raises(CalibrationError, match="broken.dat: data file garbled"):
+        calibrate.read_table(path, ("adiff",))
+
+
+# ============================================================================
+# Conversions
+# ============================================================================
+
+def test_ota_gain():
+    table = calibrate.read_table(CASES / "sweep.dat", ("adiff", "sdiff"))
+    assert calibrate.ota_gain(table["adiff"][0], table["sdiff"][0]) == pytest.approx(4000)
+
+
+def test_signed_gain():
+    assert calibrate.signed_gain(-0.5009 + 0.001j) == pytest.approx(-0.500901, rel=1e-5)
+    assert calibrate.signed_gain(1.0037 - 0.0027j) > 0
+
+
+def test_bandwidth_of_single_pole():
+    freq = np.logspace(0, 9, 91)
+    corner = 388e3
+    response = 1.0038 / (1 + 1j * freq / corner)
+    low = calibrate.value_at(freq, response, 1e3)
+    bandwidth = calibrate.bandwidth_hz(freq, np.abs(response), abs(low))
+    assert bandwidth == pytest.approx(corner, rel=5e-3)
+
+
+def test_bandwidth_missing():
+    freq = np.logspace(0, 3, 31)
+    with pytest.raises(CalibrationError, match="no -3 dB point"):
+        calibrate.bandwidth_hz(freq, np.ones_like(freq), 1.0)
+
+
+def test_dac_unit_gains():
+    gains = np.array([1.002, 0.998, 1.001, 0.999, 1.0, 1.003, 0.997, 1.0005])
+    patterns = [[1] * 8] + [[1 if k == unit else -1 for k in range(8)] for unit in range(8)]
+    responses = [-np.dot(pattern, gains) / 8 for pattern in patterns]
+    assert np.allclose(calibrate.dac_unit_gains(patterns, responses), gains, atol=1e-12)
+
+
+def test_dac_patterns_too_few():
+    with pytest.raises(CalibrationError, match="every unit"):
+        calibrate.dac_unit_gains([[1] * 8, [-1] * 8], [-1.0, 1.0])
+
+
+def test_thresholds_from_record():
+    period = calibrate.clock_period(ROOT)
+    levels = [-1.0 + 0.25 * k for k in range(9)]
+    decisions = calibrate.read_decisions(CASES / "quantizer.dat", period, len(levels) + 1) > 0.85
+    found, spans = calibrate.thresholds(levels, decisions)
+    assert np.allclose(found, calibrate.IDEAL_THRESHOLDS)
+    assert np.allclose(spans, 0.25)
+
+
+def test_thresholds_not_monotonic():
+    levels = [0.10, 0.11, 0.12, 0.13]
+    decisions = [[False], [True], [False], [True]]
+    with pytest.raises(CalibrationError, match="comparator 0"):
+        calibrate.thresholds(levels, decisions)
+
+
+def test_slew_leaves_out_feedthrough():
+    time_s = np.linspace(0, 2e-6, 2001)
+    value = np.clip((time_s - 100e-9) * 1.5e6, 0, 1.0)
+    value[100:103] = -0.03
+    assert calibrate.slew_rate(time_s, value) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_staircase_lines():
+    lines, cycles = calibrate.staircase_lines([-0.1, 0.1], 3.90625e-6)
+    assert cycles == 3
+    text = "\n".join(lines)
+    assert "vap ap_src 0 pwl(" in text and "van an_src 0 pwl(" in text
+    assert "0.000000000e+00 0.850000000" in text
+    assert ".csparam tstop = 1.171875000e-05" in text
+
+
+# ============================================================================
+# Parameter file
+# ============================================================================
+
+def ideal_params():
+    return dict(calibrate.IDEAL, temp_c=0.0, i1_offset_v=-1.25e-4, q_th_3=-0.1241)
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "model_params.txt"
+    params = ideal_params()
+    calibrate.write_params(path, params, "test corner")
+    assert calibrate.read_params(path) == params
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("vref_v")], "key vref_v is missing"),
+    (lambda lines: lines + ["i2_x 1.0"], "key i2_x is repeated"),
+    (lambda lines: lines + ["i3_x 1.0"], "unknown key i3_x"),
+    (lambda lines: [("i1_gain nan" if line.startswith("i1_gain") else line) for line in lines],
+     "nan is not a finite number"),
+    (lambda lines: [("i1_gain 6e3x" if line.startswith("i1_gain") else line) for line in lines],
+     "6e3x is not a finite number"),
+])
+def test_params_bad_file(tmp_path, edit, message):
+    path = tmp_path / "model_params.txt"
+    calibrate.write_params(path, ideal_params(), "test corner")
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(CalibrationError, match=message) as error:
+        calibrate.read_params(path)
+    assert "model_params.txt" in str(error.value)
+
+
+def test_params_write_refuses_gaps(tmp_path):
+    params = ideal_params()
+    del params["c_in1_f"]
+    with pytest.raises(CalibrationError, match="c_in1_f"):
+        calibrate.write_params(tmp_path / "model_params.txt", params, "test corner")
