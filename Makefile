@@ -10,12 +10,14 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := switch quantizer ota1_noise int1_loop int2_loop int2_settle
 MC_BENCHES    := int1_loop int2_loop quantizer
 
-.PHONY: all typ corners crossings mc core model datasheet test signoff setup
+.PHONY: all typ corners crossings mc core model test signoff setup
 
 all: dwa-lib core-pex
 
 include rtl/dwa.mk
 include layout/core.mk
+include model/model.mk
+include doc/datasheet.mk
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,12 +60,19 @@ mc: dwa-lib core-pex
 	$(SIM) modulator --corner tt --at vin=0.25 --samples 3
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Real-number model
 # ----------------------------------------------------------------------------
 
-model datasheet:
-	@echo "$@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# The model bench calibrates the blocks at tt (extracted core) and runs the
+# model with and without the coupling branches.
+MODEL_RUN := build/signoff/coqui_sigma.sim.model/spec/model/tt
+
+model: core-pex model-build
+	@echo "model: calibration at tt, then SQNDR against OSR with and without coupling, real-number model"
+	$(SIM) model --corner tt
+	@test -f $(MODEL_RUN)/sqndr_osr.png && test -f $(MODEL_RUN)/spectrum.png \
+	  || { echo "model: the model bench wrote no plots into $(MODEL_RUN)" >&2; exit 1; }
+	@echo "model: plots in $(MODEL_RUN)/sqndr_osr.png and $(MODEL_RUN)/spectrum.png"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

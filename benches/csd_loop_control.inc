@@ -159,6 +159,18 @@ foreach point $points
     let dm_phase = 180/pi*cph(dm_t)
     let cm_mag = mag(cm_t)
     let cm_phase = 180/pi*cph(cm_t)
+
+    * loop gain of the transfer phase at balance, for the datasheet
+    if $point = 0
+      if $phase = $transfer
+        let magnitude_db = db(dm_t)
+        let phase_deg = dm_phase
+        set wr_singlescale
+        set wr_vecnames
+        wrdata loop_gain.txt magnitude_db phase_deg
+      end
+    end
+
     if vecmax(dm_mag) < 1 or dm_mag[length(dm_mag) - 1] > 1
       echo "differential loop gain of the $name phase has no unity crossing"
       set crossings = 0

@@ -195,6 +195,25 @@ def figures(record, meta):
     return result
 
 
+def cycle_table(record):
+    """x, A, code and x1 of every cycle of the run, reset cycles included."""
+    cycles = np.arange(RESET_CYCLES + MEASURED_CYCLES)
+    return {
+        "cycle": cycles,
+        "x": sampled(record, "x", A_SAMPLE, cycles),
+        "a": sampled(record, "a", A_SAMPLE, cycles),
+        "code": decode(record, cycles),
+        "x1": sampled(record, "x1", X1_SAMPLE, cycles),
+    }
+
+
+def write_cycle_table(path, table):
+    with open(path, "w") as handle:
+        handle.write("cycle x a code x1\n")
+        for cycle, x, a, code, x1 in zip(table["cycle"], table["x"], table["a"], table["code"], table["x1"]):
+            handle.write(f"{cycle:d} {x:.9g} {a:.9g} {code:d} {x1:.9g}\n")
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
