@@ -215,3 +215,78 @@ The first cut was read again as netlists, benches and records, and the settling 
      - hides a phase from int1_phase_margin and int2_phase_margin
      - Each margin is taken into -180 to 180 degrees before the lowest is chosen.
      - int1_loop and int2_loop at every corner in the sign-off run, each printing the margin of every phase.
+
+3. Findings on the drawn core and the model's plan
+==================================================
+
+The drawn core, its extraction figures, the int2_settle bench and the open list were read, one int2_settle run at tt on the extracted core was repeated with its waveforms saved, and the plan for a second drawing, the model's calibration inside the whole-modulator runs and the CI budget was read again with three short checks. Each finding below names its failing case, the fix and the test or run that covers it. The findings that need the core drawn again are covered by that drawing, which is not built yet, and their rows stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The core is drawn as one row of unit columns, 1,400 by 280 um (0.395 mm2), with about 150 control tracks the length of the row. Each output carries about 1 pF of wiring and each summing node about 290 fF, and at tt the extracted core settles as one exponential of about 410 ns, 1.7% at 1.7 us.
+     - blocks int2_settling
+     - A compact block mirrored about one axis, with budgets read from the extraction (200 fF an output, 100 fF a summing node, 0.1 mm2).
+     - The second drawing of the core, not built yet; row int2_settling in signoff/pending.
+   * - 38
+     - The extraction is not symmetric (42 fF from ap into the n-side -z^-2 plates against under 4 fF from an), and the branch gains of int2_branch move by about -1.6 mV of A.
+     - moves the branch gains and the offsets
+     - Mirrored p and n halves, couplings of a switching net to a summing node, top plate or -z^-2 plate within 0.2 fF of its twin's.
+     - The second drawing, not built yet; the listed misses of int2_branch in signoff/pending.
+   * - 39
+     - int2_settle holds the selects and par, so its loop has a pole at z = 2, and the -2.8 mV left by the release of reset doubles every cycle to -50 mV before the step, which voids every figure.
+     - hides int2_settling
+     - The step two cycles after release, with the absolute checks on the step and the swing end kept.
+     - The second drawing's change of int2_settle, not built yet; rows int2_settling and int2_swing_settling in signoff/pending.
+   * - 40
+     - A deck's post step cannot simulate, because the header file is written for command benches only, so a calibration in the whole-modulator post step cannot start.
+     - blocks model_agreement
+     - The whole-modulator bench is a command (tools/modulator_bench.py) that runs the same deck and record and then calibrates and runs the model.
+     - model_agreement at +0.25 V at the three corners in the sign-off run.
+   * - 41
+     - A separate agreement bench and calibration in every modulator run would add about 2.2 CPU-hours and 175 CPU-minutes to a CI run of 76 to 98 minutes.
+     - threatens every landing
+     - Agreement from the whole-modulator runs themselves, calibration only in the four runs whose model figures are judged and run beside the transistors, short fixtures with a known operating point.
+     - The calibration's CPU time and the CI wall time in the design notes, section 3.
+   * - 42
+     - At +0.25 V, an exact DAC level, any working loop codes within about 2 mV, so model_agreement passes an ideal model as well as a calibrated one.
+     - agreement that cannot fail
+     - At +0.17 V at tt the calibrated model's one-cycle prediction of x1 and A from the transistor record must miss less than the ideal equations, and the ideal model's figures are printed beside.
+     - Row model_prediction (modulator.prediction_ratio at most 1).
+   * - 43
+     - The coupling gain rests on the match of z^-1 against -z^-2 a and b to about 0.3%, and a model calibrated from unit capacitors would not show the extracted core's mismatch.
+     - hides a coupling_gain miss
+     - Branch gains from a low-frequency AC of I2 frozen in its summing phase on the extracted core, each array driven through its own switches; z^-1, a and b on one common centroid in the second drawing.
+     - coupling_gain from the calibrated gains (in signoff/pending with its figure); the common centroid in the second drawing, not built yet.
+   * - 44
+     - A twin-difference int2_settle would hide the swing end and double the bench's run time, and a symmetry budget of 1 fF allows more charge a cycle than the first drawing had.
+     - hides int2_swing_settling
+     - The step two cycles after release (finding 39), the symmetry budget stated as charge (finding 38).
+     - As findings 38 and 39.
+   * - 45
+     - OTA2's gain at the swing ends is 54.1, 59.2 and 40.7 dB against 60, with the NMOS cascode near the edge of saturation at an = 0.34 V.
+     - misses int2_swing_gain
+     - The saturation margin of every output-branch device printed at the swing ends first, then wider sinks from a bias leg of their own.
+     - Not built yet; row int2_swing_gain in signoff/pending.
+   * - 46
+     - The output common mode steps between the phases (26.7 mV at the end of phase 1 on the schematic at tt, 43.5 mV at ff_hot extracted), and the ff_hot run makes 7 decisions wrong away from a threshold. Neither cause is separated.
+     - misses output_cm_after_reset and quantizer_decisions
+     - A run that prints the control node, the fold currents and each phase's common-mode charge, then the fix.
+     - Not built yet; both rows in signoff/pending.
+   * - 47
+     - On the extracted core at tt the output common mode steps by about 30 mV between the phases while the CMFB control node moves only 1.1 mV.
+     - misses output_cm_after_reset
+     - Separate the cause (finding 46) before OTA2 is drawn again.
+     - As finding 46.
+   * - 48
+     - The thresholds that the loop sees, bracketed from the CI records, lie up to about 50 mV outside ideal at tt and 90 mV at ff_hot, against at most 20.9 mV on the quantizer bench, which ramps A at Vcm with no phase edges.
+     - the model's thresholds would come from the wrong conditions
+     - The calibration fixture decides with the phase-1 edge beside the latch edge; deciding at the loop's own input common mode is left to the quantizer work of the second drawing.
+     - The calibration's thresholds at every corner (printed by the model benches); the common-mode part in signoff/pending (row quantizer_decisions).
