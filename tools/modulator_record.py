@@ -5,11 +5,13 @@
 """Reads the record and the averages that benches/modulator.spice writes and
 prints the modulator figures as name = value lines."""
 
-import math
 import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spectrum  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing of the bench
@@ -50,34 +52,14 @@ class RecordError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_record(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: record is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: record is empty")
-
-    header = lines[0]
-    missing = [name for name in RECORD_COLUMNS if name not in header]
-    if missing:
-        raise RecordError(f"{path}: record has no column {', '.join(missing)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise RecordError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}: line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(row)
+    try:
+        record = spectrum.read_columns(str(path), RECORD_COLUMNS, None, 0)
+    except spectrum.RecordError as error:
+        raise RecordError(str(error)) from None
+    rows = record["time"]
     if len(rows) < 2:
         raise RecordError(f"{path}: record has no data rows")
 
-    data = np.array(rows)
-    record = {name: data[:, header.index(name)] for name in RECORD_COLUMNS}
     if np.any(np.diff(record["time"]) <= 0):
         raise RecordError(f"{path}: time does not increase")
     end = (RESET_CYCLES + MEASURED_CYCLES - 1) * PERIOD + max(A_SAMPLE, CODE_SAMPLE, X1_SAMPLE)
