@@ -719,3 +719,11 @@ Each note below records a failure met while the real-number model, its calibrati
 :Cause: A 20-cycle run at ss_cold (signoff sim, 193 s of analysis) accepted 9,748 and rejected 2,268 timepoints with 41,834 Newton iterations, and spent 131 s loading the devices and 28 s factoring. Its timepoints, written out for 18 cycles, number about 491 a cycle. About 125 fall in the quiet parts of the phases, held to the 30 ns maximum step, and the rest within 40 ns after the edges (per cycle: about 79 after phi2d falls, 72 after phi1 rises, 66 after phi2 rises, 61 after phi1d falls, 44 after phi1 falls, 29 after phi2 falls and 16 after clk), the smallest step 1.1 ps.
 :Attempt: A maximum step of tclk/32 (122 ns) instead of tclk/128 (30.5 ns), with the record's grid kept at tclk/128. Two full runs at tt and +0.17 V side by side: 61,079 against 73,385 accepted timepoints and 2,037 s against 2,229 s of analysis, but the loop-equation miss moved from 13.1 to 20.6 mV, the decisions wrong away from a threshold from 1 to 2 and the mean code from 0.6875 to 0.6797. Whether that is lost accuracy or the loop's own sensitivity to a small change was not separated, and the change was not adopted.
 :Run: signoff sim of copies of the modulator deck with rusage, at ss_cold (20 cycles) and at tt (144 cycles), beside other simulations.
+
+3.7 Logic library path in the whole-modulator command
+-----------------------------------------------------
+
+:Failure: The first run of the whole-modulator bench as a command, at tt and +0.17 V, simulated for about 25 minutes with no logic. d_cosim reported that it failed to load the library $ROOT/build/dwa/dwa_cosim.so, ngspice went on with the selects undriven, and the sign-off tool voided the run on that message.
+:Cause: The command replaced $ROOT in the deck itself but not in the files that the deck includes, and ngspice does not read $ROOT.
+:Fix: tools/modulator_bench.py writes every project file that the deck includes in place with $ROOT resolved, and fails the run on any instance message in the ngspice log. A 2-cycle run of the written deck then loaded the library, and the rerun at tt and +0.17 V gave the same transistor figures as the deck bench (loop-equation miss 13.1 mV, mean-code error 1.875 mV), with the model's one-cycle prediction missing by 9.9 mV against 14.3 mV for the ideal equations.
+:Run: signoff sim modulator at tt and +0.17 V, and at ff_hot and +0.25 V (model agreement 0 mV, calibration 162 s of CPU beside the transistors).
