@@ -69,7 +69,7 @@ MODEL_RUN := build/signoff/coqui_sigma.sim.model/spec/model/tt
 
 model: core-pex model-build
 	@echo "model: calibration at tt, then SQNDR against OSR with and without coupling, real-number model"
-	$(SIM) model --corner tt
+	$(SIM) model --corner tt --samples 0
 	@test -f $(MODEL_RUN)/sqndr_osr.png && test -f $(MODEL_RUN)/spectrum.png \
 	  || { echo "model: the model bench wrote no plots into $(MODEL_RUN)" >&2; exit 1; }
 	@echo "model: plots in $(MODEL_RUN)/sqndr_osr.png and $(MODEL_RUN)/spectrum.png"

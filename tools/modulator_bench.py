@@ -136,6 +136,8 @@ def main():
         record, meta = run_transistors(folder, header, netlist)
         figures = modulator_record.figures(record, meta)
     except (BenchError, modulator_record.RecordError) as error:
+        if calibration:
+            calibration[0].kill()
         print(f"modulator_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
