@@ -727,3 +727,11 @@ Each note below records a failure met while the real-number model, its calibrati
 :Cause: The command replaced $ROOT in the deck itself but not in the files that the deck includes, and ngspice does not read $ROOT.
 :Fix: tools/modulator_bench.py writes every project file that the deck includes in place with $ROOT resolved, and fails the run on any instance message in the ngspice log. A 2-cycle run of the written deck then loaded the library, and the rerun at tt and +0.17 V gave the same transistor figures as the deck bench (loop-equation miss 13.1 mV, mean-code error 1.875 mV), with the model's one-cycle prediction missing by 9.9 mV against 14.3 mV for the ideal equations.
 :Run: signoff sim modulator at tt and +0.17 V, and at ff_hot and +0.25 V (model agreement 0 mV, calibration 162 s of CPU beside the transistors).
+
+3.8 CI wall time
+----------------
+
+:Failure: The clean-clone run of .ci/run on commit e82786b with an empty HOME took 5,924 s (99 min), exit 0, against the aim of 90 minutes and the limit of 120. Its models configuration ended SIGNOFF OPEN with 37 of 49 spec items met (spec check 5,577 s) and all four planted faults caught (300 s), the core configuration SIGNOFF PASS, and make test beside them 176 passed and the 3 listed misses (1,806 s).
+:Cause: The sign-off tool runs eight simulations at a time in the order of the rows. Eight whole-modulator runs took the first wave, and the ninth (tt at +0.17 V, with its calibration beside it) started only when they ended, about 54 minutes into the run, so two modulator runs back to back set the critical path, as before. The calibrations added to four of the modulator runs and the model benches' own calibrations (about 80 to 160 s of CPU each) ran beside them.
+:Fix: None yet. The whole-modulator run itself must become faster (section 3.6), since the row order and the eight slots are the tool's.
+:Run: .ci/run on a clean clone of e82786b, with no other simulation beside it.

@@ -26,7 +26,7 @@ RUN = "build/signoff/coqui_sigma"
 # of OTA1, so it is tagged by the block that it measures
 DRAWN_CORE_BENCHES = ("int2_loop", "int2_settle", "int2_branch")
 MODEL_BENCHES = ("model", "coupling")
-MODEL_FIGURES = ("modulator.model_error_mv",)
+MODEL_FIGURES = ("modulator.model_error_mv", "modulator.prediction_ratio")
 WHOLE_MODULATOR_BENCH = "modulator"
 LOGIC_KINDS = {"dwa_bench": "RTL, Icarus", "dwa_flow": "routed netlist"}
 
@@ -211,10 +211,10 @@ def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}{unit}"
+        return f"{low:g} to {high:g}{unit}"
     if low is not None:
-        return f">= {number(low)}{unit}"
-    return f"<= {number(high)}{unit}"
+        return f">= {low:g}{unit}"
+    return f"<= {high:g}{unit}"
 
 
 def row_corners(row, config):
