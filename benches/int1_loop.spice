@@ -71,6 +71,9 @@ rsenn   fbn xint1.xota.cmc 1g noisy=0
 * the second OTA is only a load here, so its CMFB node is simply tied to vbn
 rcmc2   vbn xint2.cmc 1g noisy=0
 
+* KLU solver
+.options klu
+
 .control
 set vgp           = xint1.sump
 set vgn           = xint1.sumn

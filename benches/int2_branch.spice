@@ -138,6 +138,10 @@ rsel1_4 sel1_4_src sel1_4 1k
 * ============================================================================
 * Run and figures
 * ============================================================================
+
+* KLU solver
+.options klu
+
 .control
 save ap an
 let tstop = 59*tclk

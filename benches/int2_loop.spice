@@ -73,6 +73,9 @@ rsenn   fbn xint2.cmc 1g noisy=0
 * the first OTA only drives x1 here, so its CMFB node is simply tied to vbn
 rcmc1   vbn xint1.xota.cmc 1g noisy=0
 
+* KLU solver
+.options klu
+
 .control
 
 * The transient holds reset for its 16 cycles from csd_phases.inc, as the

@@ -122,6 +122,9 @@ rpar    sel_low  par    1k
 * Run and figures
 * ============================================================================
 
+* KLU solver
+.options klu
+
 .tran 5n {tsum + 5u}
 .csparam tsum = {tsum}
 

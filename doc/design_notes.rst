@@ -716,9 +716,11 @@ Each note below records a failure met while the real-number model, its calibrati
 ----------------------------
 
 :Failure: A whole-modulator run takes about 23 CPU-minutes alone and 31 to 46 minutes of wall time in CI, and two of them back to back set the CI's critical path.
-:Cause: A 20-cycle run at ss_cold (signoff sim, 193 s of analysis) accepted 9,748 and rejected 2,268 timepoints with 41,834 Newton iterations, and spent 131 s loading the devices and 28 s factoring. Its timepoints, written out for 18 cycles, number about 491 a cycle. About 125 fall in the quiet parts of the phases, held to the 30 ns maximum step, and the rest within 40 ns after the edges (per cycle: about 79 after phi2d falls, 72 after phi1 rises, 66 after phi2 rises, 61 after phi1d falls, 44 after phi1 falls, 29 after phi2 falls and 16 after clk), the smallest step 1.1 ps.
-:Attempt: A maximum step of tclk/32 (122 ns) instead of tclk/128 (30.5 ns), with the record's grid kept at tclk/128. Two full runs at tt and +0.17 V side by side: 61,079 against 73,385 accepted timepoints and 2,037 s against 2,229 s of analysis, but the loop-equation miss moved from 13.1 to 20.6 mV, the decisions wrong away from a threshold from 1 to 2 and the mean code from 0.6875 to 0.6797. Whether that is lost accuracy or the loop's own sensitivity to a small change was not separated, and the change was not adopted.
-:Run: signoff sim of copies of the modulator deck with rusage, at ss_cold (20 cycles) and at tt (144 cycles), beside other simulations.
+:Cause: A 20-cycle run at ss_cold (signoff sim, 193 s of analysis) accepted 9,748 and rejected 2,268 timepoints with 41,834 Newton iterations, and spent 131 s loading the devices and 28 s factoring. Its timepoints, written out for 18 cycles, number about 491 a cycle. About 125 fall in the quiet parts of the phases, held to the 30 ns maximum step, and the rest within 40 ns after the edges (per cycle: about 79 after phi2d falls, 72 after phi1 rises, 66 after phi2 rises, 61 after phi1d falls, 44 after phi1 falls, 29 after phi2 falls and 16 after clk), the smallest step 1.1 ps. A 28-cycle copy at tt and +0.17 V shows what sets the steps: across each 2 ns phase ramp the steps are 20 to 90 ps, each corner of a ramp restarts them at 1 to 20 ps, and the deck holds 1,538 MOSFETs in 8,347 equations. The rejected timepoints are truncation-error rejections, not Newton failures: with itl4 = 40 instead of 10 the copy took the same 60,566 iterations.
+:Attempt: A maximum step of tclk/32 (122 ns) instead of tclk/128 (30.5 ns), with the record's grid kept at tclk/128. Two full runs at tt and +0.17 V side by side: 61,079 against 73,385 accepted timepoints and 2,037 s against 2,229 s of analysis, but the loop-equation miss moved from 13.1 to 20.6 mV, the decisions wrong away from a threshold from 1 to 2 and the mean code from 0.6875 to 0.6797. Not adopted.
+:Attempt: Four 28-cycle copies at tt and +0.17 V side by side, each against a reference copy at reltol = 1e-4 and a maximum step of tclk/512 (869 s of analysis). A and x1 drift apart between copies over the cycles, because A integrates any small difference twice, so each copy is judged on the one-cycle residuals of the loop equations, which the record's figures are made of. The deck as it is (429 s) misses the reference's residuals by at most 0.04 mV. A maximum step of tclk/64 (423 s) misses them by 0.07 mV. Gear integration (539 s) misses them by 0.10 mV. Device bypass (bypass = 1, 376 s, with 13% less load time) misses them by 0.81 mV, twenty times the deck's own error. None was adopted: the first two gain nothing, the third is slower and bypass loses accuracy.
+:Result: The modulator deck is unchanged. Its time is the truncation error of 1,538 devices at the phase edges, which no option tried cuts without losing accuracy. The CI's time was cut in the other benches and in the order of the runs instead (section 3.8).
+:Run: signoff sim of copies of the modulator deck with rusage, at ss_cold (20 cycles) and at tt (144 cycles), beside other simulations; plain ngspice runs of the 28-cycle copies, six at a time.
 
 3.7 Logic library path in the whole-modulator command
 -----------------------------------------------------
@@ -732,6 +734,6 @@ Each note below records a failure met while the real-number model, its calibrati
 ----------------
 
 :Failure: The clean-clone run of .ci/run on commit e82786b with an empty HOME took 5,924 s (99 min), exit 0, against the aim of 90 minutes and the limit of 120. Its models configuration ended SIGNOFF OPEN with 37 of 49 spec items met (spec check 5,577 s) and all four planted faults caught (300 s), the core configuration SIGNOFF PASS, and make test beside them 176 passed and the 3 listed misses (1,806 s).
-:Cause: The sign-off tool runs eight simulations at a time in the order of the rows. Eight whole-modulator runs took the first wave, and the ninth (tt at +0.17 V, with its calibration beside it) started only when they ended, about 54 minutes into the run, so two modulator runs back to back set the critical path, as before. The calibrations added to four of the modulator runs and the model benches' own calibrations (about 80 to 160 s of CPU each) ran beside them.
-:Fix: None yet. The whole-modulator run itself must become faster (section 3.6), since the row order and the eight slots are the tool's.
-:Run: .ci/run on a clean clone of e82786b, with no other simulation beside it.
+:Cause: The sign-off tool starts eight runs at a time, in the order of the rows with the included files' rows first. The run folders' times show all eight slots busy from the second to the 87th minute of the 93-minute spec check, 704 slot-minutes in all: the whole-modulator runs 375, int2_loop 119, int2_settle 93, int1_loop 53, the quantizer 33 and the model benches 27. The run at +0.17 V, which project rows alone need, was started 53 minutes in, after every run of the limits' rows, and ended last, 40 minutes later. int1_loop, int2_loop, int2_settle and int2_branch used ngspice's default Sparse solver on decks of up to two extracted cores.
+:Fix: Those four benches select KLU. Side by side at tt, int2_loop took 269 s against 552 s with Sparse and int1_loop 175 s against 273 s, with the same figures to the printed digits; int2_settle with KLU printed the same figures as in the CI run. The quantizer bench gained nothing (176 s against 173 s) and keeps Sparse. The six rows judged at +0.17 V moved to signoff/include/long_runs.toml, which signoff/coqui_sigma.toml includes ahead of the limits, so that run starts in the first wave.
+:Run: plain ngspice and signoff sim runs of each bench at tt, two to four at a time.
