@@ -734,7 +734,9 @@ Each note below records a failure met while the real-number model, its calibrati
 ----------------
 
 :Failure: The clean-clone run of .ci/run on commit e82786b with an empty HOME took 5,924 s (99 min), exit 0, against the aim of 90 minutes and the limit of 120. Its models configuration ended SIGNOFF OPEN with 37 of 49 spec items met (spec check 5,577 s) and all four planted faults caught (300 s), the core configuration SIGNOFF PASS, and make test beside them 176 passed and the 3 listed misses (1,806 s).
-:Cause: The sign-off tool starts eight runs at a time, in the order of the rows with the included files' rows first. The run folders' times show all eight slots busy from the second to the 87th minute of the 93-minute spec check, 704 slot-minutes in all: the whole-modulator runs 375, int2_loop 119, int2_settle 93, int1_loop 53, the quantizer 33 and the model benches 27. The run at +0.17 V, which project rows alone need, was started 53 minutes in, after every run of the limits' rows, and ended last, 40 minutes later. int1_loop, int2_loop, int2_settle and int2_branch used ngspice's default Sparse solver on decks of up to two extracted cores.
+:Cause: The sign-off tool starts eight runs at a time, in the order of the rows, the limits' rows first. The run folders' times show all eight slots busy from the second to the 87th minute of the 93-minute spec check, 704 slot-minutes in all: the whole-modulator runs 375, int2_loop 119, int2_settle 93, int1_loop 53, the quantizer 33 and the model benches 27. The run at +0.17 V, which project rows alone need, was started 53 minutes in, after every run of the limits' rows, and ended last, 40 minutes later. int1_loop, int2_loop, int2_settle and int2_branch used ngspice's default Sparse solver on decks of up to two extracted cores.
 :Fix: Those four benches select KLU. At tt, int2_loop took 269 s against 552 s with Sparse, the two side by side, int1_loop 175 s against 273 s with two or three other runs beside each, and int2_settle 888 s beside two other runs against 1,586 s alone, each with the same figures to the printed digits; int2_branch took 788 s with KLU and gave the same nine gains as in the CI run. The quantizer bench gained nothing (176 s against 173 s) and keeps Sparse.
 :Attempt: The six rows judged at +0.17 V were moved to a file that signoff/coqui_sigma.toml included ahead of the limits, so that their run would start first. In a toy configuration with no lock the tool started the included file's rows first, but in a clean-clone CI run of this tree it still started every run of the limits' rows before the run at +0.17 V, which had not started 10 minutes in. That run was stopped, and the rows went back where they were.
 :Run: plain ngspice and signoff sim runs of each bench at tt, two to four at a time; the first 10 minutes of .ci/run on a clean clone of commit d6bd287.
+:Result: .ci/run on a clean clone of commit 67a53c9 with an empty HOME, with no other simulation beside it, took 5,379 s (89.7 min), exit 0. The models configuration ended SIGNOFF OPEN with the same 37 of 49 spec items met (spec check 5,049 s) and all four planted faults caught (289 s), the core configuration SIGNOFF PASS, and make test beside them 176 passed and the 3 listed misses (1,077 s against 1,806 s). The runs took 577 slot-minutes against 704: int2_loop 61 against 119, int2_settle 49 against 93 and int1_loop 31 against 53, with the whole-modulator runs at 366 and the quantizer at 37. All eight slots were busy until the 69th minute of the 84-minute spec check. The run at +0.17 V again started last, 50 minutes in, and took 34 minutes, the last 11 of them alone, so it still sets the end of the run and leaves under a minute of the aim.
+
