@@ -719,7 +719,7 @@ Each note below records a failure met while the real-number model, its calibrati
 :Cause: A 20-cycle run at ss_cold (signoff sim, 193 s of analysis) accepted 9,748 and rejected 2,268 timepoints with 41,834 Newton iterations, and spent 131 s loading the devices and 28 s factoring. Its timepoints, written out for 18 cycles, number about 491 a cycle. About 125 fall in the quiet parts of the phases, held to the 30 ns maximum step, and the rest within 40 ns after the edges (per cycle: about 79 after phi2d falls, 72 after phi1 rises, 66 after phi2 rises, 61 after phi1d falls, 44 after phi1 falls, 29 after phi2 falls and 16 after clk), the smallest step 1.1 ps. A 28-cycle copy at tt and +0.17 V shows what sets the steps: across each 2 ns phase ramp the steps are 20 to 90 ps, each corner of a ramp restarts them at 1 to 20 ps, and the deck holds 1,538 MOSFETs in 8,347 equations. The rejected timepoints are truncation-error rejections, not Newton failures: with itl4 = 40 instead of 10 the copy took the same 60,566 iterations.
 :Attempt: A maximum step of tclk/32 (122 ns) instead of tclk/128 (30.5 ns), with the record's grid kept at tclk/128. Two full runs at tt and +0.17 V side by side: 61,079 against 73,385 accepted timepoints and 2,037 s against 2,229 s of analysis, but the loop-equation miss moved from 13.1 to 20.6 mV, the decisions wrong away from a threshold from 1 to 2 and the mean code from 0.6875 to 0.6797. Not adopted.
 :Attempt: Four 28-cycle copies at tt and +0.17 V side by side, each against a reference copy at reltol = 1e-4 and a maximum step of tclk/512 (869 s of analysis). A and x1 drift apart between copies over the cycles, because A integrates any small difference twice, so each copy is judged on the one-cycle residuals of the loop equations, which the record's figures are made of. The deck as it is (429 s) misses the reference's residuals by at most 0.04 mV. A maximum step of tclk/64 (423 s) misses them by 0.07 mV. Gear integration (539 s) misses them by 0.10 mV. Device bypass (bypass = 1, 376 s, with 13% less load time) misses them by 0.81 mV, twenty times the deck's own error. None was adopted: the first two gain nothing, the third is slower and bypass loses accuracy.
-:Result: The modulator deck is unchanged. Its time is the truncation error of 1,538 devices at the phase edges, which no option tried cuts without losing accuracy. The CI's time was cut in the other benches and in the order of the runs instead (section 3.8).
+:Result: The modulator deck is unchanged. Its time is the truncation error of 1,538 devices at the phase edges, which no option tried cuts without losing accuracy. The CI's time was cut in the other benches instead (section 3.8).
 :Run: signoff sim of copies of the modulator deck with rusage, at ss_cold (20 cycles) and at tt (144 cycles), beside other simulations; plain ngspice runs of the 28-cycle copies, six at a time.
 
 3.7 Logic library path in the whole-modulator command

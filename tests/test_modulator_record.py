@@ -18,19 +18,10 @@ VDD = 1.8
 CONFIG = os.path.join(os.path.dirname(__file__), "..", "signoff", "coqui_sigma.toml")
 
 
-def config_rows(path):
-    """Rows of a configuration and of the files it includes."""
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    include = data.get("include", [])
-    rows = {}
-    for name in [include] if isinstance(include, str) else include:
-        rows |= config_rows(os.path.join(os.path.dirname(CONFIG), "..", name))
-    return rows | {row["name"]: row for row in data.get("spec", [])}
-
-
 def row_limit(name):
-    return config_rows(CONFIG)[name]["max"]
+    with open(CONFIG, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    return rows[name]["max"]
 
 
 # ----------------------------------------------------------------------------

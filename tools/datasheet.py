@@ -291,10 +291,9 @@ def characteristics(config, values):
             "figure": figure,
             "status": status_text(row, found, complete),
             "kind": kind_of(row, found, config),
-            "specification": row["source_file"].name.endswith(".limits.toml"),
+            "source_file": row["source_file"],
         })
-    # the specification's rows first, whatever order the files are included in
-    return sorted(table, key=lambda entry: not entry["specification"])
+    return table
 
 
 # ============================================================================
@@ -351,10 +350,10 @@ def characteristics_rst(table, config, run, facts, sources):
     text = banner("datasheet_characteristics.rst", "electrical characteristics, generated", sources, run)
     groups = {}
     for entry in table:
-        groups.setdefault(entry["specification"], []).append(entry)
+        groups.setdefault(entry["source_file"], []).append(entry)
     header = ["Row", "Parameter", "Limit", "Figure", "Status", "Kind"]
-    for specification, entries in groups.items():
-        if specification:
+    for index, (file, entries) in enumerate(groups.items()):
+        if index == 0:
             text += (f"\nThe figures below are those of {run} ({', '.join(facts)}). "
                      f"A figure is the worst value at {corners}, or at the corners that the row names, "
                      "or the worst over the mismatch samples with their range. "
