@@ -13,28 +13,30 @@ xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8   w=288   l=2    ad=83
 xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn    foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* NMOS sinks: per side two bias units, two quarter units on vbn and two
-* quarter units on the CMFB node
+* NMOS sinks: per side two bias units and four quarter units on the CMFB
+* node
 * Units of the bias diode size are repeated, because the narrow-width effect
 * makes a single wider device mirror about 15% high; the quarter unit is
 * 1.25/16, its W set for that effect. A full unit on cmc put about 0.35 pF
 * of gate on the node per side, and a short small device (1.25/4) doubled
 * the OTA1 noise with its flicker noise (21 uV at ss_cold, 70 C). A quarter
-* unit makes about a quarter of a unit's noise; two of them on cmc keep the
-* output common-mode offset of the quarter units' mirror error within
-* about 10 mV over the corners (one gave +15 to -23 mV).
+* unit makes about a quarter of a unit's noise. Two quarter units on cmc
+* let one mismatch sample at tt put the output common mode 20 mV from vcm,
+* since the mirror error of the whole OTA falls on their small gm; four
+* double that gm at the same gate area and noise as two on vbn and two on
+* cmc.
 xsinkp1 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkp2 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkp3 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
-xsinkp4 foldp  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xcmcp1  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xcmcp2  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcp3  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcp4  foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xsinkn1 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn2 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=4     l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn3 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
-xsinkn4 foldn  vbn    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xcmcn1  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 xcmcn2  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcn3  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
+xcmcn4  foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8   w=1.25  l=16   ad=0.363 as=0.363 pd=3.08 ps=3.08
 
 * NMOS cascodes
 xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8   w=12    l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -48,15 +50,16 @@ xpcn    outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8   w=48    l=2    ad=13
 xpsp    topp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9     l=6    m=8  ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpsn    topn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8   w=9     l=6    m=8  ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* CMFB sense and refresh capacitors, about 130 fF each: cmc carries about
-* 620 fF (2 x 130 fF sense, about 360 fF of gate), so each pair is over a
-* quarter of the node and a refresh moves about 260/880 of the error
-xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* CMFB sense and refresh capacitors, about 210 fF each: cmc carries about
+* 1.14 pF (2 x 210 fF sense, about 720 fF of gate of the eight quarter
+* units), so each pair is over a quarter of the node and a refresh moves
+* about 420/1560 of the error
+xcsp    senp   cmc    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcsn    senn   cmc    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB refresh capacitors
-xcrp    rtp    rbp    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcrn    rtn    rbn    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcrp    rtp    rbp    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrn    rtn    rbn    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * refresh on p1
 xs1     rtp    vcm    p1   p1b  vdd vss csd_tgate
