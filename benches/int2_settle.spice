@@ -9,12 +9,13 @@ int2_settle: second integrator step settling into the quantizer load
 .include $ROOT/design/csd_int2.spice
 .include $ROOT/design/csd_quantizer.spice
 
-* Reset holds for the 16 cycles of csd_phases.inc, as the logic does after
-* power-up, and is released five cycles ahead of the step cycle, whose
-* phase 1 starts at tsum. After a 3-cycle reset the output common mode was
-* still about 116 mV from Vcm at release, and on the extracted core A drifted
-* by about -0.11 V over the five cycles before the step (design notes).
-.param tsum  = {(reset_cycles + 5)*tclk}
+* Reset holds for the 16 cycles of csd_phases.inc and is released two cycles
+* ahead of the step cycle, whose phase 1 starts at tsum. With par low and the
+* selects fixed, A[n] = 2 A[n-1] + x1[n-1] - D, so any charge left by the
+* release doubles every cycle: on the first extracted core at tt, -2.8 mV at
+* release had grown to -50 mV after five cycles. The 16-cycle reset already
+* brings the output common mode to Vcm, so two cycles are enough.
+.param tsum  = {(reset_cycles + 2)*tclk}
 .param thold = {tsum + 1u}
 
 * ============================================================================
@@ -80,7 +81,9 @@ rx1n      x1n_src  x1n      1k
 * step. par is held low, so the -z^-2 arrays move no charge, and with D
 * fixed A[n] = 2 A[n-1] + x1[n-1]: x1 (per cycle, sampled on phase 2) runs
 * +0.625 V, then -0.625 V to hold A, then -0.125 V, which with the z^-1
-* branch's +0.625 V steps A by 0.5 V to +1.125 V.
+* branch's +0.625 V steps A by 0.5 V to +1.125 V. The first of these x1
+* values is sampled in the last cycle of reset, which leaves the sampling
+* branches alone, and moves A in the first phase 1 after the release.
 vx1p_sw   x1p_sw_src 0 pwl(0 0.9
 + {tsum - 3*tclk + 1u} 0.9 {tsum - 3*tclk + 1.002u} 1.2125
 + {tsum - 2*tclk + 1u} 1.2125 {tsum - 2*tclk + 1.002u} 0.5875
@@ -176,14 +179,14 @@ end
 let cm_main  = abs((v(ap) + v(an))/2 - v(vcm))
 let cm_swing = abs((v(ap_sw) + v(an_sw))/2 - v(vcm))
 let cm_excursion_mv = 0
-let t_rel = tsum - 5*tclk
+let t_rel = tsum - 2*tclk
 let k = 0
-while k < 6
+while k < 3
   let t_p1 = t_rel + k*tclk + 1.88e-6
   meas tran cm1 find cm_main at=$&t_p1
   meas tran cm3 find cm_swing at=$&t_p1
   let cm_excursion_mv = max(cm_excursion_mv, 1e3*max(cm1, cm3))
-  if k < 5
+  if k < 2
     let t_p2 = t_rel + k*tclk + 3.83e-6
     meas tran cm2 find cm_main at=$&t_p2
     meas tran cm4 find cm_swing at=$&t_p2
