@@ -124,6 +124,42 @@ def test_thresholds_not_monotonic():
         calibrate.thresholds(levels, decisions)
 
 
+def test_branch_match_known_answer():
+    # the first drawing's gains at tt: b 0.17% above z^-1 and a
+    params = {"i2_z1": 1.0038, "i2_za": 1.0039, "i2_zb": 1.0056}
+    assert calibrate.branch_match_pct(params) == pytest.approx(100 * (1.0056 / 1.0038 - 1))
+    assert calibrate.branch_match_pct(params) == pytest.approx(0.1793, abs=1e-4)
+
+
+@pytest.mark.parametrize("high", ["i2_z1", "i2_za", "i2_zb"])
+def test_branch_match_takes_any_branch(high):
+    params = {"i2_z1": 0.25, "i2_za": 0.25, "i2_zb": 0.25}
+    params[high] = 0.25 * 1.005
+    assert calibrate.branch_match_pct(params) == pytest.approx(0.5)
+    params[high] = 0.25 / 1.005
+    assert calibrate.branch_match_pct(params) == pytest.approx(0.5)
+
+
+def test_branch_match_equal_gains():
+    assert calibrate.branch_match_pct({"i2_z1": 1.0, "i2_za": 1.0, "i2_zb": 1.0}) == 0.0
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -1.0, float("nan")])
+def test_branch_match_refuses_a_bad_gain(value):
+    params = {"i2_z1": 1.0, "i2_za": 1.0, "i2_zb": value}
+    if value is None:
+        del params["i2_zb"]
+    with pytest.raises(CalibrationError, match="i2_zb"):
+        calibrate.branch_match_pct(params)
+
+
+def test_branch_match_from_a_parameter_file(tmp_path):
+    path = tmp_path / "model_params.txt"
+    params = dict(ideal_params(), i2_z1=1.0038, i2_za=1.0039, i2_zb=1.0056)
+    calibrate.write_params(path, params, "test corner")
+    assert calibrate.branch_match_pct(calibrate.read_params(path)) == pytest.approx(0.1793, abs=1e-4)
+
+
 def test_slew_leaves_out_feedthrough():
     time_s = np.linspace(0, 2e-6, 2001)
     value = np.clip((time_s - 100e-9) * 1.5e6, 0, 1.0)

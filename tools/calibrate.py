@@ -192,6 +192,20 @@ def thresholds(levels, decisions):
     return np.array(result), np.array(spans)
 
 
+COUPLING_BRANCHES = ("i2_z1", "i2_za", "i2_zb")
+
+
+def branch_match_pct(params):
+    """Spread of the z^-1, -z^-2 a and -z^-2 b gains, 100 (max / min - 1)."""
+    gains = []
+    for name in COUPLING_BRANCHES:
+        value = params.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise CalibrationError(f"{name} = {value} is not a positive gain")
+        gains.append(value)
+    return 100 * (max(gains) / min(gains) - 1)
+
+
 def slew_rate(time_s, value):
     """Largest |dv/dt| in V/us while the step moves between 10% and 90% of
     its size, which leaves out the feedthrough at the input edge."""

@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import calibrate as calibrate_tool  # noqa: E402
 import csd_model  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -59,6 +60,15 @@ def calibrate(folder):
         if line.startswith("cal_") and " = " in line:
             print(line)
     return params
+
+
+def branch_match(params):
+    """Spread of the three coupling branch gains of the parameter file."""
+    try:
+        values = calibrate_tool.read_params(params)
+        return calibrate_tool.branch_match_pct(values)
+    except calibrate_tool.CalibrationError as error:
+        raise BenchError(str(error)) from None
 
 
 # ============================================================================
@@ -118,10 +128,12 @@ def main(argv):
 
     try:
         params = calibrate(folder)
+        match = branch_match(params)
         if args.bench == "sqndr":
             figures = sqndr_bench(folder, params, nominal, corner == "tt")
         else:
             figures = coupling_bench(folder, params)
+        figures["branch_match_pct"] = match
     except (BenchError, csd_model.ParameterError, csd_model.ModelError, spectrum.RecordError,
             spectrum.CoherenceError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
