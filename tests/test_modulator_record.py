@@ -366,3 +366,99 @@ def test_command_fails_and_writes_nothing(tmp_path, capsys):
     assert mr.main(["modulator_record", str(tmp_path)]) == 1
     assert "modulator_record.txt" in capsys.readouterr().err
     assert os.listdir(tmp_path) == []
+
+
+# ----------------------------------------------------------------------------
+# Thresholds bracketed from the record
+# ----------------------------------------------------------------------------
+
+RECORD_CASES = os.path.join(os.path.dirname(__file__), "cases", "record")
+
+
+def case_brackets(name):
+    table = mr.read_cycle_table(os.path.join(RECORD_CASES, name))
+    return mr.bracket_figures(table["a"], table["code"])
+
+
+def test_brackets_known_answer():
+    # +0.375 V: highest A decided below 410 mV, lowest above 430 mV, so the
+    # threshold is at least 35 mV high; -0.125 V lies 15 mV out of its bracket
+    result = case_brackets("cycles_brackets.txt")
+    assert result["threshold_low_mv_5"] == pytest.approx(410.0)
+    assert result["threshold_high_mv_5"] == pytest.approx(430.0)
+    assert result["threshold_low_mv_3"] == pytest.approx(-160.0)
+    assert result["threshold_high_mv_3"] == pytest.approx(-140.0)
+    assert result["threshold_low_mv_4"] == pytest.approx(120.0)
+    assert result["threshold_high_mv_4"] == pytest.approx(150.0)
+    assert result["threshold_low_mv_6"] == pytest.approx(620.0)
+    assert result["threshold_high_mv_6"] == pytest.approx(700.0)
+    assert result["loop_threshold_error_mv"] == pytest.approx(35.0)
+
+
+def test_thresholds_not_crossed_are_left_out():
+    result = case_brackets("cycles_brackets.txt")
+    for k in (0, 1, 2, 7):
+        assert f"threshold_low_mv_{k}" not in result
+        assert f"threshold_high_mv_{k}" not in result
+
+
+def test_ideal_quantizer_brackets_hold_every_threshold(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, 0.17, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["loop_threshold_error_mv"] == 0.0
+    assert result["wrong_decisions"] == 0
+    assert result["wrong_toward_zero"] == 0
+    for k in (3, 4, 5):
+        ideal_mv = (k - 3.5) * 250
+        assert result[f"threshold_low_mv_{k}"] < ideal_mv <= result[f"threshold_high_mv_{k}"]
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_shifted_thresholds_are_bracketed(shift):
+    # every threshold moved by shift: the brackets prove at least the shift
+    # less the spacing of the A values, 1 mV here
+    a = np.linspace(-1.1, 1.1, 2201)
+    y = np.clip(np.floor((a - shift) / 0.25 + 0.5), -4, 4).astype(int)
+    result = mr.bracket_figures(a, y)
+    assert result["loop_threshold_error_mv"] == pytest.approx(abs(shift) * 1e3, abs=1.0)
+    assert result["threshold_high_mv_5"] == pytest.approx((0.375 + shift) * 1e3, abs=1.0)
+
+
+def test_wrong_decisions_toward_zero_are_counted(tmp_path):
+    # the quantizer sees 0.85 A, so every wrong decision falls toward zero
+    a, x1, _ = ideal_loop(0.17)
+    y = mr.quantize(0.85 * a)
+    write_run(tmp_path, 0.17, a, x1, y)
+    result = run_figures(tmp_path)
+    assert result["wrong_decisions"] > 0
+    assert result["wrong_toward_zero"] == result["wrong_decisions"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cycles_truncated.txt", "line 8 has 3 fields, expected 5"),
+    ("cycles_garbled.txt", "line 9 is not numeric"),
+    ("cycles_gap.txt", "cycles are not numbered 0 to 10"),
+])
+def test_bad_cycle_table_names_the_file(case, message):
+    with pytest.raises(mr.RecordError, match=message) as error:
+        mr.read_cycle_table(os.path.join(RECORD_CASES, case))
+    assert case in str(error.value)
+
+
+def test_short_cycle_table_fails_the_command(capsys):
+    path = os.path.join(RECORD_CASES, "cycles_brackets.txt")
+    assert mr.main(["modulator_record", "--cycles", path]) == 1
+    error = capsys.readouterr().err
+    assert "cycles_brackets.txt" in error and "12 cycles, 144 expected" in error
+
+
+def test_cycle_table_round_trip(tmp_path):
+    a, x1, y = ideal_loop(0.17)
+    write_run(tmp_path, 0.17, a, x1, y)
+    record = mr.read_record(os.path.join(tmp_path, "modulator_record.txt"))
+    path = os.path.join(tmp_path, "cycles.txt")
+    mr.write_cycle_table(path, mr.cycle_table(record))
+    table = mr.read_cycle_table(path, TOTAL)
+    assert np.array_equal(table["code"], mr.cycle_table(record)["code"])
+    assert mr.main(["modulator_record", "--cycles", path]) == 0

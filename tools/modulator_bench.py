@@ -142,13 +142,14 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+    table = modulator_record.cycle_table(record)
+    modulator_record.write_cycle_table(folder / "modulator_cycles.txt", table)
 
     # A failed calibration or model run leaves the model figures unprinted,
     # so that their rows fail, and keeps the transistor figures of the run.
     if calibration:
         try:
             params, _ = model_bench.finish_calibration(*calibration)
-            table = modulator_record.cycle_table(record)
             result = model_figures(folder, params, vin, table, figures["mean_code"], prediction)
         except Exception as error:
             print(f"modulator_bench: model figures not made: {error}", file=sys.stderr)

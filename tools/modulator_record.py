@@ -134,6 +134,35 @@ def loop_residuals(a, x1, x, y, step):
     return integrator1, integrator2
 
 
+def thresholds_bracketed(a, y):
+    """For each threshold k that the record crosses, the highest A decided
+    below it and the lowest A decided above it. Comparator k is high when the
+    code is k - 3 or more."""
+    a = np.asarray(a, dtype=float)
+    y = np.asarray(y, dtype=int)
+    brackets = {}
+    for k in range(8):
+        above = y >= k - 3
+        if above.any() and (~above).any():
+            brackets[k] = (float(np.max(a[~above])), float(np.min(a[above])))
+    return brackets
+
+
+def bracket_figures(a, y):
+    """Brackets in mV, and the least threshold error that they prove: the
+    distance from the ideal threshold to the nearer end of the bracket, zero
+    when the bracket holds the ideal threshold."""
+    result = {}
+    shift = 0.0
+    for k, (low, high) in thresholds_bracketed(a, y).items():
+        ideal = (k - 3.5) * UNIT_STEP
+        result[f"threshold_low_mv_{k}"] = low * 1e3
+        result[f"threshold_high_mv_{k}"] = high * 1e3
+        shift = max(shift, low - ideal, ideal - high)
+    result["loop_threshold_error_mv"] = shift * 1e3
+    return result
+
+
 def figures(record, meta):
     cycles = np.arange(RESET_CYCLES, RESET_CYCLES + MEASURED_CYCLES)
     a = sampled(record, "a", A_SAMPLE, cycles)
@@ -174,6 +203,9 @@ def figures(record, meta):
     # quantizer decisions away from a threshold
     clear = np.abs(np.abs(a / UNIT_STEP - np.floor(a / UNIT_STEP)) - 0.5) * UNIT_STEP > THRESHOLD_GUARD
     result["quantizer_misses"] = int(np.sum((y != quantize(a)) & clear))
+    result["wrong_decisions"] = int(np.sum(y != quantize(a)))
+    result["wrong_toward_zero"] = int(np.sum(np.abs(y) < np.abs(quantize(a))))
+    result.update(bracket_figures(a, y))
     return result
 
 
@@ -189,6 +221,30 @@ def cycle_table(record):
     }
 
 
+CYCLE_COLUMNS = ("cycle", "x", "a", "code", "x1")
+
+
+def read_cycle_table(path, cycles=None):
+    """A table that write_cycle_table wrote, with its cycles numbered 0, 1,
+    2 and so on, and exactly cycles of them when cycles is given."""
+    try:
+        table = spectrum.read_columns(str(path), CYCLE_COLUMNS, None, 0)
+    except spectrum.RecordError as error:
+        raise RecordError(str(error)) from None
+    count = len(table["cycle"])
+    if count == 0:
+        raise RecordError(f"{path}: cycle table has no data rows")
+    if not np.array_equal(table["cycle"], np.arange(count)):
+        raise RecordError(f"{path}: cycles are not numbered 0 to {count - 1}")
+    if cycles is not None and count != cycles:
+        raise RecordError(f"{path}: cycle table holds {count} cycles, {cycles} expected")
+    codes = table["code"]
+    if np.any(codes != np.round(codes)) or np.any(np.abs(codes) > 4):
+        raise RecordError(f"{path}: a code is not a level from -4 to +4")
+    table["code"] = codes.astype(int)
+    return table
+
+
 def write_cycle_table(path, table):
     with open(path, "w") as handle:
         handle.write("cycle x a code x1\n")
@@ -201,6 +257,18 @@ def write_cycle_table(path, table):
 # ----------------------------------------------------------------------------
 
 def main(argv):
+    # a cycle table alone gives the bracketed thresholds of its measured cycles
+    if len(argv) == 3 and argv[1] == "--cycles":
+        try:
+            table = read_cycle_table(argv[2], RESET_CYCLES + MEASURED_CYCLES)
+        except RecordError as error:
+            print(f"modulator_record: {error}", file=sys.stderr)
+            return 1
+        measured = slice(RESET_CYCLES, None)
+        for name, value in bracket_figures(table["a"][measured], table["code"][measured]).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("modulator_record: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
