@@ -1,4 +1,4 @@
-quantizer: thresholds and decision time of csd_quantizer on a slow ramp
+quantizer: thresholds and decision time of csd_quantizer at the loop's common mode
 
 * ----------------------------------------------------------------------------
 * quantizer.spice  quantizer thresholds on a slow ramp of A
@@ -15,32 +15,30 @@ quantizer: thresholds and decision time of csd_quantizer on a slow ramp
 * ============================================================================
 * Ramp of A
 * ============================================================================
+
 * A is held at -1.125 V for two cycles, so the latches start from a decision,
-* and then rises to +1.125 V. It moves 5 mV a cycle within 75 mV of each
-* ideal threshold and 25 mV a cycle between them, 284 cycles in all.
-.param tstop = {284*tclk + 0.1u}
+* and then rises to +1.125 V. It moves 5 mV a cycle from 40 mV inside each
+* ideal threshold to 110 mV outside it, where a low input common mode moves
+* the thresholds, and about 25 mV a cycle between, 285 cycles in all.
+.param tstop = {285*tclk + 0.1u}
 .csparam tstop = {tstop}
 .csparam trise = {2*tclk}
 .csparam vhalf = {vdd/2}
 
-vap ap_src 0 pwl(
-+ 0 {0.9 - 1.125/2}  {2*tclk} {0.9 - 1.125/2}  {9*tclk} {0.9 - 0.95/2}
-+ {39*tclk} {0.9 - 0.8/2}  {43*tclk} {0.9 - 0.7/2}  {73*tclk} {0.9 - 0.55/2}
-+ {77*tclk} {0.9 - 0.45/2}  {107*tclk} {0.9 - 0.3/2}  {111*tclk} {0.9 - 0.2/2}
-+ {141*tclk} {0.9 - 0.05/2}  {145*tclk} {0.9 + 0.05/2}  {175*tclk} {0.9 + 0.2/2}
-+ {179*tclk} {0.9 + 0.3/2}  {209*tclk} {0.9 + 0.45/2}  {213*tclk} {0.9 + 0.55/2}
-+ {243*tclk} {0.9 + 0.7/2}  {247*tclk} {0.9 + 0.8/2}  {277*tclk} {0.9 + 0.95/2}
-+ {284*tclk} {0.9 + 1.125/2}
+vramp ramp 0 pwl(
++ 0 -1.125  {2*tclk} -1.125  {8*tclk} -0.985  {38*tclk} -0.835
++ {42*tclk} -0.735  {72*tclk} -0.585  {76*tclk} -0.485  {106*tclk} -0.335
++ {110*tclk} -0.235  {140*tclk} -0.085  {147*tclk} +0.085  {177*tclk} +0.235
++ {181*tclk} +0.335  {211*tclk} +0.485  {215*tclk} +0.585  {245*tclk} +0.735
++ {249*tclk} +0.835  {279*tclk} +0.985  {285*tclk} +1.125
 + )
-van an_src 0 pwl(
-+ 0 {0.9 + 1.125/2}  {2*tclk} {0.9 + 1.125/2}  {9*tclk} {0.9 + 0.95/2}
-+ {39*tclk} {0.9 + 0.8/2}  {43*tclk} {0.9 + 0.7/2}  {73*tclk} {0.9 + 0.55/2}
-+ {77*tclk} {0.9 + 0.45/2}  {107*tclk} {0.9 + 0.3/2}  {111*tclk} {0.9 + 0.2/2}
-+ {141*tclk} {0.9 + 0.05/2}  {145*tclk} {0.9 - 0.05/2}  {175*tclk} {0.9 - 0.2/2}
-+ {179*tclk} {0.9 - 0.3/2}  {209*tclk} {0.9 - 0.45/2}  {213*tclk} {0.9 - 0.55/2}
-+ {243*tclk} {0.9 - 0.7/2}  {247*tclk} {0.9 - 0.8/2}  {277*tclk} {0.9 - 0.95/2}
-+ {284*tclk} {0.9 - 1.125/2}
-+ )
+
+* In the modulator the common mode of A sits 22 to 41 mV below Vcm when the
+* comparators decide in the whole-modulator runs on the extracted core, and
+* the thresholds move outward as it falls, so the ramp is taken at 41 mV.
+.param cm_drop = 0.041
+bap ap_src 0 v = 0.9 - {cm_drop} + v(ramp)/2
+ban an_src 0 v = 0.9 - {cm_drop} - v(ramp)/2
 
 * 150 kOhm per side stands for the closed-loop output resistance of OTA2 in
 * its summing phase, 1/(beta gm), from its 0.88 MHz crossover at tt into an
@@ -49,8 +47,25 @@ rap ap_src ap 150k
 ran an_src an 150k
 
 * ============================================================================
+* Phase-1 load of A
+* ============================================================================
+
+* In phase 1 each output of OTA2 drives its 400 fF integrating array in
+* series with the 1.6 pF of arrays that the phase-1 switches put on the
+* summing node, about 320 fF. A unit switch on phi1 carries that load here,
+* so that it opens, and injects its charge into A, on the same phi1 edge
+* that clocks the comparators.
+xphi1b phi1 phi1b vdd 0 csd_inv
+
+xsw_ap ap load_ap phi1 phi1b vdd 0 csd_tgate
+xsw_an an load_an phi1 phi1b vdd 0 csd_tgate
+cload_ap load_ap vcm 320f
+cload_an load_an vcm 320f
+
+* ============================================================================
 * Quantizer, loaded by the logic's inputs
 * ============================================================================
+
 xquant ap an vrefp vrefm phi1 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 csd_quantizer
 
 xload0 t0 tb0 vdd 0 csd_inv
@@ -63,18 +78,21 @@ xload6 t6 tb6 vdd 0 csd_inv
 xload7 t7 tb7 vdd 0 csd_inv
 
 .control
-save ap an phi1 vrefp vrefm t0 t1 t2 t3 t4 t5 t6 t7
+save ap an phi1 vrefp vrefm vcm t0 t1 t2 t3 t4 t5 t6 t7
 tran 1n $&tstop 0 20n
 
 * ============================================================================
 * Thresholds
 * ============================================================================
+
 * Each output rises after the first decision above its threshold, which
 * lies between A at that decision and A at the one before. The midpoint is
 * taken, within half a ramp step.
 let adiff = v(ap) - v(an)
 let reference = v(vrefp) - v(vrefm)
+let a_cm = (v(ap) + v(an))/2 - v(vcm)
 meas tran span avg reference from=$&trise to=$&tstop
+meas tran cm_avg avg a_cm from=$&trise to=$&tstop
 set span = $&span
 set vhalf = $&vhalf
 set errors = 0
@@ -115,9 +133,12 @@ end
 * ============================================================================
 * Figures
 * ============================================================================
+
 * decision_band_mv is the widest span of A over which one comparator's
 * decisions were not yet settled to one side, zero on a clean ramp
+let common_mode_mv = 1e3*cm_avg
 echo "threshold_error_mv = $errors"
+echo "common_mode_mv = $&common_mode_mv"
 echo "decision_time_ns = $slowest"
 echo "decision_band_mv = $band"
 

@@ -338,6 +338,8 @@ The repaired bench gives the figures below on the extracted core. The two settli
      - 1.42%
      - 0.87%
 
+With the step two cycles after the release of reset instead of five, the bench at tt on the current extracted core leaves A at -5.9 mV before the step, where the five-cycle wait had reached -49.7 mV, and its figures stand. It gives a 0.496 V step, 1.87% at 1.7 us, 1.18% at 1.89 us and 1.82% at the swing end, whose step ends at A = 1.105 V. The output common mode lies 19.3 to 25.1 mV from Vcm at the end of each phase 1 and 5.7 to 8.7 mV at the end of each phase 2. The run took 750 s of CPU time beside one other simulation. ss_cold and ff_hot were not rerun.
+
 2.9 Mismatch runs
 -----------------
 
@@ -666,6 +668,46 @@ Two runs after the clean-clone CI run of commit c5f2ccf (section 2.10) separated
 :Cause: The loop benches took each margin as 180 degrees plus the phase at the last unity crossing. The phase is unwrapped from 1 Hz, and in some phases it ended a full turn high.
 :Fix: Each margin is taken into -180 to 180 degrees before the lowest is chosen. No row changed its verdict. The CMFB transient of the loop benches also runs with a 30 ns maximum step instead of 10 ns.
 :Run: int2_loop at tt. For the step, two runs side by side gave the same figures to the printed digits, with 236 s of transient against 372 s and 483 s against 590 s in all.
+
+2.16 Quantizer thresholds at the loop's common mode
+---------------------------------------------------
+
+:Failure: The thresholds that the loop sees lie outside those of the quantizer bench. The whole-modulator records of the clean-clone CI run of commit 67a53c9 put the +0.375 V threshold between 422.1 and 427.7 mV at tt and between 453.7 and 465.5 mV at ff_hot, bracketed by the highest A decided below it and the lowest decided above it, where the quantizer bench at Vcm put every threshold within 20.9 mV of ideal. Every wrong decision in those records falls toward zero (19 of 128 at tt and at ff_hot, +0.25 V).
+:Cause: The input common mode. The bench was changed to take the ramp of A 22 mV and 41 mV below Vcm, one quantizer at each, with a unit switch on phi1 loading each input so that it opens on the comparators' clock edge. In one run the two copies differ only in common mode. Against the bench at Vcm, 22 mV moves the +-0.125 V thresholds outward by 15 mV and the others by 35 to 40 mV, and 41 mV moves them by 25 to 30 mV and 75 to 80 mV, so about 2 mV of threshold per mV of common mode. At each corner the copy nearer the loop's common mode (about 24 mV below Vcm at tt and 43 mV at ff_hot at the end of phase 1) falls inside or at the edge of every bracket of the records (table below). A run of the adopted bench with the common mode at Vcm and the phase-1 switch kept put the thresholds at 374.7, 629.7 and 884.7 mV against 379.8, 634.8 and 889.8 mV on the bench without the switch, so the switch moves them by one ramp step of 5 mV at most. That the signal pair, sitting below the reference pair on the shared tail of each StrongARM, loses the balance is a guess.
+:Fix: The quantizer bench now decides at 41 mV below Vcm, the low end of the loop's common mode, with the phase-1 switch load, and prints the common mode that it held. It keeps one quantizer, because the two copies took 510 to 573 s of CPU time. Its ramp of 285 cycles takes 240 s at tt and 207 s at ff_hot, against 173 s at tt for the 284 cycles of the bench at Vcm (section 3.8). It gives the thresholds of the 41 mV copy within 0.6 mV and 95.9 mV of threshold error at both corners, with decisions in 1.3 ns (tt) and 1.0 ns (ff_hot). The whole-modulator record prints each bracket (threshold_low_mv_k, threshold_high_mv_k), the least threshold error that the brackets prove (loop_threshold_error_mv) and the wrong decisions toward zero.
+:Open: quantizer_thresholds now misses by about 97 mV, and in the loop the outer thresholds sit up to 80 mV out, a third of the DAC step. The repair belongs either to the common mode of A at the decision, which OTA2's common-mode step between the phases sets (section 2.12), or to a comparator whose threshold does not follow its input common mode. Neither has been tried. The model's calibration still finds its thresholds on a staircase at Vcm, so it does not take them as the loop sees them.
+:Run: signoff sim quantizer at tt and ff_hot with the two copies, the first with a wider ramp of 348 cycles; the adopted bench at tt and ff_hot, and at tt with its common mode at Vcm; tools/modulator_record.py on the CI records.
+
+The table below gives the +0.375 V and +0.625 V thresholds of the bench with the two copies beside the brackets of the records at +0.25 V. The bench at Vcm gave 379.8 and 634.8 mV at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Bench, 22 mV below Vcm
+     - Bench, 41 mV below Vcm
+     - Record bracket
+   * - tt
+     - +0.375 V
+     - 419.7 mV
+     - 459.7 mV
+     - 422.1 to 427.7 mV
+   * - tt
+     - +0.625 V
+     - 674.7 mV
+     - 714.7 mV
+     - 663.9 to 688.9 mV
+   * - ff_hot
+     - +0.375 V
+     - 414.7 mV
+     - 454.7 mV
+     - 453.7 to 465.5 mV
+   * - ff_hot
+     - +0.625 V
+     - 674.7 mV
+     - 714.7 mV
+     - 695.6 to 720.3 mV
 
 3. Model, logic flow and run time
 =================================
