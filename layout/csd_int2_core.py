@@ -8,25 +8,22 @@ import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Device sizes (um)
+# Device sizes (um), one side of OTA2
 # ----------------------------------------------------------------------------
 
 SWITCH_N     = dict(w=0.8,   l=0.25, nf=1,  lvt=True)
 SWITCH_P     = dict(w=1.6,   l=0.5,  nf=1,  lvt=True)
 
-OTA_TAIL     = dict(w=9.6,   l=6.0,  nf=24, lvt=False)
-OTA_TAILC    = dict(w=9.6,   l=2.0,  nf=16, lvt=False)
-OTA_INPUT    = dict(w=6.0,   l=0.8,  nf=2,  lvt=True)
+OTA_TAIL     = dict(w=9.6,   l=6.0,  nf=12, lvt=False)
+OTA_TAILC    = dict(w=9.6,   l=2.0,  nf=8,  lvt=False)
+OTA_INPUT    = dict(w=6.0,   l=0.8,  nf=8,  lvt=True)
 OTA_SINK     = dict(w=4.0,   l=16.0, nf=1,  lvt=False)
 OTA_CMFB     = dict(w=1.25,  l=4.0,  nf=1,  lvt=False)
-OTA_NCASC    = dict(w=6.4,   l=2.0,  nf=2,  lvt=False)
-OTA_PCASC    = dict(w=6.4,   l=2.0,  nf=4,  lvt=False)
-OTA_PSOURCE  = dict(w=9.6,   l=6.0,  nf=4,  lvt=False)
+OTA_NCASC    = dict(w=6.4,   l=2.0,  nf=4,  lvt=False)
+OTA_PCASC    = dict(w=6.4,   l=2.0,  nf=8,  lvt=False)
+OTA_PSOURCE  = dict(w=9.6,   l=6.0,  nf=8,  lvt=False)
 
-# the input pair, cascodes and sources are split into interleaved units
-INPUT_SEGMENTS = 4
-PAIR_UNITS     = 2
-SINK_UNITS     = 3
+SINK_UNITS   = 3
 
 UNIT_CAP     = 5.0
 
@@ -47,23 +44,25 @@ LAYERS = {
 # Rules and pitches (um)
 # ----------------------------------------------------------------------------
 
-SD          = 0.34     # source or drain strip between gates
-CONTACT     = 0.17
-GATE_PAD_DX = 0.5      # gate contact beyond the diffusion
-STUB_WIDTH  = 0.28     # met2 stubs
-M4_WIDTH    = 0.4      # met4 stubs
-TRACK_WIDTH = 0.4      # met3 channel tracks
-TRACK_PITCH = 1.2
-TRACK_GAP   = 0.8      # between runs that share a track
-STUB_SPACE  = 0.45     # least distance between stub centres
-CAP_ENCLOSE = 0.5
-CAP_STUB    = 0.8      # met4 stub pitch beside a cap column
-CAP_ROW     = 8.0
-TOP_TAB     = 3.8
-LINE_OFFSET = {"p": 0.8, "n": 7.0}   # the n line lies beside the cap
-CAP_COLUMN  = 35.0
-SWITCH_GAP  = 0.4
-SLOT_MARGIN = GATE_PAD_DX + 0.4
+SD           = 0.34     # source or drain strip between gates
+CONTACT      = 0.17
+GATE_PAD_DX  = 0.5      # gate contact beyond the diffusion
+STUB_WIDTH   = 0.28     # met2 stubs
+M4_WIDTH     = 0.4      # met4 lines
+TRACK_WIDTH  = 0.4      # met3 channel tracks
+TRACK_PITCH  = 0.7
+TRACK_GAP    = 0.8      # between runs that share a track
+STUB_SPACE   = 0.45     # least distance between stub centres
+SWITCH_GAP   = 0.4
+SLOT_MARGIN  = GATE_PAD_DX + 0.4
+SEGMENT_END  = 1.6      # taps and their stubs at the outer end of a segment
+
+CAP_ENCLOSE  = 0.5
+CAP_PITCH    = 8.0
+AXIS_GAP     = 3.0      # half width of the lane between the two halves
+AXIS_OVERLAP = 0.3      # shapes of nets shared by both halves run past the axis
+CROSS_END    = -0.8     # runs that swap sides at the axis stop here
+BAND_GAP     = 1.0
 
 
 # Coordinates are rounded to the 5 nm grid. Truncating instead left an
@@ -79,9 +78,6 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
-        self.m2_pins = []
-        self.m4_pins = []
-        self.m5_pins = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -99,6 +95,16 @@ class Drawing:
         self.box("met1", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
         self.box("met2", x - STUB_WIDTH / 2, y - 0.16, x + STUB_WIDTH / 2, y + 0.16)
 
+    def mirror(self):
+        flip = db.Trans(db.Trans.M90, 0, 0)
+        for key, layer in self.index.items():
+            if key == "met3_label":
+                continue
+            shapes = self.cell.shapes(layer)
+            copies = [shape.box.transformed(flip) for shape in shapes.each() if shape.is_box()]
+            for box in copies:
+                shapes.insert(box)
+
     def write(self, path):
         self.layout.write(path)
 
@@ -114,9 +120,13 @@ def contacts_along(length, size, pitch, margin):
     return [start + i * pitch for i in range(count)]
 
 
+def device_length(spec):
+    return spec["nf"] * spec["l"] + (spec["nf"] + 1) * SD
+
+
 def transistor(d, x0, y0, spec, gate_left, d_x=None):
     w, l, nf = spec["w"], spec["l"], spec["nf"]
-    length = nf * l + (nf + 1) * SD
+    length = device_length(spec)
     d.box("diff", x0, y0, x0 + length, y0 + w)
 
     # source and drain strips
@@ -177,15 +187,24 @@ def transistor(d, x0, y0, spec, gate_left, d_x=None):
 
 
 # ----------------------------------------------------------------------------
-# Switch row
+# Device row
 # ----------------------------------------------------------------------------
-# One row of slots, nfets below and pfets above in an n-well band for each
-# segment. Every terminal leaves upwards on a met2 stub to the channel, and a
-# switch's two devices share the stubs of its two ends.
+# nfets below and pfets above in an n-well band for each segment. Every
+# terminal leaves upwards on a met2 stub to the channel over the row, and a
+# switch's two devices share the stubs of its two ends. Slots are placed from
+# the axis outwards.
+
+def tgate_width():
+    return 2 * SLOT_MARGIN + max(device_length(SWITCH_N), device_length(SWITCH_P)) + SWITCH_GAP
+
+
+def device_width(spec):
+    return SLOT_MARGIN + 0.3 + device_length(spec) + SWITCH_GAP
+
 
 class Row:
 
-    def __init__(self, d, y0, n_width, p_width):
+    def __init__(self, d, y0, n_width, p_width, x_start):
         self.d = d
         self.y0 = y0
         self.y_ndiff = y0 + 1.3
@@ -195,20 +214,23 @@ class Row:
         self.top = self.y_ntap + 0.41 + 0.3
         self.n_width = n_width
         self.p_width = p_width
+        self.cursor = x_start
+        self.pins = []
 
     def pin(self, net, point):
-        self.d.m2_pins.append((net, point[0], point[1]))
+        self.pins.append((net, point[0], "m2", point[1]))
 
-    def segment(self, x_start, x_end, well_net):
+    def segment(self, x_start, x_end, well_net, axis=False):
         d, y0 = self.d, self.y0
-        d.box("nwell", x_start - 0.4, self.y_nwell, x_end + 0.4, self.top)
-        d.box("nsdm", x_start, self.y_ndiff - 0.125, x_end, self.y_ndiff + self.n_width + 0.125)
-        d.box("psdm", x_start, self.y_pdiff - 0.125, x_end, self.y_pdiff + self.p_width + 0.125)
+        reach = AXIS_OVERLAP if axis else x_end
+        d.box("nwell", x_start - 0.4, self.y_nwell, reach + 0.4, self.top)
+        d.box("nsdm", x_start, self.y_ndiff - 0.125, reach, self.y_ndiff + self.n_width + 0.125)
+        d.box("psdm", x_start, self.y_pdiff - 0.125, reach, self.y_pdiff + self.p_width + 0.125)
 
         # substrate and well taps
         for y_tap, implant in ((y0, "psdm"), (self.y_ntap, "nsdm")):
             d.box("tap", x_start, y_tap, x_end, y_tap + 0.41)
-            d.box(implant, x_start - 0.125, y_tap - 0.125, x_end + 0.125, y_tap + 0.535)
+            d.box(implant, x_start - 0.125, y_tap - 0.125, reach + 0.125, y_tap + 0.535)
             d.box("li1", x_start + 0.04, y_tap + 0.04, x_end - 0.04, y_tap + 0.37)
             d.box("met1", x_start + 0.02, y_tap + 0.02, x_end - 0.02, y_tap + 0.39)
             x = x_start + 0.2
@@ -221,22 +243,23 @@ class Row:
         self.pin("vss", (x_start + 0.5, y0 + 0.205))
         self.pin(well_net, (x_start + 1.1, self.y_ntap + 0.205))
 
-    def tgate(self, x, a, b, en, enb, n_spec=None, p_spec=None):
-        n_spec = n_spec or SWITCH_N
-        p_spec = p_spec or SWITCH_P
+    def tgate(self, a, b, en, enb):
+        x = self.cursor - tgate_width()
+        self.cursor = x
         origin = x + SLOT_MARGIN
-        b_x = origin + SD / 2 + max(n_spec["l"], p_spec["l"]) + SD
-        n = transistor(self.d, origin, self.y_ndiff, n_spec, True, d_x=b_x)
-        p = transistor(self.d, origin, self.y_pdiff, p_spec, False, d_x=b_x)
-        self.pin(a, n["s"])
-        self.pin(a, p["s"])
-        self.pin(b, n["d"])
-        self.pin(b, p["d"])
+        b_x = origin + SD / 2 + max(SWITCH_N["l"], SWITCH_P["l"]) + SD
+        n = transistor(self.d, origin, self.y_ndiff, SWITCH_N, True, d_x=b_x)
+        p = transistor(self.d, origin, self.y_pdiff, SWITCH_P, False, d_x=b_x)
+        for device in (n, p):
+            self.pin(a, device["s"])
+            self.pin(b, device["d"])
         self.pin(en, n["g"])
         self.pin(enb, p["g"])
-        return origin + max(n["length"], p["length"]) + SLOT_MARGIN + SWITCH_GAP
+        return n, p
 
-    def device(self, x, kind, spec, s, d_net, g):
+    def device(self, kind, spec, s, d_net, g):
+        x = self.cursor - device_width(spec)
+        self.cursor = x
         y = self.y_ndiff if kind == "n" else self.y_pdiff
         gate_left = kind == "n"
         origin = x + (SLOT_MARGIN if gate_left else 0.3)
@@ -244,168 +267,11 @@ class Row:
         self.pin(s, t["s"])
         self.pin(d_net, t["d"])
         self.pin(g, t["g"])
-        return origin + t["length"] + (0.3 if gate_left else SLOT_MARGIN) + SWITCH_GAP
-
-
-# ----------------------------------------------------------------------------
-# Unit capacitor
-# ----------------------------------------------------------------------------
-# A unit's bottom plate leaves on a met4 stub in the gap to its left, with a
-# grounded stub beside it, because thick met4 couples several fF into a
-# floating plate over a column's height. The top plates of a column join on
-# two met5 lines, one for each side. Dummies leave on met4 tabs nearest the
-# cap, lowest row first, so that no tab crosses another stub.
-
-def stub_x(cx, index):
-    return cx - CAP_ENCLOSE - 2.0 - index * CAP_STUB
-
-
-def shields(d, cx, slots, y_top):
-    d.m4_pins.append(("vss", stub_x(cx, slots), y_top))
-    for slot in range(slots):
-        d.m4_pins.append(("vss", stub_x(cx, slots + 2 + 2 * slot), y_top))
-
-
-def unit_cap(d, cx, cy, top, bottom, slot, slots, line=None):
-    size = UNIT_CAP
-    d.box("met3", cx - CAP_ENCLOSE, cy - CAP_ENCLOSE, cx + size + CAP_ENCLOSE, cy + size + CAP_ENCLOSE)
-    d.box("capm", cx, cy, cx + size, cy + size)
-    d.box("met4", cx + 0.1, cy + 0.1, cx + size - 0.1, cy + size - 0.1)
-    v = 0.3
-    while v + 0.2 <= size - 0.3 + 1e-6:
-        u = 0.3
-        while u + 0.2 <= size - 0.3 + 1e-6:
-            d.box("via3", cx + u, cy + v, cx + u + 0.2, cy + v + 0.2)
-            u += 0.4
-        v += 0.4
-
-    # bottom plate, met3 tab and via3
-    x_bottom = stub_x(cx, slots + 1 + 2 * slot)
-    y_bottom = cy + 0.8
-    d.box("met3", x_bottom - 0.2, y_bottom - 0.2, cx - CAP_ENCLOSE, y_bottom + 0.2)
-    d.square("via3", x_bottom, y_bottom, 0.1)
-    d.square("met4", x_bottom, y_bottom, 0.2)
-    d.m4_pins.append((bottom, x_bottom, y_bottom))
-
-    # top plate, by via4 to its column's met5 line, or by a met4 tab
-    if line is not None:
-        x_line = cx + LINE_OFFSET[line]
-        if x_line > cx + size:
-            d.box("met4", cx + size - 0.1, cy + size / 2 - 0.6, x_line + 0.6, cy + size / 2 + 0.6)
-        d.square("via4", x_line, cy + size / 2, 0.4)
-        d.m5_pins.append((top, x_line, cy + size / 2))
-        return
-    x_top = stub_x(cx, slot)
-    y_top = cy + TOP_TAB
-    d.box("met4", x_top - 0.2, y_top - 0.2, cx + 0.1, y_top + 0.2)
-    d.m4_pins.append((top, x_top, y_top))
-
-
-# ----------------------------------------------------------------------------
-# Channel
-# ----------------------------------------------------------------------------
-
-def channel(d, y_bottom, ports, quiet):
-    pins = [(net, x, y, "m2") for net, x, y in d.m2_pins]
-    pins += [(net, x, y, "m4") for net, x, y in d.m4_pins]
-    pins += [(net, x, y, "m5") for net, x, y in d.m5_pins]
-
-    # one stub per column
-    columns = {}
-    for net, x, y, layer in pins:
-        key = (layer, round(x, 3))
-        if key in columns and columns[key][0] != net:
-            raise SystemExit(f"stub at x = {x} on {layer} holds {columns[key][0]} and {net}")
-        columns.setdefault(key, [net, []])[1].append(y)
-    for layer, limit in (("m2", STUB_SPACE), ("m4", 0.7), ("m5", 3.195)):
-        xs = sorted(x for (kind, x) in columns if kind == layer)
-        for left, right in zip(xs, xs[1:]):
-            if right - left < limit:
-                raise SystemExit(f"{layer} stubs at {left} and {right} are too close")
-
-    # runs packed onto tracks
-    spans = {}
-    for net, x, _, _ in pins:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    track_ends = []
-    track_of = {}
-    for net in sorted(spans, key=lambda n: spans[n]):
-        if net in quiet:
-            continue
-        low, high = spans[net]
-        for index, end in enumerate(track_ends):
-            if low - end >= TRACK_GAP + TRACK_WIDTH:
-                break
-        else:
-            index = len(track_ends)
-            track_ends.append(None)
-        track_ends[index] = high
-        track_of[net] = index
-
-    # summing nodes, plates and outputs on their own tracks, each between
-    # two grounded shield tracks
-    shield_tracks = []
-    for net in sorted(quiet, key=lambda n: spans[n]):
-        shield_tracks.append(len(track_ends))
-        track_of[net] = len(track_ends) + 1
-        track_ends += [None, None]
-    shield_tracks.append(len(track_ends))
-    track_ends.append(None)
-
-    def index_y(index):
-        return y_bottom + 0.5 + index * TRACK_PITCH
-
-    def track_y(net):
-        return index_y(track_of[net])
-
-    # shields, tied by via3 to the grounded met4 stubs that cross them
-    shield_low = min(spans[net][0] for net in quiet) - 0.3
-    shield_high = max(spans[net][1] for net in quiet) + 0.3
-    ties = [x for (layer, x), (net, _) in columns.items()
-            if layer == "m4" and net == "vss" and shield_low <= x <= shield_high]
-    if not ties:
-        raise SystemExit("no grounded met4 stub crosses the shield tracks")
-    for index in shield_tracks:
-        y = index_y(index)
-        d.box("met3", shield_low, y - TRACK_WIDTH / 2, shield_high, y + TRACK_WIDTH / 2)
-        for x in ties:
-            d.square("via3", x, y, 0.1)
-
-    for net, (low, high) in spans.items():
-        y = track_y(net)
-        d.box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
-        if net in ports:
-            d.text(net, low, y)
-
-    # stubs and vias
-    for (layer, x), (net, ys) in columns.items():
-        y = track_y(net)
-        if layer == "m2":
-            d.box("met2", x - STUB_WIDTH / 2, min(ys) - 0.16, x + STUB_WIDTH / 2, y + 0.185)
-            d.square("via2", x, y, 0.1)
-        elif layer == "m4":
-            d.box("met4", x - M4_WIDTH / 2, y - 0.2, x + M4_WIDTH / 2, max(ys))
-            d.square("via3", x, y, 0.1)
-        else:
-            d.box("met5", x - 0.8, y - 0.8, x + 0.8, max(ys) + 0.8)
-            d.square("via4", x, y, 0.4)
-            d.square("met4", x, y, 0.6)
-            d.square("via3", x, y, 0.1)
-
-    missing = [net for net in ports if net not in spans]
-    if missing:
-        raise SystemExit("ports with no pin: " + " ".join(missing))
-    return y_bottom + 1.0 + len(track_ends) * TRACK_PITCH
 
 
 # ----------------------------------------------------------------------------
 # Core netlist
 # ----------------------------------------------------------------------------
-
-ARRAYS = ["int", "x1", "in", "z1", "za", "zb"]
-COLUMN_ARRAYS = ARRAYS + ARRAYS[::-1]
-GRID_ROWS = 8
 
 SAMPLE = {
     "x1": ("x1p", "x1n", "phi2d"),
@@ -421,204 +287,470 @@ RIGHT_PLATE = {
     "za": ("phi2_par", "phi1_npar"),
     "zb": ("phi2_npar", "phi1_par"),
 }
-
-# names of the DAC switch controls of each array
 CONTROL_PREFIX = {"in": "dac", "z1": "z1", "za": "za", "zb": "zb"}
 
 # the reference a p-side unit takes when its select bit is set
 SELECTED_REFERENCE = {"in": "vrefm", "z1": "vrefp", "za": "vrefm", "zb": "vrefm"}
 
-PORTS = (
+PORT_LIST = (
     "x1p x1n vinp vinn ap an fbp fbn sump sumn cmc "
-    "vrefp vrefm vcm vcmi vbn vbnc vbp vbpc "
+    "vrefp vrefm vcm vcmi vbn vbnc vbp vbpc vdd vss "
     "phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db rst rstb "
-    "phi2_par phi2_par_b phi2d_par phi2d_par_b phi1_npar phi1_npar_b "
-    "phi2_npar phi2_npar_b phi2d_npar phi2d_npar_b phi1_par phi1_par_b"
+    "phi2_par phi2_par_b phi2_npar phi2_npar_b phi1_par phi1_par_b phi1_npar "
+    "phi1_npar_b phi2d_par phi2d_par_b phi2d_npar phi2d_npar_b"
 ).split()
 for prefix in CONTROL_PREFIX.values():
     for group in ("sel", "sel_b", "unsel", "unsel_b"):
-        PORTS += [f"{prefix}_{group}{k}" for k in range(8)]
-PORTS += ["vdd", "vss"]
+        PORT_LIST += [f"{prefix}_{group}{k}" for k in range(8)]
+
+TWINS = {"sump": "sumn", "ap": "an", "fbp": "fbn", "x1p": "x1n", "vinn": "vinp",
+         "vrefp": "vrefm", "foldp": "foldn", "topp": "topn", "rtp": "rtn", "rbp": "rbn"}
+TWINS.update({value: key for key, value in TWINS.items()})
+SHARED = {"vdd", "vss", "vcm", "vcmi", "cmc", "vbn", "vbnc", "vbp", "vbpc", "tail", "tailc"}
+
+# ap and an, vrefp and vrefm swap sides at the axis
+CROSSINGS = [("ap", "an"), ("vrefp", "vrefm")]
 
 
-def unit_nets(array, side, k):
-    if array == "int":
-        return ("sump", "fbp") if side == "p" else ("sumn", "fbn")
-    return f"{array}_top{side}", f"{array}_{side}{k}"
+def twin(net):
+    if net in TWINS:
+        return TWINS[net]
+    for array in SAMPLE:
+        for side, other in (("p", "n"), ("n", "p")):
+            if net == f"{array}_top{side}":
+                return f"{array}_top{other}"
+            if net.startswith(f"{array}_{side}") and net[len(array) + 2:].isdigit():
+                return f"{array}_{other}{net[len(array) + 2:]}"
+    return net
 
 
-def grid_units():
-    units = []
-    for column, array in enumerate(COLUMN_ARRAYS):
-        base = 0 if column < len(ARRAYS) else 4
-        count = {"p": 0, "n": 0}
-        for row in range(GRID_ROWS):
-            side = "p" if (row + column) % 2 == 0 else "n"
-            k = base + count[side]
-            count[side] += 1
-            units.append((column, row, array, side, k))
-    return units
-
-
-def left_switches(array, side, k):
-    plate = f"{array}_{side}{k}"
-    source = SAMPLE[array][0 if side == "p" else 1]
-    phase = SAMPLE[array][2]
-    switches = [(source, plate, phase, complement(phase))]
-    if array == "x1":
-        switches.append(("vcm", plate, "phi1d", "phi1db"))
-        return switches
-    selected = SELECTED_REFERENCE[array]
-    if side == "n":
-        selected = "vrefp" if selected == "vrefm" else "vrefm"
-    for reference in ("vrefp", "vrefm"):
-        group = "sel" if reference == selected else "unsel"
-        prefix = CONTROL_PREFIX[array]
-        switches.append((reference, plate, f"{prefix}_{group}{k}", f"{prefix}_{group}_b{k}"))
-    return switches
-
-
-def right_switches():
-    switches = []
-    for array in ("x1", "in", "z1", "za", "zb"):
-        sample, transfer = RIGHT_PLATE[array]
-        for side, summing in (("p", "sump"), ("n", "sumn")):
-            top = f"{array}_top{side}"
-            switches.append(("vcmi", top, sample, complement(sample)))
-            switches.append((summing, top, transfer, complement(transfer)))
-    return switches
+def shared(net):
+    return net in SHARED or twin(net) == net
 
 
 def complement(phase):
     return phase + ("_b" if "par" in phase else "b")
 
 
-RESET_SWITCHES = [
-    ("sump", "vcmi", "rst", "rstb"),
-    ("sumn", "vcmi", "rst", "rstb"),
-    ("ap", "an", "rst", "rstb"),
-]
+def left_switches(array, k):
+    plate = f"{array}_p{k}"
+    phase = SAMPLE[array][2]
+    switches = [(SAMPLE[array][0], plate, phase, complement(phase))]
+    if array == "x1":
+        switches.append(("vcm", plate, "phi1d", "phi1db"))
+        return switches
+    selected = SELECTED_REFERENCE[array]
+    prefix = CONTROL_PREFIX[array]
+    for reference in ("vrefp", "vrefm"):
+        group = "sel" if reference == selected else "unsel"
+        switches.append((reference, plate, f"{prefix}_{group}{k}", f"{prefix}_{group}_b{k}"))
+    return switches
 
-CMFB_SWITCHES = [
-    ("rtp", "vcm", "phi1", "phi1b"),
-    ("rbp", "vbn", "phi1", "phi1b"),
-    ("rtn", "vcm", "phi1", "phi1b"),
-    ("rbn", "vbn", "phi1", "phi1b"),
-    ("rtp", "fbp", "phi2", "phi2b"),
-    ("rbp", "cmc", "phi2", "phi2b"),
-    ("rtn", "fbn", "phi2", "phi2b"),
-    ("rbn", "cmc", "phi2", "phi2b"),
-]
 
-CMFB_CAPS = [("fbp", "cmc"), ("fbn", "cmc"), ("rtp", "rbp"), ("rtn", "rbn")]
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+# p half, columns counted from the axis outwards. Each column of rows 1 to 4
+# holds one array, so that its top plates join on one met4 strap. Column
+# -1 and column 10, row -1 and row 5 are dummies.
+
+COLUMN_ARRAYS = ["z1", "za", "zb", "zb", "za", "z1", "x1", "in", "in", "x1"]
+INT_ROW = ["int"] * 8 + ["csp", "crp"]
+UNIT_ROWS = 4
+
+
+def cell_left(column):
+    return -AXIS_GAP - (column + 2) * CAP_PITCH
+
+
+def cap_x(column):
+    return cell_left(column) + 1.5
+
+
+def cap_y(y_grid, row):
+    return y_grid + (row + 1) * CAP_PITCH + 1.5
+
+
+def grid_units():
+    units = []
+    count = {}
+    for column, array in enumerate(COLUMN_ARRAYS):
+        for row in range(1, UNIT_ROWS + 1):
+            k = count.get(array, 0)
+            count[array] = k + 1
+            units.append((row, column, array, k))
+    return units
+
+
+def plate_line_x(column, row):
+    return cap_x(column) + 0.5 + (row - 1) * 1.2
+
+
+# x of the met4 lines that leave the grid downwards
+SUMP_X  = -AXIS_GAP - CAP_PITCH
+FBP_X   = cell_left(0)
+CMC_X   = cap_x(8) - CAP_ENCLOSE - 0.6
+RTP_X   = cap_x(9) + UNIT_CAP - 0.1 + 1.0
+RBP_X   = cap_x(9) - CAP_ENCLOSE - 0.6
+RING_X  = cap_x(10) - CAP_ENCLOSE - 0.6
+AP_X    = -2.0
+
+
+def top_x(column):
+    return cap_x(column) + UNIT_CAP / 2
+
+
+def unit_body(d, cx, cy):
+    d.box("met3", cx - CAP_ENCLOSE, cy - CAP_ENCLOSE, cx + UNIT_CAP + CAP_ENCLOSE, cy + UNIT_CAP + CAP_ENCLOSE)
+    d.box("capm", cx, cy, cx + UNIT_CAP, cy + UNIT_CAP)
+    d.box("met4", cx + 0.1, cy + 0.1, cx + UNIT_CAP - 0.1, cy + UNIT_CAP - 0.1)
+    v = 0.3
+    while v + 0.2 <= UNIT_CAP - 0.3 + 1e-6:
+        u = 0.3
+        while u + 0.2 <= UNIT_CAP - 0.3 + 1e-6:
+            d.box("via3", cx + u, cy + v, cx + u + 0.2, cy + v + 0.2)
+            u += 0.4
+        v += 0.4
+
+
+def dummy(d, cx, cy):
+    unit_body(d, cx, cy)
+
+    # top plate to bottom plate in the margin below the cap
+    x = cx + UNIT_CAP / 2
+    d.box("met4", x - 0.3, cy - 0.5, x + 0.3, cy + 0.5)
+    d.square("via3", x, cy - 0.3, 0.1)
+
+
+def draw_grid(d, y_grid):
+    ends = {}
+    units = grid_units()
+
+    # ring of dummies, joined on met3
+    ring = [(row, column) for column in range(-1, 11) for row in (-1, UNIT_ROWS + 1)]
+    ring += [(row, column) for row in range(0, UNIT_ROWS + 1) for column in (-1, 10)]
+    for row, column in ring:
+        dummy(d, cap_x(column), cap_y(y_grid, row))
+    for row in (-1, UNIT_ROWS + 1):
+        y = cap_y(y_grid, row) + UNIT_CAP / 2
+        d.box("met3", cap_x(10), y - 0.5, cap_x(-1) + UNIT_CAP, y + 0.5)
+    for column in (-1, 10):
+        x = cap_x(column) + UNIT_CAP / 2
+        d.box("met3", x - 0.5, cap_y(y_grid, -1), x + 0.5, cap_y(y_grid, UNIT_ROWS + 1) + UNIT_CAP)
+
+    # ring to ground, left of the outer bottom corner
+    cy = cap_y(y_grid, -1)
+    d.box("met3", RING_X - 0.3, cy + 0.5, cap_x(10), cy + 1.1)
+    d.square("via3", RING_X, cy + 0.8, 0.1)
+    ends["ring"] = (RING_X, cy + 0.8)
+
+    # integrating row: bottom plates on one met3 strap, tops on one met4 strap
+    cy = cap_y(y_grid, 0)
+    for column, name in enumerate(INT_ROW):
+        unit_body(d, cap_x(column), cy)
+    d.box("met3", cap_x(7), cy + 0.5, cap_x(0) + UNIT_CAP, cy + 4.5)
+    d.box("met3", cap_x(7) - CAP_ENCLOSE - 0.9, cy + 0.5, cap_x(7), cy + 1.1)
+    d.box("met4", cap_x(7) + 0.1, cy + 1.5, SUMP_X + 0.2, cy + 3.5)
+    d.box("met4", SUMP_X - 0.2, cy + 1.5, SUMP_X + 0.2, cy + 3.5)
+    ends["sump"] = (SUMP_X, cy + 2.5)
+
+    # fbp leaves between columns 0 and 1
+    d.square("via3", FBP_X, cy + 0.8, 0.1)
+    ends["fbp"] = (FBP_X, cy + 0.8)
+
+    # sense capacitor: top plate to fbp, bottom plate to cmc
+    csp = cap_x(8)
+    x_via = cap_x(7) - CAP_ENCLOSE - 0.6
+    d.box("met4", csp + UNIT_CAP - 0.1, cy + 0.6, x_via + 0.2, cy + 1.0)
+    d.square("via3", x_via, cy + 0.8, 0.1)
+    d.box("met3", CMC_X - 0.3, cy + 0.5, csp - CAP_ENCLOSE, cy + 1.1)
+    d.square("via3", CMC_X, cy + 0.8, 0.1)
+    ends["cmc"] = (CMC_X, cy + 0.8)
+
+    # refresh capacitor: rtp on a met4 tab, rbp on a met3 tab
+    crp = cap_x(9)
+    d.box("met4", crp + UNIT_CAP - 0.1, cy + 2.2, RTP_X + 0.2, cy + 2.6)
+    ends["rtp"] = (RTP_X, cy + 2.4)
+    d.box("met3", RBP_X - 0.3, cy + 0.5, crp - CAP_ENCLOSE, cy + 1.1)
+    d.square("via3", RBP_X, cy + 0.8, 0.1)
+    ends["rbp"] = (RBP_X, cy + 0.8)
+
+    # branch units: plates leave upwards on met2 below the units
+    y_turn = y_grid + (UNIT_ROWS + 3) * CAP_PITCH + 0.1
+    plates = {}
+    for row, column, array, k in units:
+        cx, cy = cap_x(column), cap_y(y_grid, row)
+        unit_body(d, cx, cy)
+        x = plate_line_x(column, row)
+        d.square("via2", x, cy - 0.25, 0.1)
+        d.box("met2", x - 0.15, cy - 0.45, x + 0.15, y_turn + 0.2)
+        d.square("via2", x, y_turn, 0.1)
+        d.box("met3", x - 0.2, y_turn - 0.2, x + 0.2, y_turn + 0.9)
+        d.square("via3", x, y_turn + 0.7, 0.1)
+        plates[f"{array}_p{k}"] = (x, y_turn + 0.7)
+
+    # top plates: one met4 strap a column, met5 down over the integrating row
+    tops = {}
+    y_down = y_grid - 1.0
+    for column, array in enumerate(COLUMN_ARRAYS):
+        x = top_x(column)
+        d.box("met4", x - 1.0, cap_y(y_grid, 1) + 0.1, x + 1.0, cap_y(y_grid, UNIT_ROWS) + UNIT_CAP - 0.1)
+        for y in (cap_y(y_grid, 1) + UNIT_CAP / 2, y_down):
+            d.square("via4", x, y, 0.4)
+            d.square("met4", x, y, 0.6)
+        d.box("met5", x - 0.8, y_down - 0.8, x + 0.8, cap_y(y_grid, 1) + UNIT_CAP / 2 + 0.8)
+        tops[column] = (f"{array}_topp", x, y_down)
+    return ends, plates, tops, y_turn + 1.1
+
+
+# ----------------------------------------------------------------------------
+# Channel
+# ----------------------------------------------------------------------------
+# Straight met3 runs over a row. Nets that both halves share run past the
+# axis and join their mirror image, the crossing pairs stop short of it, and
+# every other run stays in its own half.
+
+def channel(d, pins, y_bottom, crossings):
+    spans = {}
+    for net, x, kind, y in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    crossing_nets = [net for pair in crossings for net in pair]
+    for net in crossing_nets:
+        low, high = spans.get(net, (CROSS_END - 0.8, CROSS_END))
+        spans[net] = (min(low, CROSS_END - 0.8), CROSS_END)
+    for net, (low, high) in spans.items():
+        if net in crossing_nets:
+            continue
+        if shared(net):
+            spans[net] = (low, AXIS_OVERLAP)
+        elif high > -0.4:
+            raise SystemExit(f"{net} reaches the axis at x = {high}")
+
+    # crossing pairs on adjacent tracks, the rest packed
+    track_of = {}
+    track_ends = []
+    for pair in crossings:
+        for net in pair:
+            track_of[net] = len(track_ends)
+            track_ends += [1e9, 1e9]
+    for net in sorted(spans, key=lambda n: spans[n]):
+        if net in track_of:
+            continue
+        low, high = spans[net]
+        for index, end in enumerate(track_ends):
+            if low - end >= TRACK_GAP + 0.6:
+                break
+        else:
+            index = len(track_ends)
+            track_ends.append(None)
+        track_ends[index] = high
+        track_of[net] = index
+
+    track_y = {net: y_bottom + 0.5 + index * TRACK_PITCH for net, index in track_of.items()}
+    for net, (low, high) in spans.items():
+        y = track_y[net]
+        if shared(net) and net not in crossing_nets:
+            right = high
+        elif high > -1.2:
+            right = high + 0.2
+        else:
+            right = high + 0.3
+        d.box("met3", low - 0.3, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+
+    # stubs from the row, vias to met4 lines
+    columns = {}
+    for net, x, kind, y in pins:
+        if kind == "m2":
+            key = round(x, 3)
+            if key in columns and columns[key][0] != net:
+                raise SystemExit(f"stub at x = {x} holds {columns[key][0]} and {net}")
+            columns.setdefault(key, [net, []])[1].append(y)
+        elif kind == "m4":
+            d.square("via3", x, track_y[net], 0.1)
+    xs = sorted(columns)
+    for left, right in zip(xs, xs[1:]):
+        if right - left < STUB_SPACE:
+            raise SystemExit(f"met2 stubs at {left} and {right} are too close")
+    for x, (net, ys) in columns.items():
+        y = track_y[net]
+        d.box("met2", x - STUB_WIDTH / 2, min(ys) - 0.16, x + STUB_WIDTH / 2, y + 0.185)
+        d.square("via2", x, y, 0.1)
+
+    top = y_bottom + 1.0 + len(track_ends) * TRACK_PITCH
+    return track_y, spans, top
+
+
+def cross(d, y_low, y_high):
+    # low left run over met4 to the high right run, high left run over met3
+    # to the low right run
+    d.square("via3", CROSS_END - 0.3, y_low, 0.1)
+    d.box("met4", CROSS_END - 0.5, y_low - 0.2, CROSS_END - 0.1, y_high + 0.2)
+    d.box("met4", CROSS_END - 0.5, y_high - 0.2, -CROSS_END + 0.5, y_high + 0.2)
+    d.square("via3", -CROSS_END + 0.3, y_high, 0.1)
+    half = TRACK_WIDTH / 2
+    d.box("met3", CROSS_END, y_high - half, 0.2, y_high + half)
+    d.box("met3", -0.2, y_low - half, 0.2, y_high + half)
+    d.box("met3", -0.2, y_low - half, -CROSS_END, y_low + half)
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-def abba(first, second, units):
-    order = []
-    for i in range(units):
-        order += [first, second] if i % 2 == 0 else [second, first]
-    return order
-
-
-def build(path, channel_height):
+def build(path):
     d = Drawing("csd_int2_core")
-    n_width = max(SWITCH_N["w"], OTA_SINK["w"], OTA_NCASC["w"])
-    p_width = max(SWITCH_P["w"], OTA_TAIL["w"], OTA_TAILC["w"], OTA_INPUT["w"], OTA_PCASC["w"], OTA_PSOURCE["w"])
-    row = Row(d, 0.0, n_width, p_width)
+    bands = []
+    lines = {}
 
+    def line(net, x):
+        lines.setdefault((net, x), [])
+
+    def finish(row, name, extra, crossings=()):
+        pins = row.pins + extra
+        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings)
+        bands.append((name, track_y, spans, pins))
+        return top + BAND_GAP
+
+    outer = []
+
+    def link(net):
+        if net not in outer:
+            outer.append(net)
+        return (net, -101.0 - outer.index(net) * 0.8, "m4", None)
+
+    # OTA tail, bottom row
+    row = Row(d, 0.0, 0.8, OTA_TAIL["w"], -0.6)
+    row.device("p", OTA_TAILC, "tailc", "tail", "vbpc")
+    row.device("p", OTA_TAIL, "vdd", "tailc", "vbp")
+    row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
+    y = finish(row, "tail", [link("vdd"), link("vss"), link("tail"), link("vbp"), link("vbpc")])
+
+    # input pair in its own well, PMOS sources and the cascodes
+    row = Row(d, y, OTA_NCASC["w"], OTA_PSOURCE["w"], -0.6)
+    row.device("p", OTA_INPUT, "tail", "foldp", "sump")
+    row.segment(row.cursor - SEGMENT_END, -0.15, "tail", axis=True)
+    row.cursor -= SEGMENT_END + 3.0
+    segment_end = row.cursor
+    row.device("n", OTA_NCASC, "foldp", "ap", "vbnc")
+    row.device("p", OTA_PCASC, "topp", "ap", "vbpc")
+    row.device("p", OTA_PSOURCE, "vdd", "topp", "vbp")
+    row.segment(row.cursor - SEGMENT_END, segment_end, "vdd")
+    extra = [link("vdd"), link("vss"), link("tail"), link("vbp"), link("vbpc"), link("foldp"),
+             ("ap", AP_X, "m4", None), ("sump", SUMP_X, "m4", None), ("cmc", CMC_X, "m4", None)]
+    y = finish(row, "ota", extra)
+
+    # right-plate, reset and CMFB switches, sinks and CMFB devices; the reset
+    # switch across the outputs sits on the axis
+    row = Row(d, y, OTA_SINK["w"], SWITCH_P["w"], -2.0)
+    axis_row = row
+    row.tgate("sump", "vcmi", "rst", "rstb")
+    for array in ("z1", "za", "zb", "in", "x1"):
+        sample, transfer = RIGHT_PLATE[array]
+        row.tgate("vcmi", f"{array}_topp", sample, complement(sample))
+        row.tgate("sump", f"{array}_topp", transfer, complement(transfer))
+    row.tgate("rtp", "vcm", "phi1", "phi1b")
+    row.tgate("rbp", "vbn", "phi1", "phi1b")
+    row.tgate("rtp", "fbp", "phi2", "phi2b")
+    row.tgate("rbp", "cmc", "phi2", "phi2b")
+    row.device("n", OTA_CMFB, "vss", "foldp", "cmc")
+    for unit in range(SINK_UNITS):
+        row.device("n", OTA_SINK, "vss", "foldp", "vbn")
+    row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
+    axis_origin = -SD / 2 - (max(SWITCH_N["l"], SWITCH_P["l"]) + SD) / 2
+    extra = [link("vdd"), link("vss"), link("foldp"), link("vcm"),
+             ("ap", AP_X, "m4", None), ("ap", axis_origin + SD / 2, "span", None),
+             ("sump", SUMP_X, "m4", None), ("cmc", CMC_X, "m4", None),
+             ("fbp", FBP_X, "m4", None), ("rtp", RTP_X, "m4", None), ("rbp", RBP_X, "m4", None),
+             ("vss", RING_X, "m4", None)]
+    extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
+    y_b = y
+    y = finish(row, "switch", extra)
+
+    # grid
+    y_grid = y + 1.0
+    ends, plates, tops, y = draw_grid(d, y_grid)
+    y += 1.0
+
+    # left-plate switches, one row of the grid a band
     units = grid_units()
-    left_half = [u for u in units if u[0] < len(ARRAYS) and u[2] != "int"]
-    right_half = [u for u in units if u[0] >= len(ARRAYS) and u[2] != "int"]
+    for grid_row in range(1, UNIT_ROWS + 1):
+        row = Row(d, y, SWITCH_N["w"], SWITCH_P["w"], -0.6)
+        extra = [link("vdd"), link("vss"), ("ap", AP_X, "m4", None)]
+        needs = set()
+        for unit_row, column, array, k in sorted(units, key=lambda u: u[1]):
+            if unit_row != grid_row:
+                continue
+            for a, b, en, enb in left_switches(array, k):
+                row.tgate(a, b, en, enb)
+                needs.update((a, en, enb))
+            x, _ = plates[f"{array}_p{k}"]
+            extra.append((f"{array}_p{k}", x, "m4", None))
+        for net in sorted(needs):
+            if net.startswith("phi") or net in ("vcm", "x1p", "vinn", "vrefp", "vrefm"):
+                extra.append(link(net))
+        row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
+        y = finish(row, f"left{grid_row}", extra, CROSSINGS)
 
-    def place_switches(x, switch_list):
-        for a, b, en, enb in switch_list:
-            x = row.tgate(x, a, b, en, enb)
-        return x
+    # met4 lines: grid ends first, then the vias on each band's track
+    sources = {("sump", SUMP_X): ends["sump"][1], ("cmc", CMC_X): ends["cmc"][1],
+               ("fbp", FBP_X): ends["fbp"][1], ("rtp", RTP_X): ends["rtp"][1],
+               ("rbp", RBP_X): ends["rbp"][1], ("vss", RING_X): ends["ring"][1]}
+    for column, (net, x, y_end) in tops.items():
+        sources[(net, x)] = y_end
+    for net, (x, y_end) in plates.items():
+        sources[(net, x)] = y_end
+    for key, y_end in sources.items():
+        lines.setdefault(key, []).append(y_end)
+    for name, track_y, spans, pins in bands:
+        for net, x, kind, _ in pins:
+            if kind == "m4":
+                lines.setdefault((net, x), []).append(track_y[net])
+    used = {}
+    for (net, x), ys in lines.items():
+        key = round(x, 3)
+        if key in used and used[key] != net:
+            raise SystemExit(f"met4 line at x = {x} holds {used[key]} and {net}")
+        used[key] = net
+        d.box("met4", x - M4_WIDTH / 2, min(ys) - 0.2, x + M4_WIDTH / 2, max(ys) + 0.2)
 
-    def place_units(x, unit_list):
-        for column, grid_row, array, side, k in sorted(unit_list):
-            x = place_switches(x, left_switches(array, side, k))
-        return x
+    # ports, labelled once in the p half
+    labels = {}
+    for name, track_y, spans, pins in bands:
+        for net in track_y:
+            if net not in labels:
+                labels[net] = (spans[net][0], track_y[net])
 
-    # switches of the left half and of the right plates
-    x = place_units(1.6, left_half)
-    middle_start = x
-    x = place_switches(x, right_switches() + RESET_SWITCHES)
-    row.segment(0.0, x, "vdd")
+    d.mirror()
 
-    # input pair in its own well, tied to the tail
-    start = x + 3.0
-    x = start + 1.6
-    for side in abba("p", "n", INPUT_SEGMENTS):
-        drain, gate = ("foldp", "sump") if side == "p" else ("foldn", "sumn")
-        x = row.device(x, "p", OTA_INPUT, "tail", drain, gate)
-    row.segment(start, x, "tail")
-    middle_end = x
+    # axis: reset switch across the outputs, crossings
+    axis_row.cursor = axis_origin - SLOT_MARGIN + tgate_width()
+    axis_row.pins = []
+    axis_row.tgate("ap", "an", "rst", "rstb")
+    switch_tracks = bands[2][1]
+    for net, x, kind, y_pin in axis_row.pins:
+        y = switch_tracks["ap" if net == "an" else net]
+        d.box("met2", x - STUB_WIDTH / 2, y_pin - 0.16, x + STUB_WIDTH / 2, y + 0.185)
+        d.square("via2", x, y, 0.1)
+    for name, track_y, spans, pins in bands:
+        for first, second in CROSSINGS:
+            if first in track_y and name.startswith("left"):
+                cross(d, track_y[first], track_y[second])
 
-    # switches of the right half and of the CMFB, then the OTA devices at the
-    # bias densities
-    start = x + 3.0
-    x = place_units(start + 1.6, right_half)
-    cmfb_x = x
-    x = place_switches(x, CMFB_SWITCHES)
-    x = row.device(x, "p", OTA_TAIL, "vdd", "tailc", "vbp")
-    x = row.device(x, "p", OTA_TAILC, "tailc", "tail", "vbpc")
-    for side in abba("p", "n", PAIR_UNITS):
-        x = row.device(x, "p", OTA_PSOURCE, "vdd", f"top{side}", "vbp")
-    for side in abba("p", "n", PAIR_UNITS):
-        x = row.device(x, "p", OTA_PCASC, f"top{side}", "a" + side, "vbpc")
-    for side in abba("p", "n", PAIR_UNITS):
-        x = row.device(x, "n", OTA_NCASC, f"fold{side}", "a" + side, "vbnc")
-    for side in abba("p", "n", SINK_UNITS):
-        x = row.device(x, "n", OTA_SINK, "vss", f"fold{side}", "vbn")
-    for side in "pn":
-        x = row.device(x, "n", OTA_CMFB, "vss", f"fold{side}", "cmc")
-    row.segment(start, x, "vdd")
-
-    # capacitor grid above the channel
-    y_channel = row.top + 0.5
-    y_grid = y_channel + channel_height + 1.5
-    columns = len(COLUMN_ARRAYS) + 2
-    x_grid = (middle_start + middle_end) / 2 - columns * CAP_COLUMN / 2
-    for column in range(columns):
-        for grid_row in range(GRID_ROWS + 2):
-            cx = x_grid + (column + 1) * CAP_COLUMN - UNIT_CAP - 1.5
-            cy = y_grid + grid_row * CAP_ROW
-            dummy = column in (0, columns - 1) or grid_row in (0, GRID_ROWS + 1)
-            if dummy:
-                unit_cap(d, cx, cy, "vss", "vss", grid_row, GRID_ROWS + 2)
-        shields(d, cx, GRID_ROWS + 2, y_grid + (GRID_ROWS + 2) * CAP_ROW)
-    for column, grid_row, array, side, k in units:
-        cx = x_grid + (column + 2) * CAP_COLUMN - UNIT_CAP - 1.5
-        cy = y_grid + (grid_row + 1) * CAP_ROW
-        top, bottom = unit_nets(array, side, k)
-        unit_cap(d, cx, cy, top, bottom, grid_row + 1, GRID_ROWS + 2, side)
-
-    # CMFB capacitors beside the grid
-    cmfb_x = max(cmfb_x, x_grid + (columns + 1) * CAP_COLUMN)
-    for index, (top, bottom) in enumerate(CMFB_CAPS):
-        cx = cmfb_x + (index % 2 + 1) * CAP_COLUMN - UNIT_CAP - 1.5
-        cy = y_grid + (index // 2) * CAP_ROW
-        unit_cap(d, cx, cy, top, bottom, index // 2, 2)
-        if index < 2:
-            shields(d, cx, 2, y_grid + 2 * CAP_ROW)
-
-    quiet = ["sump", "sumn", "fbp", "fbn", "ap", "an"]
-    quiet += [f"{array}_top{side}" for array in ARRAYS[1:] for side in "pn"]
-    quiet += [f"{array}_{side}{k}" for array in ("za", "zb") for side in "pn" for k in range(8)]
-    height = channel(d, y_channel, PORTS, quiet) - y_channel
-    if height <= channel_height:
-        d.write(path)
-    return height
+    ports = set(PORT_LIST)
+    placed = set()
+    for net, (x, y) in labels.items():
+        for name, x_label in ((net, x), (twin(net), -x)):
+            if name in ports and name not in placed:
+                d.text(name, x_label, y)
+                placed.add(name)
+    missing = [net for net in PORT_LIST if net not in labels and twin(net) not in labels]
+    if missing:
+        raise SystemExit("ports with no pin: " + " ".join(missing))
+    d.write(path)
+    box = d.cell.bbox()
+    print(f"csd_int2_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/csd_int2_core.gds"
-
-    # the channel height follows from the runs, so draw twice
-    height = build(path, 1000.0)
-    build(path, height)
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/csd_int2_core.gds")
