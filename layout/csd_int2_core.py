@@ -310,6 +310,7 @@ SHARED = {"vdd", "vss", "vcm", "vcmi", "cmc", "vbn", "vbnc", "vbp", "vbpc", "tai
 
 # ap and an, vrefp and vrefm swap sides at the axis
 CROSSINGS = [("ap", "an"), ("vrefp", "vrefm")]
+QUIET = ["ap", "sump", "fbp"]
 
 
 def twin(net):
@@ -448,11 +449,9 @@ def draw_grid(d, y_grid):
     cy = cap_y(y_grid, 0)
     for column, name in enumerate(INT_ROW):
         unit_body(d, cap_x(column), cy)
-    d.box("met3", cap_x(7), cy + 0.5, cap_x(0) + UNIT_CAP, cy + 4.5)
-    d.box("met3", cap_x(7) - CAP_ENCLOSE - 0.9, cy + 0.5, cap_x(7), cy + 1.1)
-    d.box("met4", cap_x(7) + 0.1, cy + 1.5, SUMP_X + 0.2, cy + 3.5)
-    d.box("met4", SUMP_X - 0.2, cy + 1.5, SUMP_X + 0.2, cy + 3.5)
-    ends["sump"] = (SUMP_X, cy + 2.5)
+    d.box("met3", cap_x(7) - CAP_ENCLOSE - 0.9, cy + 0.5, cap_x(0) + UNIT_CAP, cy + 1.1)
+    d.box("met4", cap_x(7) + 0.1, cy + 2.0, SUMP_X + 0.2, cy + 4.0)
+    ends["sump"] = (SUMP_X, cy + 3.0)
 
     # fbp leaves between columns 0 and 1
     d.square("via3", FBP_X, cy + 0.8, 0.1)
@@ -510,7 +509,7 @@ def draw_grid(d, y_grid):
 # axis and join their mirror image, the crossing pairs stop short of it, and
 # every other run stays in its own half.
 
-def channel(d, pins, y_bottom, crossings):
+def channel(d, pins, y_bottom, crossings, quiet=()):
     spans = {}
     for net, x, kind, y in pins:
         low, high = spans.get(net, (x, x))
@@ -527,13 +526,19 @@ def channel(d, pins, y_bottom, crossings):
         elif high > -0.4:
             raise SystemExit(f"{net} reaches the axis at x = {high}")
 
-    # crossing pairs on adjacent tracks, the rest packed
+    # outputs and summing nodes with an empty track beside them, crossing
+    # pairs one empty track apart, the rest packed
     track_of = {}
     track_ends = []
+    for net in quiet:
+        if net in spans and net not in crossing_nets:
+            track_of[net] = len(track_ends)
+            track_ends += [1e9, 1e9]
     for pair in crossings:
         for net in pair:
             track_of[net] = len(track_ends)
             track_ends += [1e9, 1e9]
+        track_ends.append(1e9)
     for net in sorted(spans, key=lambda n: spans[n]):
         if net in track_of:
             continue
@@ -608,7 +613,7 @@ def build(path):
 
     def finish(row, name, extra, crossings=()):
         pins = row.pins + extra
-        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings)
+        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET)
         bands.append((name, track_y, spans, pins))
         return top + BAND_GAP
 
@@ -637,7 +642,7 @@ def build(path):
     row.device("p", OTA_PSOURCE, "vdd", "topp", "vbp")
     row.segment(row.cursor - SEGMENT_END, segment_end, "vdd")
     extra = [link("vdd"), link("vss"), link("tail"), link("vbp"), link("vbpc"), link("foldp"),
-             ("ap", AP_X, "m4", None), ("sump", SUMP_X, "m4", None), ("cmc", CMC_X, "m4", None)]
+             ("ap", AP_X, "m4", None), ("sump", SUMP_X, "m4", None)]
     y = finish(row, "ota", extra)
 
     # right-plate, reset and CMFB switches, sinks and CMFB devices; the reset
@@ -672,15 +677,19 @@ def build(path):
     ends, plates, tops, y = draw_grid(d, y_grid)
     y += 1.0
 
-    # left-plate switches, one row of the grid a band
+    # left-plate switches: the coupling arrays in the two bands next to the
+    # grid, so that the output lanes end there, and the z^-1 units nearest
+    # the axis, which keeps the output runs short
     units = grid_units()
-    for grid_row in range(1, UNIT_ROWS + 1):
+    coupling = [unit for unit in units if unit[2] in ("z1", "za", "zb")]
+    branch = [unit for unit in units if unit[2] in ("x1", "in")]
+    groups = [[unit for unit in group if unit[0] in rows]
+              for group in (coupling, branch) for rows in ((1, 2), (3, 4))]
+    for index, group in enumerate(groups):
         row = Row(d, y, SWITCH_N["w"], SWITCH_P["w"], -0.6)
-        extra = [link("vdd"), link("vss"), ("ap", AP_X, "m4", None)]
+        extra = [link("vdd"), link("vss")]
         needs = set()
-        for unit_row, column, array, k in sorted(units, key=lambda u: u[1]):
-            if unit_row != grid_row:
-                continue
+        for unit_row, column, array, k in sorted(group, key=lambda u: (u[2] != "z1", u[1], u[0])):
             for a, b, en, enb in left_switches(array, k):
                 row.tgate(a, b, en, enb)
                 needs.update((a, en, enb))
@@ -689,8 +698,12 @@ def build(path):
         for net in sorted(needs):
             if net.startswith("phi") or net in ("vcm", "x1p", "vinn", "vrefp", "vrefm"):
                 extra.append(link(net))
+        crossings = [pair for pair in CROSSINGS if pair[0] in needs or pair[1] in needs]
+        if ("ap", "an") in crossings:
+            extra.append(("ap", AP_X, "m4", None))
         row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
-        y = finish(row, f"left{grid_row}", extra, CROSSINGS)
+        y = finish(row, f"left{index}", extra, crossings)
+        bands[-1] = bands[-1] + (crossings,)
 
     # met4 lines: grid ends first, then the vias on each band's track
     sources = {("sump", SUMP_X): ends["sump"][1], ("cmc", CMC_X): ends["cmc"][1],
@@ -702,7 +715,7 @@ def build(path):
         sources[(net, x)] = y_end
     for key, y_end in sources.items():
         lines.setdefault(key, []).append(y_end)
-    for name, track_y, spans, pins in bands:
+    for name, track_y, spans, pins, *rest in bands:
         for net, x, kind, _ in pins:
             if kind == "m4":
                 lines.setdefault((net, x), []).append(track_y[net])
@@ -716,7 +729,7 @@ def build(path):
 
     # ports, labelled once in the p half
     labels = {}
-    for name, track_y, spans, pins in bands:
+    for name, track_y, spans, pins, *rest in bands:
         for net in track_y:
             if net not in labels:
                 labels[net] = (spans[net][0], track_y[net])
@@ -732,10 +745,10 @@ def build(path):
         y = switch_tracks["ap" if net == "an" else net]
         d.box("met2", x - STUB_WIDTH / 2, y_pin - 0.16, x + STUB_WIDTH / 2, y + 0.185)
         d.square("via2", x, y, 0.1)
-    for name, track_y, spans, pins in bands:
-        for first, second in CROSSINGS:
-            if first in track_y and name.startswith("left"):
-                cross(d, track_y[first], track_y[second])
+    for band in bands:
+        if band[0].startswith("left"):
+            for first, second in band[4]:
+                cross(d, band[1][first], band[1][second])
 
     ports = set(PORT_LIST)
     placed = set()
