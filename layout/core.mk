@@ -20,19 +20,25 @@ $(CORE_GDS): layout/csd_int2_core.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/csd_int2_core.py $@
 
-# Couplings under 1 fF go to ground on both of their nets. Magic's full
-# netlist made a 16-cycle modulator run 1.49 times slower than the
-# schematic, this one 1.08 times (design notes).
+# Couplings under 1 fF go to ground on both of their nets, except those of
+# the summing nodes, top plates, -z^-2 plates and outputs, which the
+# symmetry budget judges. Magic's full netlist made a 16-cycle modulator run
+# 1.49 times slower than the schematic, the first drawing's lumped one 1.08
+# times (design notes).
+CORE_KEEP := ^(sum[pn]|a[pn]|fb[pn]|(x1|in|z1|za|zb)_top[pn]|z[ab]_[pn][0-7])$$
 $(CORE_PEX): $(CORE_GDS) $(CORE_SCHEMATIC) design/csd_ota2.spice design/csd_tgate.spice tools/lump_couplings.py
 	@mkdir -p $(dir $@)
 	signoff extract signoff/core.toml csd_int2_core
-	python3 tools/lump_couplings.py build/extracted/csd_int2_core.spice $@ vss 1
+	python3 tools/lump_couplings.py build/extracted/csd_int2_core.spice $@ vss 1 '$(CORE_KEEP)'
 
 core-pex: $(CORE_PEX)
 
+# The budget figures come from Magic's extraction before any simulation.
 core: core-gds
 	@echo "core: csd_int2_core drawn into $(CORE_GDS) by layout/csd_int2_core.py"
-	@echo "core: signoff/core.toml runs KLayout and Magic DRC, Magic and netgen LVS, extraction and the reset-switch row at three corners"
+	signoff extract signoff/core.toml csd_int2_core
+	python3 tools/core_parasitics.py build/extracted/csd_int2_core.spice
+	@echo "core: signoff/core.toml runs KLayout and Magic DRC, Magic and netgen LVS, extraction, the area row and the reset-switch row at three corners"
 	signoff run signoff/core.toml
 
 # ----------------------------------------------------------------------------
@@ -96,5 +102,5 @@ KIT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 core-png: core-gds
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
 	view.load_layout('$(CORE_GDS)'); view.load_layer_props('$(KIT_LYP)'); \
-	view.max_hier(); view.zoom_fit(); view.save_image('$(CORE_PNG)', 1600, 500)"
+	view.max_hier(); view.zoom_fit(); view.save_image('$(CORE_PNG)', 500, 660)"
 	@echo "core-png: $(CORE_PNG)"

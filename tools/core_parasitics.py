@@ -136,7 +136,7 @@ def main(argv):
         ("capacitors", len(couplings)),
     ]
     for name, value in figures:
-        print(f"{name:20s} = {value:.4g}")
+        print(f"{name:20s} = {value}" if isinstance(value, int) else f"{name:20s} = {value:.4g}")
     if worst[1]:
         print(f"# symmetry_ff from {worst[1]} to {worst[2]} and its twin")
 

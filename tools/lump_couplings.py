@@ -2,16 +2,18 @@
 # ----------------------------------------------------------------------------
 # lump_couplings.py  small coupling capacitors of an extraction to ground
 # ----------------------------------------------------------------------------
-"""Usage: lump_couplings.py EXTRACTED OUT GROUND MIN_FF
+"""Usage: lump_couplings.py EXTRACTED OUT GROUND MIN_FF [KEEP]
 
 Copies a flat extracted subcircuit and replaces every coupling capacitor
 under MIN_FF between two nets other than GROUND by one capacitor of the same
 value from each of the two nets to GROUND. The total capacitance on every net
 stays the same, and the matrix of a simulation loses the off-diagonal entries
-of the small couplings.
+of the small couplings. A coupling that touches a net matching the regular
+expression KEEP stays as it is, whatever its size.
 """
 
 import os
+import re
 import sys
 
 
@@ -27,9 +29,13 @@ def capacitance(token, path, number):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) not in (5, 6):
         fail(__doc__.strip().splitlines()[0])
     source, target, ground, limit_ff = argv[1], argv[2], argv[3], argv[4]
+    try:
+        keep = re.compile(argv[5] if len(argv) == 6 else "(?!)")
+    except re.error as error:
+        fail(f"KEEP '{argv[5]}' is not a regular expression: {error}")
     try:
         limit = float(limit_ff) * 1e-15
     except ValueError:
@@ -44,7 +50,7 @@ def main(argv):
         fail(f"{source}: no complete .subckt, the extraction is truncated")
 
     # split the couplings
-    kept, lumped, total_in, total_out, count = [], {}, 0.0, 0.0, 0
+    kept, lumped, total_in, total_out, count, capacitors = [], {}, 0.0, 0.0, 0, 0
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
@@ -54,7 +60,9 @@ def main(argv):
             fail(f"{source}:{number}: a capacitor needs two nets and a value: '{line}'")
         name, first, second, value = fields[0], fields[1], fields[2], capacitance(fields[3], source, number)
         total_in += value
-        if value >= limit or ground in (first, second) or first == second:
+        capacitors += 1
+        kept_net = keep.match(first) or keep.match(second)
+        if value >= limit or ground in (first, second) or first == second or kept_net:
             kept.append(line)
             total_out += value
             continue
@@ -73,8 +81,8 @@ def main(argv):
     with open(temporary, "w") as handle:
         handle.write("\n".join(result) + "\n")
     os.replace(temporary, target)
-    print(f"lump_couplings: {count} couplings lumped, {total_in * 1e15:.0f} fF in, "
-          f"{total_out * 1e15:.0f} fF out, {target}")
+    print(f"lump_couplings: {capacitors} capacitors in, {capacitors - count + len(added)} out, "
+          f"{count} couplings lumped, {total_in * 1e15:.0f} fF in, {total_out * 1e15:.0f} fF out, {target}")
 
 
 if __name__ == "__main__":
