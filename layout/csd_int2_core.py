@@ -396,6 +396,9 @@ RBP_X   = cap_x(9) - CAP_ENCLOSE - 0.6
 RING_X  = cap_x(10) - CAP_ENCLOSE - 0.6
 AP_X    = -2.0
 
+# the reset switch across the outputs has its two ends at +-0.42 um
+AXIS_ORIGIN = -SD / 2 - (max(SWITCH_N["l"], SWITCH_P["l"]) + SD) / 2
+
 
 def top_x(column):
     return cap_x(column) + UNIT_CAP / 2
@@ -642,7 +645,8 @@ def build(path):
     row.device("p", OTA_PSOURCE, "vdd", "topp", "vbp")
     row.segment(row.cursor - SEGMENT_END, segment_end, "vdd")
     extra = [link("vdd"), link("vss"), link("tail"), link("vbp"), link("vbpc"), link("foldp"),
-             ("ap", AP_X, "m4", None), ("sump", SUMP_X, "m4", None)]
+             ("ap", AP_X, "m4", None), ("ap", AXIS_ORIGIN + SD / 2, "span", None),
+             ("sump", SUMP_X, "m4", None)]
     y = finish(row, "ota", extra)
 
     # right-plate, reset and CMFB switches, sinks and CMFB devices; the reset
@@ -662,9 +666,7 @@ def build(path):
     for unit in range(SINK_UNITS):
         row.device("n", OTA_SINK, "vss", "foldp", "vbn")
     row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
-    axis_origin = -SD / 2 - (max(SWITCH_N["l"], SWITCH_P["l"]) + SD) / 2
     extra = [link("vdd"), link("vss"), link("foldp"), link("vcm"),
-             ("ap", AP_X, "m4", None), ("ap", axis_origin + SD / 2, "span", None),
              ("sump", SUMP_X, "m4", None), ("cmc", CMC_X, "m4", None),
              ("fbp", FBP_X, "m4", None), ("rtp", RTP_X, "m4", None), ("rbp", RBP_X, "m4", None),
              ("vss", RING_X, "m4", None)]
@@ -737,13 +739,31 @@ def build(path):
     d.mirror()
 
     # axis: reset switch across the outputs, crossings
-    axis_row.cursor = axis_origin - SLOT_MARGIN + tgate_width()
+    # The ends of the reset switch leave downwards to the OTA channel and
+    # its gates upwards, and rst rises on the axis between them, so that rst
+    # and rstb couple about equally into ap and an.
+    axis_row.cursor = AXIS_ORIGIN - SLOT_MARGIN + tgate_width()
     axis_row.pins = []
     axis_row.tgate("ap", "an", "rst", "rstb")
-    switch_tracks = bands[2][1]
+    ota_tracks, switch_tracks = bands[1][1], bands[2][1]
+    ends = {}
     for net, x, kind, y_pin in axis_row.pins:
-        y = switch_tracks["ap" if net == "an" else net]
+        if net in ("ap", "an"):
+            ends[(net, x)] = max(ends.get((net, x), y_pin), y_pin)
+            continue
+        if net == "rst":
+            y_jog = axis_row.y_ndiff + SWITCH_N["w"] + 2.2
+            d.box("met2", x - STUB_WIDTH / 2, y_pin - 0.16, x + STUB_WIDTH / 2, y_jog + 0.16)
+            d.via1(x, y_jog)
+            d.box("met1", 0.0, y_jog - 0.14, x, y_jog + 0.14)
+            d.via1(0.0, y_jog)
+            x, y_pin = 0.0, y_jog
+        y = switch_tracks[net]
         d.box("met2", x - STUB_WIDTH / 2, y_pin - 0.16, x + STUB_WIDTH / 2, y + 0.185)
+        d.square("via2", x, y, 0.1)
+    for (net, x), y_pin in ends.items():
+        y = ota_tracks["ap"]
+        d.box("met2", x - STUB_WIDTH / 2, y - 0.185, x + STUB_WIDTH / 2, y_pin + 0.16)
         d.square("via2", x, y, 0.1)
     for band in bands:
         if band[0].startswith("left"):
