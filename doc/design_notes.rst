@@ -667,6 +667,101 @@ Two runs after the clean-clone CI run of commit c5f2ccf (section 2.10) separated
 :Fix: Each margin is taken into -180 to 180 degrees before the lowest is chosen. No row changed its verdict. The CMFB transient of the loop benches also runs with a 30 ns maximum step instead of 10 ns.
 :Run: int2_loop at tt. For the step, two runs side by side gave the same figures to the printed digits, with 236 s of transient against 372 s and 483 s against 590 s in all.
 
+2.16 Second drawing of the core
+-------------------------------
+
+The second drawing of csd_int2_core places the 96 units of the six I2 arrays and the four CMFB capacitors on one grid of 5 by 5 um units at an 8 um pitch, inside a ring of dummy units whose two plates are tied to vss. layout/csd_int2_core.py draws the p half on the left of a vertical axis and then copies every shape mirrored into the right half, so each p net and its n twin see the same neighbours and the same wiring by construction. The nets that both halves use (supplies, common-mode and bias lines, phases and selects) run across the axis and join their mirror image. ap and an, and vrefp and vrefm, are used in both halves, so their runs swap sides in a small crossing at the axis. The reset switch across the outputs is the one device that is not mirrored, and it is drawn on the axis.
+
+In each half, rows 1 to 4 of the grid hold one array per column, so that the top plates of a column join on one met4 strap. The columns run z1, za, zb, zb, za, z1, x1, in, in, x1 from the axis outwards, which puts the z^-1, -z^-2 a and -z^-2 b units of a half on one common centroid and the x1 and input units on another. The integrating units and the CMFB capacitors take row 0, next to OTA2. The top plates come down on met5 over that row to the right-plate switches, which share the row between the grid and OTA2 with the reset and CMFB switches, the sinks and the CMFB devices. The rest of OTA2 takes two rows below, mirrored like the arrays. Each branch unit's bottom plate leaves on a met2 line under the units above it, and the left-plate switches sit in four bands above the grid, the coupling arrays in the two nearest to it. Every control line runs in those bands, above the switches, so none passes between a top plate or a summing node and the grid.
+
+The budget figures below are extracted figures from Magic. tools/core_parasitics.py reads the netlist that ``signoff extract signoff/core.toml csd_int2_core`` writes, and make core prints them before the sign-off run. The area is the sign-off tool's csd_int2_core.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - Second drawing
+     - Budget
+   * - Output, ap with fbp (larger side)
+     - 1,009 fF
+     - 197.1 fF
+     - 200 fF
+   * - Summing node (larger side)
+     - 300.3 fF
+     - 74.9 fF
+     - 100 fF
+   * - p and n symmetry
+     - 2.94 fF (rst into ap)
+     - 0.163 fF (rstb into ap)
+     - 0.2 fF
+   * - Area
+     - 0.395 mm2
+     - 0.0816 mm2 (81,623 um2)
+     - 0.1 mm2
+
+:Failure: The first layout did not match its schematic, because port phi1d lacked 24 gates. Each band of left-plate switches ran its own phase lines, and nothing joined the bands.
+:Fix: Every net that more than one band uses is joined by a met4 line at the outer edge.
+:Failure: The first clean match carried 261.8 fF on ap with fbp, 46.4 fF of it to an and 21.2 fF to vrefm.
+:Cause: At the 238.5 fF step of the table below, Magic's extraction of copies of the layout with the switch bands cut away gave 37.3 fF on ap with no band and 113.6 fF with the first band alone, against 181.3 fF with all four, so the bands carried most of the load. There ap ran on the track next to an in one half and next to vrefm in the other, beside the whole row of coupling switches, and the other channels put it beside cmc and the bias lines.
+:Fix: One change a run, in the order of the table below. The left-plate switches of the coupling arrays take the two bands nearest the grid, so that the output lanes end there, with the z^-1 units nearest the axis. Empty tracks lie beside ap, sump, fbp and each crossing pair, and the fbp and sump straps of the integrating row no longer overlap.
+:Failure: The symmetry figure stayed at 1.344 fF, from rst into ap (1.538 fF) against an (0.194 fF).
+:Cause: The reset switch across the outputs is one transmission gate on the axis. Its rst gate stub ran 0.67 um beside the ap stub over the whole row, and its rstb stub beside the an stub.
+:Fix: The ends of that switch leave downwards to the OTA channel, and rst rises on the axis between them.
+:Run: ``signoff extract signoff/core.toml csd_int2_core`` and tools/core_parasitics.py after each change, ``signoff run signoff/core.toml --only drc,lvs`` after the first match and for the final drawing, and ``signoff run signoff/core.toml`` (make core) with the fault.
+
+The changes gave the extracted figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ap with fbp
+     - sump
+     - Symmetry
+   * - First clean match
+     - 261.8 fF
+     - 91.6 fF
+     - 1.344 fF
+   * - An empty track after each net of a crossing pair
+     - 242.4 fF
+     - 91.6 fF
+     - 1.344 fF
+   * - Coupling-array switches in the two bands nearest the grid
+     - 238.5 fF
+     - 91.6 fF
+     - 1.344 fF
+   * - z^-1 switches nearest the axis
+     - 211.6 fF
+     - 91.6 fF
+     - 1.344 fF
+   * - A second empty track after each crossing pair
+     - 209.1 fF
+     - 91.6 fF
+     - 1.344 fF
+   * - No cmc run in the OTA channel
+     - 207.8 fF
+     - 91.5 fF
+     - 1.344 fF
+   * - An empty track beside ap, sump and fbp
+     - 199.4 fF
+     - 78.4 fF
+     - 0.916 fF
+   * - fbp and sump straps apart
+     - 196.3 fF
+     - 76.0 fF
+     - 0.916 fF
+   * - Reset-switch ends downwards
+     - 196.6 fF
+     - 74.9 fF
+     - 0.364 fF
+   * - rst on the axis
+     - 197.1 fF
+     - 74.9 fF
+     - 0.163 fF
+
+The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,980 capacitors of Magic's 11,278, where lumping every coupling under 1 fF would leave 1,868. Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
+
 3. Model, logic flow and run time
 =================================
 
