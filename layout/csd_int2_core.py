@@ -611,9 +611,6 @@ def build(path):
     bands = []
     lines = {}
 
-    def line(net, x):
-        lines.setdefault((net, x), [])
-
     def finish(row, name, extra, crossings=()):
         pins = row.pins + extra
         track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET)
@@ -671,7 +668,6 @@ def build(path):
              ("fbp", FBP_X, "m4", None), ("rtp", RTP_X, "m4", None), ("rbp", RBP_X, "m4", None),
              ("vss", RING_X, "m4", None)]
     extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
-    y_b = y
     y = finish(row, "switch", extra)
 
     # grid
