@@ -762,6 +762,36 @@ The changes gave the extracted figures below.
 
 The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,980 capacitors of Magic's 11,278, where lumping every coupling under 1 fF would leave 1,868. Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
+On this lumped netlist, ``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` gave the figures below, in about 22 minutes of wall time. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Value
+     - Limit
+   * - A before the step
+     - 1.25 mV
+     -
+   * - Step
+     - 0.494 V
+     -
+   * - Error at 1.7 us (error_pct)
+     - 0.0266%
+     - 0.1%
+   * - Error at the end (end_pct)
+     - 0.00846%
+     -
+   * - Swing-end step, final A
+     - 1.108 V
+     -
+   * - Swing-end error (swing_error_pct)
+     - 0.0352%
+     - 0.1%
+   * - Common-mode excursion (cm_excursion_mv)
+     - 40.1 mV
+     - 20 mV
+
 3. Model, logic flow and run time
 =================================
 
