@@ -336,7 +336,9 @@ def complement(phase):
 def left_switches(array, k):
     plate = f"{array}_p{k}"
     phase = SAMPLE[array][2]
-    switches = [(SAMPLE[array][0], plate, phase, complement(phase))]
+    # The sampled net takes the switch end that leaves from above the nfet,
+    # which keeps its stub short.
+    switches = [(plate, SAMPLE[array][0], phase, complement(phase))]
     if array == "x1":
         switches.append(("vcm", plate, "phi1d", "phi1db"))
         return switches
@@ -690,7 +692,7 @@ def build(path):
         for unit_row, column, array, k in sorted(group, key=lambda u: (u[2] != "z1", u[1], u[0])):
             for a, b, en, enb in left_switches(array, k):
                 row.tgate(a, b, en, enb)
-                needs.update((a, en, enb))
+                needs.update((a, b, en, enb))
             x, _ = plates[f"{array}_p{k}"]
             extra.append((f"{array}_p{k}", x, "m4", None))
         for net in sorted(needs):
