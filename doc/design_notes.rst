@@ -685,7 +685,7 @@ The budget figures below are extracted figures from Magic. tools/core_parasitics
      - Budget
    * - Output, ap with fbp (larger side)
      - 1,009 fF
-     - 197.1 fF
+     - 191.5 fF
      - 200 fF
    * - Summing node (larger side)
      - 300.3 fF
@@ -702,12 +702,13 @@ The budget figures below are extracted figures from Magic. tools/core_parasitics
 
 :Failure: The first layout did not match its schematic, because port phi1d lacked 24 gates. Each band of left-plate switches ran its own phase lines, and nothing joined the bands.
 :Fix: Every net that more than one band uses is joined by a met4 line at the outer edge.
-:Failure: The first clean match carried 261.8 fF on ap with fbp, 46.4 fF of it to an and 21.2 fF to vrefm.
+:Failure: The first match carried 261.8 fF on ap with fbp, 46.4 fF of it to an and 21.2 fF to vrefm.
 :Cause: At the 238.5 fF step of the table below, Magic's extraction of copies of the layout with the switch bands cut away gave 37.3 fF on ap with no band and 113.6 fF with the first band alone, against 181.3 fF with all four, so the bands carried most of the load. There ap ran on the track next to an in one half and next to vrefm in the other, beside the whole row of coupling switches, and the other channels put it beside cmc and the bias lines.
-:Fix: One change a run, in the order of the table below. The left-plate switches of the coupling arrays take the two bands nearest the grid, so that the output lanes end there, with the z^-1 units nearest the axis. Empty tracks lie beside ap, sump, fbp and each crossing pair, and the fbp and sump straps of the integrating row no longer overlap.
+:Fix: One change a run, in the order of the table below. The left-plate switches of the coupling arrays take the two bands nearest the grid, so that the output lanes end there, with the z^-1 units nearest the axis. Empty tracks lie beside ap, sump, fbp and each crossing pair, and the fbp and sump straps of the integrating row no longer overlap. Each sampling switch takes its sampled net on the end that leaves from above the nfet. That this end gains because the other end's stub starts beside the substrate tap is a guess, since the run showed only the total.
 :Failure: The symmetry figure stayed at 1.344 fF, from rst into ap (1.538 fF) against an (0.194 fF).
 :Cause: The reset switch across the outputs is one transmission gate on the axis. Its rst gate stub ran 0.67 um beside the ap stub over the whole row, and its rstb stub beside the an stub.
 :Fix: The ends of that switch leave downwards to the OTA channel, and rst rises on the axis between them.
+:Open: The left-plate switches sit in bands above the grid, at its outer edge away from OTA2, and not beside each unit's row at the side edges, because a row of twelve switches does not fit the 8 um pitch. Control stubs on met2 cross the output, -z^-2 plate and summing-node tracks on met3 with no grounded shield between them. Both halves cross alike, so the symmetry figure holds.
 :Run: ``signoff extract signoff/core.toml csd_int2_core`` and tools/core_parasitics.py after each change, ``signoff run signoff/core.toml --only drc,lvs`` after the first match and for the final drawing, and ``signoff run signoff/core.toml`` (make core) with the fault.
 
 The changes gave the extracted figures below.
@@ -719,7 +720,7 @@ The changes gave the extracted figures below.
      - ap with fbp
      - sump
      - Symmetry
-   * - First clean match
+   * - First match
      - 261.8 fF
      - 91.6 fF
      - 1.344 fF
@@ -759,8 +760,16 @@ The changes gave the extracted figures below.
      - 197.1 fF
      - 74.9 fF
      - 0.163 fF
+   * - Sampled net on the switch end above the nfet
+     - 191.5 fF
+     - 74.9 fF
+     - 0.163 fF
+   * - An empty track below the first quiet net (not kept)
+     - 194.0 fF
+     - 75.5 fF
+     - 0.166 fF
 
-The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,980 capacitors of Magic's 11,278, where lumping every coupling under 1 fF would leave 1,868. Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
+The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF would leave 1,868 (counted on the drawing before the last change of the table). Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
 On this lumped netlist, ``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` gave the figures below, in about 22 minutes of wall time. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
 
