@@ -771,34 +771,42 @@ The changes gave the extracted figures below.
 
 The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF would leave 1,868 (counted on the drawing before the last change of the table). Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
-On this lumped netlist, ``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` gave the figures below, in about 22 minutes of wall time. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
+``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Value
+     - 197.1 fF drawing
+     - Final drawing
      - Limit
    * - A before the step
      - 1.25 mV
+     - 2.37 mV
      -
    * - Step
      - 0.494 V
+     - 0.496 V
      -
    * - Error at 1.7 us (error_pct)
      - 0.0266%
+     - 0.0258%
      - 0.1%
    * - Error at the end (end_pct)
      - 0.00846%
+     - 0.0081%
      -
    * - Swing-end step, final A
      - 1.108 V
+     - 1.110 V
      -
    * - Swing-end error (swing_error_pct)
      - 0.0352%
+     - 0.0344%
      - 0.1%
    * - Common-mode excursion (cm_excursion_mv)
      - 40.1 mV
+     - 37.6 mV
      - 20 mV
 
 3. Model, logic flow and run time
