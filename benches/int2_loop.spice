@@ -92,17 +92,19 @@ rtopn_s  xint2.xcore.xota.topn  sentinel 1t noisy=0
 rtopn_e  xint2.xcore.xota_topn  sentinel 1t noisy=0
 rvbs_s   xint2.xcore.xota.vbs   sentinel 1t noisy=0
 rvbs_e   xint2.xcore.xota_vbs   sentinel 1t noisy=0
+rvbc_s   xint2.xcore.xota.vbc   sentinel 1t noisy=0
+rvbc_e   xint2.xcore.xota_vbc   sentinel 1t noisy=0
 bfoldp   foldp_c 0 v = v(xint2.xcore.xota.foldp) + v(xint2.xcore.xota_foldp) - v(sentinel)
 bfoldn   foldn_c 0 v = v(xint2.xcore.xota.foldn) + v(xint2.xcore.xota_foldn) - v(sentinel)
 btopp    topp_c  0 v = v(xint2.xcore.xota.topp)  + v(xint2.xcore.xota_topp)  - v(sentinel)
 btopn    topn_c  0 v = v(xint2.xcore.xota.topn)  + v(xint2.xcore.xota_topn)  - v(sentinel)
 bvbs     vbs_c   0 v = v(xint2.xcore.xota.vbs)   + v(xint2.xcore.xota_vbs)   - v(sentinel)
+bvbc     vbc_c   0 v = v(xint2.xcore.xota.vbc)   + v(xint2.xcore.xota_vbc)   - v(sentinel)
 evdd     vdd_c   0 vdd 0 1
 eap      ap_c    0 ap 0 1
 ean      an_c    0 an 0 1
 evbp     vbp_c   0 vbp 0 1
 evbpc    vbpc_c  0 vbpc 0 1
-evbnc    vbnc_c  0 vbnc 0 1
 ecmc     cmc_c   0 xint2.cmc 0 1
 
 * Replicas of one finger of each output-branch device, on copies of its
@@ -112,8 +114,8 @@ xrpsp  topp_c  vbp_c  vdd_c   vdd_c sky130_fd_pr__pfet_01v8 w=9.6  l=6
 xrpsn  topn_c  vbp_c  vdd_c   vdd_c sky130_fd_pr__pfet_01v8 w=9.6  l=6
 xrpcp  ap_c    vbpc_c topp_c  vdd_c sky130_fd_pr__pfet_01v8 w=6.4  l=2
 xrpcn  an_c    vbpc_c topn_c  vdd_c sky130_fd_pr__pfet_01v8 w=6.4  l=2
-xrncp  ap_c    vbnc_c foldp_c 0     sky130_fd_pr__nfet_01v8 w=6.4  l=4
-xrncn  an_c    vbnc_c foldn_c 0     sky130_fd_pr__nfet_01v8 w=6.4  l=4
+xrncp  ap_c    vbc_c  foldp_c 0     sky130_fd_pr__nfet_01v8 w=6.4  l=4
+xrncn  an_c    vbc_c  foldn_c 0     sky130_fd_pr__nfet_01v8 w=6.4  l=4
 xrskp  foldp_c vbs_c  0       0     sky130_fd_pr__nfet_01v8 w=8    l=8
 xrskn  foldn_c vbs_c  0       0     sky130_fd_pr__nfet_01v8 w=8    l=8
 xrcmp  foldp_c cmc_c  0       0     sky130_fd_pr__nfet_01v8 w=2    l=2
@@ -163,14 +165,15 @@ foreach point 1 -1
   end
 
   * each probe pair must hold exactly one sentinel
-  let missing = vector(5)
+  let missing = vector(6)
   let missing[0] = (abs(v(xint2.xcore.xota.foldp) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_foldp) - v(sentinel)) lt 1e-6)
   let missing[1] = (abs(v(xint2.xcore.xota.foldn) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_foldn) - v(sentinel)) lt 1e-6)
   let missing[2] = (abs(v(xint2.xcore.xota.topp) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_topp) - v(sentinel)) lt 1e-6)
   let missing[3] = (abs(v(xint2.xcore.xota.topn) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_topn) - v(sentinel)) lt 1e-6)
   let missing[4] = (abs(v(xint2.xcore.xota.vbs) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_vbs) - v(sentinel)) lt 1e-6)
+  let missing[5] = (abs(v(xint2.xcore.xota.vbc) - v(sentinel)) lt 1e-6) + (abs(v(xint2.xcore.xota_vbc) - v(sentinel)) lt 1e-6)
   if vecmin(missing) < 1 or vecmax(missing) > 1
-    echo "Error: an OTA2 fold, source or sink-bias node was not found at the $end swing end"
+    echo "Error: an OTA2 fold, source or bias node was not found at the $end swing end"
     set probes_ok = 0
   end
 
@@ -184,14 +187,15 @@ foreach point 1 -1
   let m_sink_n    = 1e3*(v(foldn_c) - abs(@m.xrskn.msky130_fd_pr__nfet_01v8[vdsat]))
   let m_control_p = 1e3*(v(foldp_c) - abs(@m.xrcmp.msky130_fd_pr__nfet_01v8[vdsat]))
   let m_control_n = 1e3*(v(foldn_c) - abs(@m.xrcmn.msky130_fd_pr__nfet_01v8[vdsat]))
-  let node_mv = vector(6)
+  let node_mv = vector(7)
   let node_mv[0] = 1e3*v(topp_c)
   let node_mv[1] = 1e3*v(topn_c)
   let node_mv[2] = 1e3*v(foldp_c)
   let node_mv[3] = 1e3*v(foldn_c)
   let node_mv[4] = 1e3*v(cmc_c)
   let node_mv[5] = 1e3*v(vbs_c)
-  echo "OTA2 at the $end swing end, topp topn foldp foldn cmc vbs in mV: $&node_mv"
+  let node_mv[6] = 1e3*v(vbc_c)
+  echo "OTA2 at the $end swing end, topp topn foldp foldn cmc vbs vbc in mV: $&node_mv"
   if $probes_ok = 1
     echo "margin_{$end}_source_p_mv = $&m_source_p"
     echo "margin_{$end}_source_n_mv = $&m_source_n"

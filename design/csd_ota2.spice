@@ -10,8 +10,8 @@
 * fingers, so the drawn currents are the schematic's. The tail is 24 diode
 * fingers and its cascode 16, and the low-threshold pair keeps the tail in
 * saturation at Vcmi near 0.4 V.
-* vbn is no longer used inside. The port stays so that csd_int2_core and
-* the decks keep their port lists.
+* vbn and vbnc are no longer used inside. The ports stay so that
+* csd_int2_core and the decks keep their port lists.
 xtail   tailc  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=6    m=24 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xtailc  tail   vbpc   tailc  vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=2    m=16 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xinp    foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=6      l=0.8  m=8  ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -46,13 +46,22 @@ xsinkn3 foldn  vbs    vss    vss  sky130_fd_pr__nfet_01v8    w=8      l=8    ad=
 xcmcp   foldp  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=2      l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmcn   foldn  cmc    vss    vss  sky130_fd_pr__nfet_01v8    w=2      l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* NMOS cascode gate, wide swing, a leg of its own
+* The bias cell's vbnc put the fold node near 0.28 V at ff_hot, which left
+* the cascode about 10 mV above saturation at an = 0.34 V. This leg puts the
+* fold node near 0.17 V at tt and 0.19 V at ff_hot, which the 1 uA-a-square
+* sinks allow, and leaves vbnc as it is for OTA1. xgdio has the cascodes'
+* density at 0.8 uA, and the 2.4/16 device under it sets the fold level.
+xgsrc   gsrc   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8    w=9.6    l=6    m=4  ad=2.784 as=2.784 pd=19.78 ps=19.78
+xgcas   vbc    vbpc   gsrc   vdd  sky130_fd_pr__pfet_01v8    w=6.4    l=2    m=4  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xgdio   vbc    vbc    gmid   vss  sky130_fd_pr__nfet_01v8    w=6.4    l=4    m=2  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xgtri   gmid   vbc    vss    vss  sky130_fd_pr__nfet_01v8    w=2.4    l=16   ad=0.696 as=0.696 pd=5.38 ps=5.38
+
 * NMOS cascodes
-* Four times the bias cell's density, so that their larger vgs puts the fold
-* node about 50 mV under the level that vbnc sets for OTA1, which leaves
-* the cascode saturated at an = 0.34 V. vbnc itself stays, since OTA1
-* shares it.
-xncp    outp   vbnc   foldp  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=4    m=2  ad=1.856 as=1.856 pd=13.38 ps=13.38
-xncn    outn   vbnc   foldn  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=4    m=2  ad=1.856 as=1.856 pd=13.38 ps=13.38
+* L = 4 for output resistance, 74 dB at mid-swing at tt against 71 dB with
+* L = 2.
+xncp    outp   vbc    foldp  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=4    m=4  ad=1.856 as=1.856 pd=13.38 ps=13.38
+xncn    outn   vbc    foldn  vss  sky130_fd_pr__nfet_01v8    w=6.4    l=4    m=4  ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * PMOS cascodes and 1.6 uA sources
 * Eight diode fingers a side. The cascodes run in weak inversion, because

@@ -197,6 +197,7 @@ The largest on-resistance of the switch from 0.3 to 1.5 V, against the 20 kOhm b
 :Cause: A DC sweep of OTA2 alone with an ideal common-mode loop gave the drop too, so it belongs to the OTA and not to the bench. That its output branches leave saturation near the ends of the swing is a guess, because their margins were not printed.
 :Attempts: Wider wide-swing devices in the bias cell lifted the swing-end gain at tt, but lowered the mid-swing gain below its 70 dB row and left ff_hot at 57 dB. That change was not adopted. The next attempts are sinks deeper in weak inversion with the cascode bias retuned to them, then longer output cascodes. The row int2_swing_gain stays in signoff/pending.
 :Run: int2_loop in a signoff run of the models configuration, and the DC sweep of OTA2 alone.
+:Fix: Section 2.16.
 
 The gains of these runs are listed in the table below.
 
@@ -666,6 +667,133 @@ Two runs after the clean-clone CI run of commit c5f2ccf (section 2.10) separated
 :Cause: The loop benches took each margin as 180 degrees plus the phase at the last unity crossing. The phase is unwrapped from 1 Hz, and in some phases it ended a full turn high.
 :Fix: Each margin is taken into -180 to 180 degrees before the lowest is chosen. No row changed its verdict. The CMFB transient of the loop benches also runs with a 30 ns maximum step instead of 10 ns.
 :Run: int2_loop at tt. For the step, two runs side by side gave the same figures to the printed digits, with 236 s of transient against 372 s and 483 s against 590 s in all.
+
+2.16 OTA2 output branches at the swing ends
+-------------------------------------------
+
+:Failure: int2_loop on the schematic gave a swing-end gain of 58.3 dB at ss_cold and 49.6 dB at ff_hot, against 60 dB, and 60.3 dB at tt.
+:Cause: The bench now prints the saturation margin of every output-branch device at A = +1.125 V and -1.125 V in the summing phase. At ff_hot the NMOS cascode on the low output (an at 0.34 V) kept 9.5 mV above saturation over a fold node at 0.28 V, while the sinks, at 4 uA a square, needed a vdsat of about 0.19 V. At ss_cold the PMOS cascode on the high output kept 6.2 mV. The swing ends are mirror images, so each figure holds for the other side at the other end.
+:Fix: The sinks are 8/8 units at 1 uA a square, biased by a leg inside csd_ota2 (net vbs), so their vdsat falls to about 0.1 V. That leg's diode is a copy of one fold side (three sink units and one control device) fed with that side's 4 uA, so the CMFB balances the folds at cmc = vbs. A second leg inside csd_ota2 (net vbc, 0.8 uA) is a wide-swing cascode bias that puts the fold node near 0.17 V at tt and 0.19 V at ff_hot. The NMOS cascodes are 6.4/4 with four fingers. vbnc stays as it is, since OTA1 shares it. The ports of csd_ota2 and csd_int2_core are unchanged, and vbn and vbnc are no longer used inside them. OTA2 draws 4.8 uA more (12.8 uA against 8 uA), about 8.6 uW at 1.8 V. The power row was not rerun.
+:Attempts: NMOS cascodes at four times the bias cell's density lowered the fold node by about 46 mV, but their vdsat rose by about 28 mV, so that route gave only about 18 mV of margin. A copy with the PMOS cascodes doubled to 16 fingers lowered topp by 15 mV at ss_cold, but that run also carried a common-mode error of 46 mV, so it does not judge the change. Neither was adopted.
+:Run: signoff sim int2_loop at one corner at a time, schematic (table below). The margins were not read on the extracted core, whose drawing has neither vbs nor vbc, and the bench fails there until the core is redrawn.
+
+The runs gave the figures below. Each row adds one change to the circuit of the row above it, whatever the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - Swing-end gain
+     - Mid-swing gain
+     - Smallest margin at the swing end
+     - Operating-point error
+   * - None
+     - ss_cold
+     - 58.3 dB
+     - 72.4 dB
+     - 6.2 mV, PMOS cascode
+     - 34.2 mV
+   * - None
+     - ff_hot
+     - 49.6 dB
+     - 70.7 dB
+     - 9.5 mV, NMOS cascode
+     - 27.7 mV
+   * - Sinks 8/8 on a 1 uA leg, control device 2/2
+     - ff_hot
+     - 55.1 dB
+     - 71.7 dB
+     - 24.0 mV, NMOS cascode
+     - 42.7 mV
+   * - NMOS cascodes at four times the density (6.4/4, two fingers)
+     - ff_hot
+     - 61.9 dB
+     - 76.5 dB
+     - 46.1 mV, NMOS cascode
+     - 44.1 mV
+   * - Sink leg diode as a copy of one fold side, 4 uA
+     - ss_cold
+     - 62.4 dB
+     - 77.5 dB
+     - 21.8 mV, PMOS cascode
+     - 17.8 mV
+   * - Two-set CMFB refresh (section 2.17)
+     - tt
+     - 62.4 dB
+     - 77.2 dB
+     - 43.1 mV, NMOS cascode
+     - 14.7 mV
+   * - The same
+     - ff_hot
+     - 53.6 dB
+     - 76.4 dB
+     - 12.4 mV, NMOS cascode
+     - 10.6 mV
+   * - Cascode bias leg of its own, cascodes 6.4/2 with four fingers
+     - ff_hot
+     - 63.7 dB
+     - 70.5 dB
+     - 75.7 mV, NMOS cascode
+     - 12.5 mV
+   * - The same
+     - tt
+     - 66.7 dB
+     - 71.0 dB
+     - 82.1 mV, sink
+     - 16.9 mV
+   * - The same
+     - ss_cold
+     - 62.7 dB
+     - 71.2 dB
+     - 21.0 mV, PMOS cascode
+     - 18.8 mV
+   * - Cascodes and the leg's cascode copy at L = 4
+     - tt
+     - 69.1 dB
+     - 74.4 dB
+     - 70.8 mV, sink
+     - 17.9 mV
+   * - The same
+     - ff_hot
+     - 66.0 dB
+     - 74.1 dB
+     - 72.9 mV, sink
+     - 13.7 mV
+   * - The same
+     - ss_cold
+     - 63.8 dB
+     - 74.6 dB
+     - 20.0 mV, PMOS cascode
+     - 19.7 mV
+
+With the 1 uA leg, the 2/2 control device ran cmc 34.5 mV (ff_hot) and 46 mV (ss_cold) above vbs, and the output common mode followed it. The fourth row owes part of its gain to that error, which raised an by about 36 mV, and the two-set row at ff_hot lost it again once the common mode was right.
+
+2.17 Common-mode step between the phases
+----------------------------------------
+
+:Failure: The output common mode of I2 ended phase 1 27.1 mV above Vcm and phase 2 13.1 mV above it, in every cycle of int2_settle and of a shorter deck at tt on the schematic. The int2_cm_excursion row allows 20 mV.
+:Cause: The deck tests/cases/int2_cm_step.spice prints, at the end of each phase and in the gaps, the output and input common mode, cmc, the fold, sink, control and pair currents, and the common-mode charge on each array's top plates. cmc moved 0.3 mV between the phases and the fold current 2 nA, so the control loop saw no change. The charge on the sense capacitors did change, by -1.4 fC (13.7 mV on 2 x 50 fF) at the end of phase 2, when the refresh switches on cmc opened. Those switches opened only at that edge, so the output common mode moved by that charge over the sense capacitors in phase 1 and back through the refresh in phase 2. The arrays do carry common-mode charge (the z^-1 array about 4 fC, the phase-2 common mode of A that it samples), but that charge moves the input common mode, and the output common mode only through cmc.
+:Fix: The CMFB has two refresh sets of 50 fF a side. One refreshes on p1 and shares on p2, the other refreshes on p2 and shares on p1, so cmc sees the same switch edges at the end of both phases. The step fell to 0.15 mV in the same deck. The load on each output in phase 1 rises by one 50 fF refresh capacitor.
+:Run: signoff sim int2_cm_step at tt, schematic (table below). The sense on fbp and fbn against ap and an was not tested, because they are one node in the schematic deck, and no run was made on the extracted core.
+
+The deck gave the common mode below. The two-set refresh was first run with the 1 uA sink leg, whose control device set the 41 mV offset, and then with the sink leg that copies one fold side (section 2.16), before the cascode bias leg was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - End of phase 1
+     - End of phase 2
+   * - Before
+     - 27.1 mV
+     - 13.2 mV
+   * - Two-set refresh, 1 uA leg, 2/2 control device
+     - 41.0 mV
+     - 41.2 mV
+   * - Two-set refresh, sink leg as a copy of one fold side
+     - 7.0 mV
+     - 7.1 mV
 
 3. Model, logic flow and run time
 =================================
