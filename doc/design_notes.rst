@@ -675,7 +675,7 @@ Two runs after the clean-clone CI run of commit c5f2ccf (section 2.10) separated
 :Cause: The bench now prints the saturation margin of every output-branch device at A = +1.125 V and -1.125 V in the summing phase. At ff_hot the NMOS cascode on the low output (an at 0.34 V) kept 9.5 mV above saturation over a fold node at 0.28 V, while the sinks, at 4 uA a square, needed a vdsat of about 0.19 V. At ss_cold the PMOS cascode on the high output kept 6.2 mV. The swing ends are mirror images, so each figure holds for the other side at the other end.
 :Fix: The sinks are 8/8 units at 1 uA a square, biased by a leg inside csd_ota2 (net vbs), so their vdsat falls to about 0.1 V. That leg's diode is a copy of one fold side (three sink units and one control device) fed with that side's 4 uA, so the CMFB balances the folds at cmc = vbs. A second leg inside csd_ota2 (net vbc, 0.8 uA) is a wide-swing cascode bias that puts the fold node near 0.17 V at tt and 0.19 V at ff_hot. The NMOS cascodes are 6.4/4 with four fingers. vbnc stays as it is, since OTA1 shares it. The ports of csd_ota2 and csd_int2_core are unchanged, and vbn and vbnc are no longer used inside them. OTA2 draws 4.8 uA more (12.8 uA against 8 uA), about 8.6 uW at 1.8 V. The power row was not rerun.
 :Attempts: NMOS cascodes at four times the bias cell's density lowered the fold node by about 46 mV, but their vdsat rose by about 28 mV, so that route gave only about 18 mV of margin. A copy with the PMOS cascodes doubled to 16 fingers lowered topp by 15 mV at ss_cold, but that run also carried a common-mode error of 46 mV, so it does not judge the change. Neither was adopted.
-:Run: signoff sim int2_loop at one corner at a time, schematic (table below). The margins were not read on the extracted core, whose drawing has neither vbs nor vbc, and the bench fails there until the core is redrawn.
+:Run: signoff sim int2_loop at one corner at a time, schematic (table below). No run was made on the extracted core. Its drawing has the old OTA2, so signoff now refuses it as an extraction of csd_int2_core, and the bench's probes of vbs and vbc fail on it until the core is redrawn.
 
 The runs gave the figures below. Each row adds one change to the circuit of the row above it, whatever the corner.
 
@@ -775,7 +775,7 @@ With the 1 uA leg, the 2/2 control device ran cmc 34.5 mV (ff_hot) and 46 mV (ss
 :Failure: The output common mode of I2 ended phase 1 27.1 mV above Vcm and phase 2 13.1 mV above it, in every cycle of int2_settle and of a shorter deck at tt on the schematic. The int2_cm_excursion row allows 20 mV.
 :Cause: The deck tests/cases/int2_cm_step.spice prints, at the end of each phase and in the gaps, the output and input common mode, cmc, the fold, sink, control and pair currents, and the common-mode charge on each array's top plates. cmc moved 0.3 mV between the phases and the fold current 2 nA, so the control loop saw no change. The charge on the sense capacitors did change, by -1.4 fC (13.7 mV on 2 x 50 fF) at the end of phase 2, when the refresh switches on cmc opened. Those switches opened only at that edge, so the output common mode moved by that charge over the sense capacitors in phase 1 and back through the refresh in phase 2. The arrays do carry common-mode charge (the z^-1 array about 4 fC, the phase-2 common mode of A that it samples), but that charge moves the input common mode, and the output common mode only through cmc.
 :Fix: The CMFB has two refresh sets of 50 fF a side. One refreshes on p1 and shares on p2, the other refreshes on p2 and shares on p1, so cmc sees the same switch edges at the end of both phases. The step fell to 0.15 mV in the same deck. The load on each output in phase 1 rises by one 50 fF refresh capacitor.
-:Run: signoff sim int2_cm_step at tt, schematic (table below). The sense on fbp and fbn against ap and an was not tested, because they are one node in the schematic deck, and no run was made on the extracted core.
+:Run: signoff sim int2_cm_step at tt, schematic (table below). With both legs of section 2.16, int2_settle at tt on the schematic put the output common mode 9.9 to 10.1 mV from Vcm at the end of phase 1 and 9.9 to 10.0 mV at the end of phase 2 (cm_excursion_mv 10.1), with a settling error of 0.00208% and 0.001% at the swing end. The sense on fbp and fbn against ap and an was not tested, because they are one node in the schematic deck, and no run was made on the extracted core.
 
 The deck gave the common mode below. The two-set refresh was first run with the 1 uA sink leg, whose control device set the 41 mV offset, and then with the sink leg that copies one fold side (section 2.16), before the cascode bias leg was added.
 
