@@ -33,10 +33,11 @@ vramp ramp 0 pwl(
 + {249*tclk} +0.835  {279*tclk} +0.985  {285*tclk} +1.125
 + )
 
-* In the modulator the common mode of A sits 22 to 41 mV below Vcm when the
-* comparators decide in the whole-modulator runs on the extracted core, and
-* the thresholds move outward as it falls, so the ramp is taken at 41 mV.
-.param cm_drop = 0.041
+* The thresholds move outward by about 2 mV per mV as the common mode of A
+* falls below Vcm. The ramp is taken 20 mV below, the edge of the output
+* common-mode budget at the comparators' decision, which the OTA2 CMFB with
+* two refresh sets keeps; the first OTA2 sat 22 to 41 mV below there.
+.param cm_drop = 0.020
 bap ap_src 0 v = 0.9 - {cm_drop} + v(ramp)/2
 ban an_src 0 v = 0.9 - {cm_drop} - v(ramp)/2
 

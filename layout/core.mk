@@ -20,16 +20,16 @@ $(CORE_GDS): layout/csd_int2_core.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/csd_int2_core.py $@
 
-# Couplings under 1 fF go to ground on both of their nets, except those of
-# the summing nodes, top plates, -z^-2 plates and outputs, which the
-# symmetry budget judges. Magic's full netlist made a 16-cycle modulator run
-# 1.49 times slower than the schematic, the first drawing's lumped one 1.08
-# times (design notes).
-CORE_KEEP := ^(sum[pn]|a[pn]|fb[pn]|(x1|in|z1|za|zb)_top[pn]|z[ab]_[pn][0-7])$$
+# Couplings under 1 fF go to ground on both of their nets and stay in the
+# file as comment records, which tools/core_parasitics.py reads. Magic's full
+# netlist made a 16-cycle modulator run 1.49 times slower than the
+# schematic, the first drawing's lumped one 1.08 times, and keeping the
+# second drawing's 3,100 small couplings of the sensitive nets made a
+# 28-cycle run 1.2 times slower (design notes).
 $(CORE_PEX): $(CORE_GDS) $(CORE_SCHEMATIC) design/csd_ota2.spice design/csd_tgate.spice tools/lump_couplings.py
 	@mkdir -p $(dir $@)
 	signoff extract signoff/core.toml csd_int2_core
-	python3 tools/lump_couplings.py build/extracted/csd_int2_core.spice $@ vss 1 '$(CORE_KEEP)'
+	python3 tools/lump_couplings.py build/extracted/csd_int2_core.spice $@ vss 1
 
 core-pex: $(CORE_PEX)
 

@@ -4,8 +4,11 @@
 # ----------------------------------------------------------------------------
 """Usage: core_parasitics.py EXTRACTED
 
-Reads Magic's flat netlist of csd_int2_core and prints the drawn core's
-budget figures as name = value lines, in fF.
+Reads Magic's flat netlist of csd_int2_core, or its copy from
+tools/lump_couplings.py, and prints the drawn core's budget figures as
+name = value lines, in fF. In the copy, each coupling lumped to ground is
+read back from its comment record and the lumped ground capacitors are
+skipped, so both netlists give the same figures.
 """
 
 import re
@@ -41,7 +44,9 @@ def read(path):
     ports, couplings, inside, closed = None, {}, False, False
     for number, line in lines:
         fields = line.split()
-        if not fields or fields[0].startswith("*"):
+        if fields and fields[0] == "*lumped":
+            fields = fields[1:]
+        elif not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -54,7 +59,7 @@ def read(path):
             closed = inside
             inside = False
             continue
-        if not inside or keyword[0] != "c":
+        if not inside or keyword[0] != "c" or keyword.startswith("clump"):
             continue
         if len(fields) != 4:
             fail(path, f"line {number}: a capacitor needs two nets and a value")

@@ -2,18 +2,18 @@
 # ----------------------------------------------------------------------------
 # lump_couplings.py  small coupling capacitors of an extraction to ground
 # ----------------------------------------------------------------------------
-"""Usage: lump_couplings.py EXTRACTED OUT GROUND MIN_FF [KEEP]
+"""Usage: lump_couplings.py EXTRACTED OUT GROUND MIN_FF
 
 Copies a flat extracted subcircuit and replaces every coupling capacitor
 under MIN_FF between two nets other than GROUND by one capacitor of the same
 value from each of the two nets to GROUND. The total capacitance on every net
 stays the same, and the matrix of a simulation loses the off-diagonal entries
-of the small couplings. A coupling that touches a net matching the regular
-expression KEEP stays as it is, whatever its size.
+of the small couplings. Each lumped coupling stays in the netlist as a
+comment record, "*lumped NAME NET NET VALUE", so that the extraction's
+couplings can still be read from the simulated netlist.
 """
 
 import os
-import re
 import sys
 
 
@@ -29,13 +29,9 @@ def capacitance(token, path, number):
 
 
 def main(argv):
-    if len(argv) not in (5, 6):
+    if len(argv) != 5:
         fail(__doc__.strip().splitlines()[0])
     source, target, ground, limit_ff = argv[1], argv[2], argv[3], argv[4]
-    try:
-        keep = re.compile(argv[5] if len(argv) == 6 else "(?!)")
-    except re.error as error:
-        fail(f"KEEP '{argv[5]}' is not a regular expression: {error}")
     try:
         limit = float(limit_ff) * 1e-15
     except ValueError:
@@ -50,7 +46,7 @@ def main(argv):
         fail(f"{source}: no complete .subckt, the extraction is truncated")
 
     # split the couplings
-    kept, lumped, total_in, total_out, count, capacitors = [], {}, 0.0, 0.0, 0, 0
+    kept, lumped, records, total_in, total_out, count, capacitors = [], {}, [], 0.0, 0.0, 0, 0
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
@@ -61,21 +57,21 @@ def main(argv):
         name, first, second, value = fields[0], fields[1], fields[2], capacitance(fields[3], source, number)
         total_in += value
         capacitors += 1
-        kept_net = keep.match(first) or keep.match(second)
-        if value >= limit or ground in (first, second) or first == second or kept_net:
+        if value >= limit or ground in (first, second) or first == second:
             kept.append(line)
             total_out += value
             continue
         for net in (first, second):
             lumped[net] = lumped.get(net, 0.0) + value
             total_out += value
+        records.append(f"*lumped {name} {first} {second} {fields[3]}")
         count += 1
 
     # ground capacitors before .ends
     end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
     added = [f"Clump{i} {net} {ground} {value:.6g}" for i, (net, value) in enumerate(sorted(lumped.items()))]
     header = f"* {count} couplings under {limit_ff} fF lumped to {ground} by tools/lump_couplings.py"
-    result = [kept[0], header] + kept[1:end] + added + kept[end:]
+    result = [kept[0], header] + kept[1:end] + added + records + kept[end:]
 
     temporary = target + ".part"
     with open(temporary, "w") as handle:
