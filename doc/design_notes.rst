@@ -712,9 +712,11 @@ The table below gives the +0.375 V and +0.625 V thresholds of the bench with the
 2.17 Second drawing of the core
 -------------------------------
 
-The second drawing of csd_int2_core places the 96 units of the six I2 arrays and the four CMFB capacitors on one grid of 5 by 5 um units at an 8 um pitch, inside a ring of dummy units whose two plates are tied to vss. layout/csd_int2_core.py draws the p half on the left of a vertical axis and then copies every shape mirrored into the right half, so each p net and its n twin see the same neighbours and the same wiring by construction. The nets that both halves use (supplies, common-mode and bias lines, phases and selects) run across the axis and join their mirror image. ap and an, and vrefp and vrefm, are used in both halves, so their runs swap sides in a small crossing at the axis. The reset switch across the outputs is the one device that is not mirrored, and it is drawn on the axis.
+The second drawing of csd_int2_core places the 96 units of the six I2 arrays and the six CMFB capacitors on one grid of 5 by 5 um units at an 8 um pitch, inside a ring of dummy units whose two plates are tied to vss. layout/csd_int2_core.py draws the p half on the left of a vertical axis and then copies every shape mirrored into the right half, so each p net and its n twin see the same neighbours and the same wiring by construction. The nets that both halves use (supplies, common-mode and bias lines, phases and selects) run across the axis and join their mirror image. ap and an, and vrefp and vrefm, are used in both halves, so their runs swap sides in a small crossing at the axis. The reset switch across the outputs is the one device that is not mirrored, and it is drawn on the axis.
 
-In each half, rows 1 to 4 of the grid hold one array per column, so that the top plates of a column join on one met4 strap. The columns run z1, za, zb, zb, za, z1, x1, in, in, x1 from the axis outwards, which puts the z^-1, -z^-2 a and -z^-2 b units of a half on one common centroid and the x1 and input units on another. The integrating units and the CMFB capacitors take row 0, next to OTA2. The top plates come down on met5 over that row to the right-plate switches, which share the row between the grid and OTA2 with the reset and CMFB switches, the sinks and the CMFB devices. The rest of OTA2 takes two rows below, mirrored like the arrays. Each branch unit's bottom plate leaves on a met2 line under the units above it, and the left-plate switches sit in four bands above the grid, the coupling arrays in the two nearest to it. Every control line runs in those bands, above the switches, so none passes between a top plate or a summing node and the grid.
+In each half, rows 1 to 4 of the grid hold one array per column, so that the top plates of a column join on one met4 strap. The columns run z1, za, zb, zb, za, z1, x1, in, in, x1 from the axis outwards, which puts the z^-1, -z^-2 a and -z^-2 b units of a half on one common centroid and the x1 and input units on another. The integrating units and the CMFB capacitors take row 0, next to OTA2. The top plates come down on met5 over that row to the right-plate switches, which share the row between the grid and OTA2 with the reset and CMFB switches, the sinks and the CMFB devices. The rest of OTA2 takes two rows below, mirrored like the arrays, and its two bias legs take two more rows under those. Each branch unit's bottom plate leaves on a met2 line under the units above it, and the left-plate switches sit in four bands above the grid, the coupling arrays in the two nearest to it. Every control line runs in those bands, above the switches, so none passes between a top plate or a summing node and the grid.
+
+OTA2 was drawn again for its redesign with a sink bias leg on vbs, a cascode bias leg on vbc and a second CMFB refresh set. The PMOS halves of both legs are mirrored in one row, with half the fingers of each device a side, which LVS merges as parallel fingers. The NMOS of the legs (three 8/8 diodes and a 2/2 diode on vbs, the 6.4/4 diode and the 2.4/16 device on vbc) come in odd counts, so they are drawn once in the bottom row of the p half and left out of the mirror. vbc and vbs rise on their own met4 lines 6 and 7 um from the axis, away from the ap and sump lines. In the switch channel vbs takes the top track with an empty track below it. Packed among the switch runs it lay beside phi2b from the refresh switches to the axis, which gave 14.3 fF from phi2b against 1.6 fF from phi1b, and the top track brings both phases under 2 fF. The second refresh capacitor of each half takes the outer column of row 0 in place of a dummy, and the dummy ring's met3 strap stops short of it. vbn and vbnc are no longer used inside OTA2, and each keeps a bare met3 run for its pin, which LVS accepts. The redrawn core grows by 51.7 um in height, and the output figure rises by 8.0 fF, which leaves 0.5 fF of the budget. Which of the OTA2 changes adds that capacitance was not isolated by a run. make core on this drawing ends in SIGNOFF PASS, with zero DRC errors in both decks, an LVS match and the fault core_bottom_via caught.
 
 The budget figures below are extracted figures from Magic. tools/core_parasitics.py reads the netlist that ``signoff extract signoff/core.toml csd_int2_core`` writes, and make core prints them before the sign-off run. The area is the sign-off tool's csd_int2_core.area_um2.
 
@@ -724,22 +726,27 @@ The budget figures below are extracted figures from Magic. tools/core_parasitics
    * - Figure
      - First drawing
      - Second drawing
+     - Redesigned OTA2
      - Budget
    * - Output, ap with fbp (larger side)
      - 1,009 fF
      - 191.5 fF
+     - 199.5 fF (an with fbn)
      - 200 fF
    * - Summing node (larger side)
      - 300.3 fF
      - 74.9 fF
+     - 79.6 fF
      - 100 fF
    * - p and n symmetry
      - 2.94 fF (rst into ap)
      - 0.163 fF (rstb into ap)
+     - 0.162 fF (rstb into ap)
      - 0.2 fF
    * - Area
      - 0.395 mm2
      - 0.0816 mm2 (81,623 um2)
+     - 0.0945 mm2 (94,489 um2)
      - 0.1 mm2
 
 :Failure: The first layout did not match its schematic, because port phi1d lacked 24 gates. Each band of left-plate switches ran its own phase lines, and nothing joined the bands.

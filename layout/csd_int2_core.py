@@ -17,13 +17,23 @@ SWITCH_P     = dict(w=1.6,   l=0.5,  nf=1,  lvt=True)
 OTA_TAIL     = dict(w=9.6,   l=6.0,  nf=12, lvt=False)
 OTA_TAILC    = dict(w=9.6,   l=2.0,  nf=8,  lvt=False)
 OTA_INPUT    = dict(w=6.0,   l=0.8,  nf=8,  lvt=True)
-OTA_SINK     = dict(w=4.0,   l=16.0, nf=1,  lvt=False)
-OTA_CMFB     = dict(w=1.25,  l=4.0,  nf=1,  lvt=False)
-OTA_NCASC    = dict(w=6.4,   l=2.0,  nf=4,  lvt=False)
+OTA_SINK     = dict(w=8.0,   l=8.0,  nf=1,  lvt=False)
+OTA_CMFB     = dict(w=2.0,   l=2.0,  nf=1,  lvt=False)
+OTA_NCASC    = dict(w=6.4,   l=4.0,  nf=4,  lvt=False)
 OTA_PCASC    = dict(w=6.4,   l=2.0,  nf=8,  lvt=False)
 OTA_PSOURCE  = dict(w=9.6,   l=6.0,  nf=8,  lvt=False)
 
 SINK_UNITS   = 3
+
+# bias legs of OTA2, the PMOS halves mirrored, the NMOS drawn once
+BIAS_SOURCE  = dict(w=9.6,   l=6.0,  nf=10, lvt=False)
+BIAS_CASC    = dict(w=6.4,   l=2.0,  nf=10, lvt=False)
+BIAS_DIODE   = dict(w=8.0,   l=8.0,  nf=1,  lvt=False)
+BIAS_DIODEC  = dict(w=2.0,   l=2.0,  nf=1,  lvt=False)
+CASC_SOURCE  = dict(w=9.6,   l=6.0,  nf=2,  lvt=False)
+CASC_CASC    = dict(w=6.4,   l=2.0,  nf=2,  lvt=False)
+CASC_DIODE   = dict(w=6.4,   l=4.0,  nf=2,  lvt=False)
+CASC_TRIODE  = dict(w=2.4,   l=16.0, nf=1,  lvt=False)
 
 UNIT_CAP     = 5.0
 
@@ -78,9 +88,13 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.one_side = None
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        if self.one_side is not None:
+            self.one_side.append((layer, box))
+            return
         self.cell.shapes(self.index[layer]).insert(box)
 
     def square(self, layer, x, y, half):
@@ -104,6 +118,9 @@ class Drawing:
             copies = [shape.box.transformed(flip) for shape in shapes.each() if shape.is_box()]
             for box in copies:
                 shapes.insert(box)
+        for layer, box in self.one_side or []:
+            self.cell.shapes(self.index[layer]).insert(box)
+        self.one_side = None
 
     def write(self, path):
         self.layout.write(path)
@@ -304,7 +321,8 @@ for prefix in CONTROL_PREFIX.values():
         PORT_LIST += [f"{prefix}_{group}{k}" for k in range(8)]
 
 TWINS = {"sump": "sumn", "ap": "an", "fbp": "fbn", "x1p": "x1n", "vinn": "vinp",
-         "vrefp": "vrefm", "foldp": "foldn", "topp": "topn", "rtp": "rtn", "rbp": "rbn"}
+         "vrefp": "vrefm", "foldp": "foldn", "topp": "topn", "rtp": "rtn", "rbp": "rbn",
+         "rtp2": "rtn2", "rbp2": "rbn2"}
 TWINS.update({value: key for key, value in TWINS.items()})
 SHARED = {"vdd", "vss", "vcm", "vcmi", "cmc", "vbn", "vbnc", "vbp", "vbpc", "tail", "tailc"}
 
@@ -395,8 +413,12 @@ FBP_X   = cell_left(0)
 CMC_X   = cap_x(8) - CAP_ENCLOSE - 0.6
 RTP_X   = cap_x(9) + UNIT_CAP - 0.1 + 1.0
 RBP_X   = cap_x(9) - CAP_ENCLOSE - 0.6
+RTP2_X  = cap_x(10) + UNIT_CAP + 0.5
 RING_X  = cap_x(10) - CAP_ENCLOSE - 0.6
+RBP2_X  = RING_X - 0.8
 AP_X    = -2.0
+VBC_X   = -6.0
+VBS_X   = -7.0
 
 # the reset switch across the outputs has its two ends at +-0.42 um
 AXIS_ORIGIN = -SD / 2 - (max(SWITCH_N["l"], SWITCH_P["l"]) + SD) / 2
@@ -434,15 +456,19 @@ def draw_grid(d, y_grid):
 
     # ring of dummies, joined on met3
     ring = [(row, column) for column in range(-1, 11) for row in (-1, UNIT_ROWS + 1)]
-    ring += [(row, column) for row in range(0, UNIT_ROWS + 1) for column in (-1, 10)]
+    ring += [(row, column) for row in range(0, UNIT_ROWS + 1) for column in (-1, 10) if (row, column) != (0, 10)]
     for row, column in ring:
         dummy(d, cap_x(column), cap_y(y_grid, row))
     for row in (-1, UNIT_ROWS + 1):
         y = cap_y(y_grid, row) + UNIT_CAP / 2
         d.box("met3", cap_x(10), y - 0.5, cap_x(-1) + UNIT_CAP, y + 0.5)
-    for column in (-1, 10):
-        x = cap_x(column) + UNIT_CAP / 2
-        d.box("met3", x - 0.5, cap_y(y_grid, -1), x + 0.5, cap_y(y_grid, UNIT_ROWS + 1) + UNIT_CAP)
+    x = cap_x(-1) + UNIT_CAP / 2
+    d.box("met3", x - 0.5, cap_y(y_grid, -1), x + 0.5, cap_y(y_grid, UNIT_ROWS + 1) + UNIT_CAP)
+
+    # the outer strap stops short of the second refresh capacitor
+    x = cap_x(10) + UNIT_CAP / 2
+    d.box("met3", x - 0.5, cap_y(y_grid, -1), x + 0.5, cap_y(y_grid, 0) - 1.5)
+    d.box("met3", x - 0.5, cap_y(y_grid, 1) - 1.5, x + 0.5, cap_y(y_grid, UNIT_ROWS + 1) + UNIT_CAP)
 
     # ring to ground, left of the outer bottom corner
     cy = cap_y(y_grid, -1)
@@ -479,6 +505,15 @@ def draw_grid(d, y_grid):
     d.square("via3", RBP_X, cy + 0.8, 0.1)
     ends["rbp"] = (RBP_X, cy + 0.8)
 
+    # second refresh capacitor in the outer column
+    crp2 = cap_x(10)
+    unit_body(d, crp2, cy)
+    d.box("met4", crp2 + UNIT_CAP - 0.1, cy + 2.2, RTP2_X + 0.2, cy + 2.6)
+    ends["rtp2"] = (RTP2_X, cy + 2.4)
+    d.box("met3", RBP2_X - 0.3, cy + 0.5, crp2 - CAP_ENCLOSE, cy + 1.1)
+    d.square("via3", RBP2_X, cy + 0.8, 0.1)
+    ends["rbp2"] = (RBP2_X, cy + 0.8)
+
     # branch units: plates leave upwards on met2 below the units
     y_turn = y_grid + (UNIT_ROWS + 3) * CAP_PITCH + 0.1
     plates = {}
@@ -514,7 +549,7 @@ def draw_grid(d, y_grid):
 # axis and join their mirror image, the crossing pairs stop short of it, and
 # every other run stays in its own half.
 
-def channel(d, pins, y_bottom, crossings, quiet=()):
+def channel(d, pins, y_bottom, crossings, quiet=(), last=()):
     spans = {}
     for net, x, kind, y in pins:
         low, high = spans.get(net, (x, x))
@@ -545,7 +580,7 @@ def channel(d, pins, y_bottom, crossings, quiet=()):
             track_ends += [1e9, 1e9]
         track_ends.append(1e9)
     for net in sorted(spans, key=lambda n: spans[n]):
-        if net in track_of:
+        if net in track_of or net in last:
             continue
         low, high = spans[net]
         for index, end in enumerate(track_ends):
@@ -556,6 +591,10 @@ def channel(d, pins, y_bottom, crossings, quiet=()):
             track_ends.append(None)
         track_ends[index] = high
         track_of[net] = index
+    for net in last:
+        if net in spans:
+            track_of[net] = len(track_ends) + 1
+            track_ends += [1e9, 1e9]
 
     track_y = {net: y_bottom + 0.5 + index * TRACK_PITCH for net, index in track_of.items()}
     for net, (low, high) in spans.items():
@@ -613,9 +652,9 @@ def build(path):
     bands = []
     lines = {}
 
-    def finish(row, name, extra, crossings=()):
+    def finish(row, name, extra, crossings=(), last=()):
         pins = row.pins + extra
-        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET)
+        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET, last)
         bands.append((name, track_y, spans, pins))
         return top + BAND_GAP
 
@@ -626,8 +665,33 @@ def build(path):
             outer.append(net)
         return (net, -101.0 - outer.index(net) * 0.8, "m4", None)
 
-    # OTA tail, bottom row
-    row = Row(d, 0.0, 0.8, OTA_TAIL["w"], -0.6)
+    # OTA2 bias legs below the tail, NMOS drawn in the p half only
+    # The NMOS of both legs come in odd counts, so they are drawn once and
+    # left out of the mirror. vbs and vbc rise on their own met4 lines near
+    # the axis, clear of the ap and sump lines.
+    d.one_side = []
+    row = Row(d, 0.0, BIAS_DIODE["w"], 0.8, -0.6)
+    row.device("n", CASC_DIODE, "gmid", "vbc", "vbc")
+    row.device("n", CASC_TRIODE, "vss", "gmid", "vbc")
+    row.device("n", BIAS_DIODEC, "vss", "vbs", "vbs")
+    for unit in range(SINK_UNITS):
+        row.device("n", BIAS_DIODE, "vss", "vbs", "vbs")
+    row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
+    y = finish(row, "bias_n", [link("vdd"), link("vss"), ("vbc", VBC_X, "m4", None),
+                               ("vbs", VBS_X, "m4", None)])
+    one_side, d.one_side = d.one_side, None
+
+    row = Row(d, y, 0.8, BIAS_SOURCE["w"], -0.6)
+    row.device("p", BIAS_CASC, "bsrc", "vbs", "vbpc")
+    row.device("p", CASC_CASC, "gsrc", "vbc", "vbpc")
+    row.device("p", CASC_SOURCE, "vdd", "gsrc", "vbp")
+    row.device("p", BIAS_SOURCE, "vdd", "bsrc", "vbp")
+    row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
+    y = finish(row, "bias_p", [link("vdd"), link("vss"), link("vbp"), link("vbpc"),
+                               ("vbc", VBC_X, "m4", None), ("vbs", VBS_X, "m4", None)])
+
+    # OTA tail
+    row = Row(d, y, 0.8, OTA_TAIL["w"], -0.6)
     row.device("p", OTA_TAILC, "tailc", "tail", "vbpc")
     row.device("p", OTA_TAIL, "vdd", "tailc", "vbp")
     row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
@@ -639,13 +703,13 @@ def build(path):
     row.segment(row.cursor - SEGMENT_END, -0.15, "tail", axis=True)
     row.cursor -= SEGMENT_END + 3.0
     segment_end = row.cursor
-    row.device("n", OTA_NCASC, "foldp", "ap", "vbnc")
+    row.device("n", OTA_NCASC, "foldp", "ap", "vbc")
     row.device("p", OTA_PCASC, "topp", "ap", "vbpc")
     row.device("p", OTA_PSOURCE, "vdd", "topp", "vbp")
     row.segment(row.cursor - SEGMENT_END, segment_end, "vdd")
     extra = [link("vdd"), link("vss"), link("tail"), link("vbp"), link("vbpc"), link("foldp"),
              ("ap", AP_X, "m4", None), ("ap", AXIS_ORIGIN + SD / 2, "span", None),
-             ("sump", SUMP_X, "m4", None)]
+             ("sump", SUMP_X, "m4", None), ("vbc", VBC_X, "m4", None)]
     y = finish(row, "ota", extra)
 
     # right-plate, reset and CMFB switches, sinks and CMFB devices; the reset
@@ -657,20 +721,28 @@ def build(path):
         sample, transfer = RIGHT_PLATE[array]
         row.tgate("vcmi", f"{array}_topp", sample, complement(sample))
         row.tgate("sump", f"{array}_topp", transfer, complement(transfer))
-    row.tgate("rtp", "vcm", "phi1", "phi1b")
-    row.tgate("rbp", "vbn", "phi1", "phi1b")
-    row.tgate("rtp", "fbp", "phi2", "phi2b")
-    row.tgate("rbp", "cmc", "phi2", "phi2b")
+    for top, bottom, refresh, share in (("rtp", "rbp", "phi1", "phi2"), ("rtp2", "rbp2", "phi2", "phi1")):
+        row.tgate(top, "vcm", refresh, complement(refresh))
+        row.tgate(bottom, "vbs", refresh, complement(refresh))
+        row.tgate(top, "fbp", share, complement(share))
+        row.tgate(bottom, "cmc", share, complement(share))
     row.device("n", OTA_CMFB, "vss", "foldp", "cmc")
     for unit in range(SINK_UNITS):
-        row.device("n", OTA_SINK, "vss", "foldp", "vbn")
+        row.device("n", OTA_SINK, "vss", "foldp", "vbs")
     row.segment(row.cursor - SEGMENT_END, -0.15, "vdd", axis=True)
     extra = [link("vdd"), link("vss"), link("foldp"), link("vcm"),
              ("sump", SUMP_X, "m4", None), ("cmc", CMC_X, "m4", None),
              ("fbp", FBP_X, "m4", None), ("rtp", RTP_X, "m4", None), ("rbp", RBP_X, "m4", None),
-             ("vss", RING_X, "m4", None)]
+             ("rtp2", RTP2_X, "m4", None), ("rbp2", RBP2_X, "m4", None),
+             ("vss", RING_X, "m4", None), ("vbs", VBS_X, "m4", None)]
+    # vbn and vbnc are ports of the core that OTA2 no longer uses, so each
+    # keeps a bare met3 run for its pin
+    extra += [("vbn", -40.0, "span", None), ("vbnc", -40.0, "span", None)]
     extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
-    y = finish(row, "switch", extra)
+    # vbs takes the top track with an empty one below it, because packed
+    # among the switch runs it lay beside phi2b from the refresh switches to
+    # the axis
+    y = finish(row, "switch", extra, last=["vbs"])
 
     # grid
     y_grid = y + 1.0
@@ -708,7 +780,8 @@ def build(path):
     # met4 lines: grid ends first, then the vias on each band's track
     sources = {("sump", SUMP_X): ends["sump"][1], ("cmc", CMC_X): ends["cmc"][1],
                ("fbp", FBP_X): ends["fbp"][1], ("rtp", RTP_X): ends["rtp"][1],
-               ("rbp", RBP_X): ends["rbp"][1], ("vss", RING_X): ends["ring"][1]}
+               ("rbp", RBP_X): ends["rbp"][1], ("vss", RING_X): ends["ring"][1],
+               ("rtp2", RTP2_X): ends["rtp2"][1], ("rbp2", RBP2_X): ends["rbp2"][1]}
     for column, (net, x, y_end) in tops.items():
         sources[(net, x)] = y_end
     for net, (x, y_end) in plates.items():
@@ -734,6 +807,7 @@ def build(path):
             if net not in labels:
                 labels[net] = (spans[net][0], track_y[net])
 
+    d.one_side = one_side
     d.mirror()
 
     # axis: reset switch across the outputs, crossings
@@ -743,7 +817,8 @@ def build(path):
     axis_row.cursor = AXIS_ORIGIN - SLOT_MARGIN + tgate_width()
     axis_row.pins = []
     axis_row.tgate("ap", "an", "rst", "rstb")
-    ota_tracks, switch_tracks = bands[1][1], bands[2][1]
+    tracks = {band[0]: band[1] for band in bands}
+    ota_tracks, switch_tracks = tracks["ota"], tracks["switch"]
     ends = {}
     for net, x, kind, y_pin in axis_row.pins:
         if net in ("ap", "an"):
