@@ -44,12 +44,11 @@ corners: dwa-lib core-pex
 	  $(SIM) $$bench --corner $$corner; \
 	done; done
 
-# every corner of benches/crossings.toml, run side by side for each bench
+# every block bench at every corner of benches/crossings.toml, in one run
+# so that the short benches fill the cores beside int2_settle
 crossings: dwa-lib core-pex
-	@set -e; for bench in $(BLOCK_BENCHES); do \
-	  echo "crossings: $$bench at the crossing corners of benches/crossings.toml (schematic, extracted csd_int2_core)"; \
-	  signoff sim benches/crossings.toml $$bench; \
-	done
+	@echo "crossings: $(BLOCK_BENCHES) at the five crossing corners of benches/crossings.toml (schematic, extracted csd_int2_core)"
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --out build/signoff/crossings
 
 mc: dwa-lib core-pex
 	@set -e; for bench in $(MC_BENCHES); do \
