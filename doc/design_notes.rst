@@ -675,9 +675,9 @@ Two runs after the clean-clone CI run of commit c5f2ccf (section 2.10) separated
 
 :Failure: The thresholds that the loop sees lie outside those of the quantizer bench. The whole-modulator records of the clean-clone CI run of commit 67a53c9 put the +0.375 V threshold between 422.1 and 427.7 mV at tt and between 453.7 and 465.5 mV at ff_hot, bracketed by the highest A decided below it and the lowest decided above it, where the quantizer bench at Vcm put every threshold within 20.9 mV of ideal. Every wrong decision in those records falls toward zero (19 of 128 at tt and at ff_hot, +0.25 V).
 :Cause: The input common mode. The bench was changed to take the ramp of A 22 mV and 41 mV below Vcm, one quantizer at each, with a unit switch on phi1 loading each input so that it opens on the comparators' clock edge. In one run the two copies differ only in common mode. Against the bench at Vcm, 22 mV moves the +-0.125 V thresholds outward by 15 mV and the others by 35 to 40 mV, and 41 mV moves them by 25 to 30 mV and 75 to 80 mV, so about 2 mV of threshold per mV of common mode. At each corner the copy nearer the loop's common mode (about 24 mV below Vcm at tt and 43 mV at ff_hot at the end of phase 1) falls inside or at the edge of every bracket of the records (table below). A run of the adopted bench with the common mode at Vcm and the phase-1 switch kept put the thresholds at 374.7, 629.7 and 884.7 mV against 379.8, 634.8 and 889.8 mV on the bench without the switch, so the switch moves them by one ramp step of 5 mV at most. That the signal pair, sitting below the reference pair on the shared tail of each StrongARM, loses the balance is a guess.
-:Fix: The quantizer bench now decides at 41 mV below Vcm, the low end of the loop's common mode, with the phase-1 switch load, and prints the common mode that it held. It keeps one quantizer, because the two copies took 510 to 573 s of CPU time. Its ramp of 285 cycles takes 240 s at tt and 207 s at ff_hot, against 173 s at tt for the 284 cycles of the bench at Vcm (section 3.8). It gives the thresholds of the 41 mV copy within 0.6 mV and 95.9 mV of threshold error at both corners, with decisions in 1.3 ns (tt) and 1.0 ns (ff_hot). The whole-modulator record prints each bracket (threshold_low_mv_k, threshold_high_mv_k), the least threshold error that the brackets prove (loop_threshold_error_mv) and the wrong decisions toward zero.
-:Open: quantizer_thresholds now misses by about 97 mV, and in the loop the outer thresholds sit up to 80 mV out, a third of the DAC step. The repair belongs either to the common mode of A at the decision, which OTA2's common-mode step between the phases sets (section 2.12), or to a comparator whose threshold does not follow its input common mode. Neither has been tried. The model's calibration still finds its thresholds on a staircase at Vcm, so it does not take them as the loop sees them.
-:Run: signoff sim quantizer at tt and ff_hot with the two copies, the first with a wider ramp of 348 cycles; the adopted bench at tt and ff_hot, and at tt with its common mode at Vcm; tools/modulator_record.py on the CI records.
+:Fix: The quantizer bench decides with the phase-1 switch load and prints the common mode that it held. It keeps one quantizer, because the two copies took 510 to 573 s of CPU time. It was first taken 41 mV below Vcm, the low end of the loop's common mode with the first OTA2, where its ramp of 285 cycles took 240 s at tt and 207 s at ff_hot, against 173 s at tt for the 284 cycles of the bench at Vcm (section 3.8). It gave the thresholds of the 41 mV copy within 0.6 mV and 95.9 mV of threshold error at both corners, with decisions in 1.3 ns (tt) and 1.0 ns (ff_hot). With the two refresh sets of section 2.19 the common mode of A ends phase 1 about 10 mV from Vcm on the schematic at tt, so the bench now ramps 20 mV below Vcm, the edge of the output common-mode budget. There it gives 50.9 mV of threshold error at tt (thresholds from -925.3 to +924.7 mV) with decisions in 1.3 ns. The whole-modulator record prints each bracket (threshold_low_mv_k, threshold_high_mv_k), the least threshold error that the brackets prove (loop_threshold_error_mv) and the wrong decisions toward zero.
+:Open: quantizer_thresholds misses by 0.9 mV at tt at the edge of the common-mode budget. A comparator whose threshold does not follow its input common mode has not been tried. That each threshold scales with the ratio of the two pairs' overdrives, as square-law pairs on one tail would, is a guess that fits the larger shift of the outer thresholds. The model's calibration still finds its thresholds on a staircase at Vcm, so it does not take them as the loop sees them.
+:Run: signoff sim quantizer at tt and ff_hot with the two copies, the first with a wider ramp of 348 cycles; the bench 41 mV below Vcm at tt and ff_hot, and at tt with its common mode at Vcm; the bench 20 mV below Vcm at tt; tools/modulator_record.py on the CI records.
 
 The table below gives the +0.375 V and +0.625 V thresholds of the bench with the two copies beside the brackets of the records at +0.25 V. The bench at Vcm gave 379.8 and 634.8 mV at both corners.
 
@@ -819,7 +819,7 @@ The changes gave the extracted figures below.
      - 75.5 fF
      - 0.166 fF
 
-The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF would leave 1,868 (counted on the drawing before the last change of the table). Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
+The lumped netlist of make core-pex first kept every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still held the couplings the symmetry figure judges. It held 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF leaves about 1,900. That cost about a fifth more run time in the whole modulator, so the netlist now lumps them all and keeps each as a comment record (section 2.21). The int2_settle runs below were made on the netlist that kept them whole. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
 ``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
 
@@ -985,6 +985,22 @@ The deck gave the common mode below. The two-set refresh was first run with the 
    * - Two-set refresh, sink leg as a copy of one fold side
      - 7.0 mV
      - 7.1 mV
+
+2.20 Common mode of OTA1 under mismatch
+---------------------------------------
+
+:Failure: One of eight mismatch samples of int1_loop at tt left the OTA1 inputs 26.5 mV from vcmi and the outputs 20.2 mV from vcm, against the 20 mV row (clean-clone CI run of 67a53c9).
+:Cause: The record of that sample moves both inputs and both outputs by the same amount in both phases (26.5 and 26.1 mV, 20.2 and 19.8 mV), so the error is the balance point of the common-mode loop, not a differential offset. The SC CMFB puts the output common mode off vcm by the shift of cmc that the mirror error of the whole OTA needs, and that shift is the error current over the gm of the devices on cmc, two 1.25/16 quarter units a side.
+:Fix: Each side now has its four quarter units on cmc and none on vbn, which doubles the gm on cmc at the same gate area and the same flicker noise. The gate on cmc doubles to about 720 fF (estimated from the earlier 360 fF), so the CMFB sense and refresh capacitors grow from 8 x 8 to 10 x 10 um to keep each refresh moving about a quarter of the error.
+:Run: signoff sim int1_loop at tt with 8 samples, with the units moved and the old capacitors: 5.8 to 16.6 mV (was 5.9 to 26.5 mV). With the larger capacitors the nominal run at tt gives 8.1 mV, 79.1 degrees and 88.3 degrees of common-mode margin. The mismatch samples with the larger capacitors were run by CI only.
+
+2.21 Run time of the second drawing
+-----------------------------------
+
+:Failure: With every coupling of the summing nodes, outputs, top plates and -z^-2 plates kept whole (3,133 more capacitors, 4,987 in all), a 28-cycle copy of the whole-modulator deck at tt took 544 s of analysis time, against 452 s with every coupling under 1 fF lumped and 466 s for the first drawing, three runs side by side.
+:Cause: The kept couplings add off-diagonal entries between the switch controls and the sensitive nets. The timepoints hardly change (13,891 accepted against 13,929).
+:Fix: The simulated netlist lumps every coupling under 1 fF again, as for the first drawing. Each lumped coupling stays in the file as a comment record, which tools/core_parasitics.py reads back, so the budget rows of the models configuration read the same figures from the simulated netlist as make core reads from Magic's full netlist (both give 199.5 fF, 79.61 fF and 0.1623 fF).
+:Run: plain ngspice 28-cycle copies of the modulator deck (KLU, one thread). The final design, with the redrawn OTA2 and the OTA1 change of section 2.20, took 414 s against 366 s for the first drawing, two runs side by side, about 13% more, of which the 70 or so MOSFETs of OTA2's two bias legs and second refresh set are the likely share. That share was not separated by a run.
 
 3. Model, logic flow and run time
 =================================
