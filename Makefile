@@ -88,9 +88,14 @@ test: dwa-bench core-pex
 	$(PYTHON) -m pytest -q -rxX tests
 
 # every configuration runs, and a failure of any fails the target
+# The nine whole-modulator runs take most of the sign-off. Twelve runs at a
+# time start the project's run at +0.17 V beside the eight of the locked
+# rows, instead of after them.
+SIGNOFF_JOBS ?= 12
+
 signoff: dwa-lib core-pex
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff: $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "signoff: $$config, $(SIGNOFF_JOBS) runs at a time"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
