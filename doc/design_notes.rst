@@ -819,7 +819,7 @@ The changes gave the extracted figures below.
      - 75.5 fF
      - 0.166 fF
 
-The lumped netlist of make core-pex first kept every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still held the couplings the symmetry figure judges. It held 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF leaves about 1,900. That cost about a fifth more run time in the whole modulator, so the netlist now lumps them all and keeps each as a comment record (section 2.21). The int2_settle runs below were made on the netlist that kept them whole. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
+The lumped netlist of make core-pex first kept every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still held the couplings the symmetry figure judges. It held 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF leaves about 1,900. That cost about a fifth more run time in the whole modulator, so the netlist now lumps them all, and the symmetry row on every coupling is judged on Magic's full netlist (section 2.21). The int2_settle runs below were made on the netlist that kept them whole. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
 ``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
 
@@ -999,7 +999,7 @@ The deck gave the common mode below. The two-set refresh was first run with the 
 
 :Failure: With every coupling of the summing nodes, outputs, top plates and -z^-2 plates kept whole (3,133 more capacitors, 4,987 in all), a 28-cycle copy of the whole-modulator deck at tt took 544 s of analysis time, against 452 s with every coupling under 1 fF lumped and 466 s for the first drawing, three runs side by side.
 :Cause: The kept couplings add off-diagonal entries between the switch controls and the sensitive nets. The timepoints hardly change (13,891 accepted against 13,929).
-:Fix: The simulated netlist lumps every coupling under 1 fF again, as for the first drawing. Each lumped coupling stays in the file as a comment record, which tools/core_parasitics.py reads back, so the budget rows of the models configuration read the same figures from the simulated netlist as make core reads from Magic's full netlist (both give 199.5 fF, 79.61 fF and 0.1623 fF).
+:Fix: The simulated netlist lumps every coupling under 1 fF again, as for the first drawing, and every net keeps its capacitance. The budget rows are judged twice. signoff/core.toml reads Magic's full netlist, where the symmetry figure sees every coupling (199.5 fF, 79.61 fF and 0.1623 fF). The models configuration reads the simulated netlist, which gives the same capacitance and a symmetry figure over the couplings of 1 fF and more (0.1146 fF). A first try kept each lumped coupling as a comment record in the simulated netlist, but the sign-off tool drops comments when it writes a bench's netlist, so that record never reached the bench.
 :Run: plain ngspice 28-cycle copies of the modulator deck (KLU, one thread). The final design, with the redrawn OTA2 and the OTA1 change of section 2.20, took 414 s against 366 s for the first drawing, two runs side by side, about 13% more, of which the 70 or so MOSFETs of OTA2's two bias legs and second refresh set are the likely share. That share was not separated by a run.
 
 3. Model, logic flow and run time

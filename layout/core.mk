@@ -20,8 +20,7 @@ $(CORE_GDS): layout/csd_int2_core.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/csd_int2_core.py $@
 
-# Couplings under 1 fF go to ground on both of their nets and stay in the
-# file as comment records, which tools/core_parasitics.py reads. Magic's full
+# Couplings under 1 fF go to ground on both of their nets. Magic's full
 # netlist made a 16-cycle modulator run 1.49 times slower than the
 # schematic, the first drawing's lumped one 1.08 times, and keeping the
 # second drawing's 3,100 small couplings of the sensitive nets made a
@@ -38,7 +37,7 @@ core: core-gds
 	@echo "core: csd_int2_core drawn into $(CORE_GDS) by layout/csd_int2_core.py"
 	signoff extract signoff/core.toml csd_int2_core
 	python3 tools/core_parasitics.py build/extracted/csd_int2_core.spice
-	@echo "core: signoff/core.toml runs KLayout and Magic DRC, Magic and netgen LVS, extraction, the area row and the reset-switch row at three corners"
+	@echo "core: signoff/core.toml runs KLayout and Magic DRC, Magic and netgen LVS, extraction, the area and capacitance rows of the extraction and the reset-switch row at three corners"
 	signoff run signoff/core.toml
 
 # ----------------------------------------------------------------------------

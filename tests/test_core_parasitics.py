@@ -64,7 +64,7 @@ def test_budget_figures(tmp_path):
     assert found["symmetry_ff"] == pytest.approx(0.3)
 
 
-def test_lumped_copy_gives_the_same_figures(tmp_path):
+def test_lumped_copy_keeps_the_capacitance(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(netlist())
     lumped = tmp_path / "lumped.spice"
@@ -72,7 +72,13 @@ def test_lumped_copy_gives_the_same_figures(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "C902" not in [line.split()[0] for line in lumped.read_text().splitlines() if line[:1] == "C"]
-    assert figures(run(lumped).stdout) == figures(run(path).stdout)
+    full, copy = figures(run(path).stdout), figures(run(lumped).stdout)
+    for name in ("output_cap_ff", "sum_cap_ff", "ap_fbp_cap_ff", "an_fbn_cap_ff", "sump_cap_ff", "sumn_cap_ff"):
+        assert copy[name] == pytest.approx(full[name])
+
+    # the lumped 0.5 and 0.2 fF couplings leave the symmetry figure
+    assert full["symmetry_ff"] == pytest.approx(0.3)
+    assert copy["symmetry_ff"] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("case", ["missing", "truncated", "garbled", "absent_net"])

@@ -56,12 +56,6 @@ def test_small_couplings_go_to_ground(tmp_path):
     text = target.read_text()
     assert "X0 a b vss vss" in text and ".subckt cell" in text and text.rstrip().endswith(".ends")
 
-    # each lumped coupling keeps a comment record
-    records = {line.split()[1]: line.split()[2:] for line in text.splitlines() if line.startswith("*lumped ")}
-    assert sorted(records) == ["Cw1", "Cw2"]
-    source = {line.split()[0]: line.split()[1:] for line in open(CASE) if line[:1] in "Cc"}
-    assert records["Cw1"] == source["Cw1"] and records["Cw2"] == source["Cw2"]
-
 
 def test_truncated_extraction_stops(tmp_path):
     source = tmp_path / "cut.spice"

@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------------
 """Usage: core_parasitics.py EXTRACTED
 
-Reads Magic's flat netlist of csd_int2_core, or its copy from
-tools/lump_couplings.py, and prints the drawn core's budget figures as
-name = value lines, in fF. In the copy, each coupling lumped to ground is
-read back from its comment record and the lumped ground capacitors are
-skipped, so both netlists give the same figures.
+Reads a flat extracted netlist of csd_int2_core and prints the drawn core's
+budget figures as name = value lines, in fF. On a copy whose small couplings
+tools/lump_couplings.py moved to ground, every net keeps its capacitance,
+but the symmetry figure sees only the couplings that the copy still holds.
 """
 
 import re
@@ -44,9 +43,7 @@ def read(path):
     ports, couplings, inside, closed = None, {}, False, False
     for number, line in lines:
         fields = line.split()
-        if fields and fields[0] == "*lumped":
-            fields = fields[1:]
-        elif not fields or fields[0].startswith("*"):
+        if not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -59,7 +56,7 @@ def read(path):
             closed = inside
             inside = False
             continue
-        if not inside or keyword[0] != "c" or keyword.startswith("clump"):
+        if not inside or keyword[0] != "c":
             continue
         if len(fields) != 4:
             fail(path, f"line {number}: a capacitor needs two nets and a value")

@@ -8,9 +8,7 @@ Copies a flat extracted subcircuit and replaces every coupling capacitor
 under MIN_FF between two nets other than GROUND by one capacitor of the same
 value from each of the two nets to GROUND. The total capacitance on every net
 stays the same, and the matrix of a simulation loses the off-diagonal entries
-of the small couplings. Each lumped coupling stays in the netlist as a
-comment record, "*lumped NAME NET NET VALUE", so that the extraction's
-couplings can still be read from the simulated netlist.
+of the small couplings.
 """
 
 import os
@@ -46,7 +44,7 @@ def main(argv):
         fail(f"{source}: no complete .subckt, the extraction is truncated")
 
     # split the couplings
-    kept, lumped, records, total_in, total_out, count, capacitors = [], {}, [], 0.0, 0.0, 0, 0
+    kept, lumped, total_in, total_out, count, capacitors = [], {}, 0.0, 0.0, 0, 0
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
@@ -64,14 +62,13 @@ def main(argv):
         for net in (first, second):
             lumped[net] = lumped.get(net, 0.0) + value
             total_out += value
-        records.append(f"*lumped {name} {first} {second} {fields[3]}")
         count += 1
 
     # ground capacitors before .ends
     end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
     added = [f"Clump{i} {net} {ground} {value:.6g}" for i, (net, value) in enumerate(sorted(lumped.items()))]
     header = f"* {count} couplings under {limit_ff} fF lumped to {ground} by tools/lump_couplings.py"
-    result = [kept[0], header] + kept[1:end] + added + records + kept[end:]
+    result = [kept[0], header] + kept[1:end] + added + kept[end:]
 
     temporary = target + ".part"
     with open(temporary, "w") as handle:
