@@ -820,7 +820,7 @@ The changes gave the extracted figures below.
 
 The lumped netlist of make core-pex keeps every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still holds the couplings the symmetry figure judges. It holds 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF would leave 1,868 (counted on the drawing before the last change of the table). Its run time in the whole modulator has not been measured. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
-``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. No other corner was run.
+``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. The same run on the lumped netlist of the drawing with the redesigned OTA2 took about 16 minutes and gave the last column. It used the int2_settle deck of the earlier columns, not the one changed with the OTA2 redesign. No other corner was run.
 
 .. list-table::
    :header-rows: 1
@@ -828,34 +828,42 @@ The lumped netlist of make core-pex keeps every coupling of a summing node, top 
    * - Figure at tt
      - 197.1 fF drawing
      - Final drawing
+     - Redesigned OTA2
      - Limit
    * - A before the step
      - 1.25 mV
      - 2.37 mV
+     - -0.06 mV
      -
    * - Step
      - 0.494 V
      - 0.496 V
+     - 0.493 V
      -
    * - Error at 1.7 us (error_pct)
      - 0.0266%
      - 0.0258%
+     - 0.0403%
      - 0.1%
    * - Error at the end (end_pct)
      - 0.00846%
      - 0.0081%
+     - 0.0141%
      -
    * - Swing-end step, final A
      - 1.108 V
      - 1.110 V
+     - 1.111 V
      -
    * - Swing-end error (swing_error_pct)
      - 0.0352%
      - 0.0344%
+     - 0.039%
      - 0.1%
    * - Common-mode excursion (cm_excursion_mv)
      - 40.1 mV
      - 37.6 mV
+     - 11.9 mV
      - 20 mV
 
 3. Model, logic flow and run time
