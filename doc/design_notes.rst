@@ -821,7 +821,7 @@ The changes gave the extracted figures below.
 
 The lumped netlist of make core-pex first kept every coupling of a summing node, top plate, -z^-2 plate or output whole, so that the simulated netlist still held the couplings the symmetry figure judges. It held 4,987 capacitors of Magic's 11,280, where lumping every coupling under 1 fF leaves about 1,900. That cost about a fifth more run time in the whole modulator, so the netlist now lumps them all, and the symmetry row on every coupling is judged on Magic's full netlist (section 2.21). The int2_settle runs below were made on the netlist that kept them whole. The planted fault core_bottom_via now leaves out the via2 that joins each branch unit's bottom plate to its met2 line, and LVS fails on it.
 
-``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. The same run on the lumped netlist of the drawing with the redesigned OTA2 took about 16 minutes and gave the last column. It used the int2_settle deck of the earlier columns, not the one changed with the OTA2 redesign. No other corner was run.
+``signoff sim signoff/coqui_sigma.toml int2_settle --corner tt --samples 0 -j 1`` on the lumped netlist gave the figures below, in about 22 minutes of wall time a run, first at the 197.1 fF step of the table and then on the final drawing. The first drawing settled to 1.37% at tt (section 2.8). The common-mode excursion is the open row of findings 37 and 38 and was not worked on here. The same run on the lumped netlist of the drawing with the redesigned OTA2 took about 16 minutes and gave the last column. It took the step two cycles after the release of reset, where the earlier columns took it five cycles after. No other corner was run.
 
 .. list-table::
    :header-rows: 1
