@@ -219,7 +219,7 @@ The first cut was read again as netlists, benches and records, and the settling 
 3. Findings on the drawn core and the model's plan
 ==================================================
 
-The drawn core, its extraction figures, the int2_settle bench and the open list were read, one int2_settle run at tt on the extracted core was repeated with its waveforms saved, and the plan for a second drawing, the model's calibration inside the whole-modulator runs and the CI budget was read again with three short checks. Each finding below names its failing case, the fix and the test or run that covers it. The findings that need the core drawn again are covered by that drawing, which is not built yet, and their rows stay in signoff/pending.
+The drawn core, its extraction figures, the int2_settle bench and the open list were read, one int2_settle run at tt on the extracted core was repeated with its waveforms saved, and the plan for a second drawing, the model's calibration inside the whole-modulator runs and the CI budget was read again with three short checks. Each finding below names its failing case, the fix and the test or run that covers it. Findings 37 to 48 are rows 28 to 39 of the shared review of the drawn core and the model's plan, in the same order. The second drawing of the core, the OTA2 redesign and the benches named below cover findings 37 to 39 and 43 to 48, and their rows were judged in the clean-clone sign-off run listed in the design notes (section 3.8).
 
 .. list-table::
    :header-rows: 1
@@ -234,17 +234,17 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - The core is drawn as one row of unit columns, 1,400 by 280 um (0.395 mm2), with about 150 control tracks the length of the row. Each output carries about 1 pF of wiring and each summing node about 290 fF, and at tt the extracted core settles as one exponential of about 410 ns, 1.7% at 1.7 us.
      - blocks int2_settling
      - A compact block mirrored about one axis, with budgets read from the extraction (200 fF an output, 100 fF a summing node, 0.1 mm2).
-     - The second drawing of the core, not built yet; row int2_settling in signoff/pending.
+     - Rows core_output_capacitance and core_summing_capacitance, on Magic's full netlist in signoff/core.toml and on the simulated netlist in the models configuration (199.5 and 79.6 fF). int2_settling on the extracted core at every corner (0.040% at tt in signoff sim, design notes section 2.17).
    * - 38
      - The extraction is not symmetric (42 fF from ap into the n-side -z^-2 plates against under 4 fF from an), and the branch gains of int2_branch move by about -1.6 mV of A.
      - moves the branch gains and the offsets
      - Mirrored p and n halves, couplings of a switching net to a summing node, top plate or -z^-2 plate within 0.2 fF of its twin's.
-     - The second drawing, not built yet; the listed misses of int2_branch in signoff/pending.
+     - Row core_symmetry (0.162 fF on Magic's full netlist), row coupling_branch_match (0.024% at tt in signoff sim) and tests/test_int2_branch.py.
    * - 39
      - int2_settle holds the selects and par, so its loop has a pole at z = 2, and the -2.8 mV left by the release of reset doubles every cycle to -50 mV before the step, which voids every figure.
      - hides int2_settling
      - The step two cycles after release, with the absolute checks on the step and the swing end kept.
-     - The second drawing's change of int2_settle, not built yet; rows int2_settling and int2_swing_settling in signoff/pending.
+     - int2_settle takes its step two cycles after release. Rows int2_settling, int2_swing_settling and int2_cm_excursion at every corner on the extracted core.
    * - 40
      - A deck's post step cannot simulate, because the header file is written for command benches only, so a calibration in the whole-modulator post step cannot start.
      - blocks model_agreement
@@ -264,7 +264,7 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - The coupling gain rests on the match of z^-1 against -z^-2 a and b to about 0.3%, and a model calibrated from unit capacitors would not show the extracted core's mismatch.
      - hides a coupling_gain miss
      - Branch gains from a low-frequency AC of I2 frozen in its summing phase on the extracted core, each array driven through its own switches; z^-1, a and b on one common centroid in the second drawing.
-     - coupling_gain from the calibrated gains (in signoff/pending with its figure); the common centroid in the second drawing, not built yet.
+     - Row coupling_branch_match (model.branch_match_pct at every corner) and coupling_gain from the calibrated gains (33.3 dB at tt in signoff sim); z^-1, a and b on one common centroid in each half of the second drawing.
    * - 44
      - A twin-difference int2_settle would hide the swing end and double the bench's run time, and a symmetry budget of 1 fF allows more charge a cycle than the first drawing had.
      - hides int2_swing_settling
@@ -274,12 +274,12 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - OTA2's gain at the swing ends is 54.1, 59.2 and 40.7 dB against 60, with the NMOS cascode near the edge of saturation at an = 0.34 V.
      - misses int2_swing_gain
      - The saturation margin of every output-branch device printed at the swing ends first, then wider sinks from a bias leg of their own.
-     - Not built yet; row int2_swing_gain in signoff/pending.
+     - int2_loop prints the saturation margin of every output-branch device at both swing ends. OTA2's sinks are 8/8 units on a bias leg of their own (vbs) and its NMOS cascodes take a wide-swing leg of their own (vbc). Row int2_swing_gain at every corner (69.0 dB at tt extracted in signoff sim, design notes section 2.18).
    * - 46
      - The output common mode steps between the phases (26.7 mV at the end of phase 1 on the schematic at tt, 43.5 mV at ff_hot extracted), and the ff_hot run makes 7 decisions wrong away from a threshold. Neither cause is separated.
      - misses output_cm_after_reset and quantizer_decisions
      - A run that prints the control node, the fold currents and each phase's common-mode charge, then the fix.
-     - Not built yet; both rows in signoff/pending.
+     - The deck tests/cases/int2_cm_step.spice prints the control node, the fold currents and each phase's common-mode charge. It showed the CMFB's refresh switches leaving their charge on cmc at the end of phase 2 only, and two refresh sets on opposite phases remove the step (27.1 to 7.0 mV at the end of phase 1, schematic at tt, design notes section 2.19). Rows output_cm_after_reset, int2_cm_excursion and quantizer_decisions at every corner.
    * - 47
      - On the extracted core at tt the output common mode steps by about 30 mV between the phases while the CMFB control node moves only 1.1 mV.
      - misses output_cm_after_reset
@@ -288,5 +288,5 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
    * - 48
      - The thresholds that the loop sees, bracketed from the CI records, lie up to about 50 mV outside ideal at tt and 90 mV at ff_hot, against at most 20.9 mV on the quantizer bench, which ramps A at Vcm with no phase edges.
      - the model's thresholds would come from the wrong conditions
-     - The calibration fixture decides with the phase-1 edge beside the latch edge; deciding at the loop's own input common mode is left to the quantizer work of the second drawing.
-     - The calibration's thresholds at every corner (printed by the model benches); the common-mode part in signoff/pending (row quantizer_decisions).
+     - The quantizer bench decides below Vcm with the phase-1 edge beside the latch edge, and the whole-modulator run prints the thresholds bracketed from its record. The two CMFB refresh sets of finding 46 bring the common mode of A toward Vcm at the decision.
+     - The quantizer bench decides 20 mV below Vcm, the edge of the output common-mode budget, with a phase-1 switch opening on the latch edge (row quantizer_thresholds, 50.9 mV at tt in signoff sim, in signoff/pending). The whole-modulator record prints each bracketed threshold and the wrong decisions toward zero (rows quantizer_decisions). The model's calibration still takes its thresholds at Vcm (design notes section 2.16).
