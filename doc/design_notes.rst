@@ -1059,7 +1059,7 @@ The deck gave the common mode below. The two-set refresh was first run with the 
 :Failure: One of eight mismatch samples of int1_loop at tt left the OTA1 inputs 26.5 mV from vcmi and the outputs 20.2 mV from vcm, against the 20 mV row (clean-clone CI run of 67a53c9).
 :Cause: The record of that sample moves both inputs and both outputs by the same amount in both phases (26.5 and 26.1 mV, 20.2 and 19.8 mV), so the error is the balance point of the common-mode loop, not a differential offset. The SC CMFB puts the output common mode off vcm by the shift of cmc that the mirror error of the whole OTA needs, and that shift is the error current over the gm of the devices on cmc, two 1.25/16 quarter units a side.
 :Fix: Each side now has its four quarter units on cmc and none on vbn, which doubles the gm on cmc at the same gate area and the same flicker noise. The gate on cmc doubles to about 720 fF (estimated from the earlier 360 fF), so the CMFB sense and refresh capacitors grow from 8 x 8 to 10 x 10 um to keep each refresh moving about a quarter of the error.
-:Run: signoff sim int1_loop at tt with 8 samples, with the units moved and the old capacitors: 5.8 to 16.6 mV (was 5.9 to 26.5 mV). With the larger capacitors the nominal run at tt gives 8.1 mV, 79.1 degrees and 88.3 degrees of common-mode margin. The mismatch samples with the larger capacitors were run by CI only.
+:Run: signoff sim int1_loop at tt with 8 samples, with the units moved and the old capacitors: 5.8 to 16.6 mV (was 5.9 to 26.5 mV). With the larger capacitors the nominal run at tt gives 8.1 mV, 79.1 degrees and 88.3 degrees of common-mode margin. With the larger capacitors the CI run of commit 1cd4ef1 gave 6.1 to 19.7 mV over the eight samples, inside the row by 0.3 mV, and 7.6 to 13.8 mV over the three corners.
 
 2.21 Run time of the second drawing
 -----------------------------------
@@ -1068,6 +1068,14 @@ The deck gave the common mode below. The two-set refresh was first run with the 
 :Cause: The kept couplings add off-diagonal entries between the switch controls and the sensitive nets. The timepoints hardly change (13,891 accepted against 13,929).
 :Fix: The simulated netlist lumps every coupling under 1 fF again, as for the first drawing, and every net keeps its capacitance. The budget rows are judged twice. signoff/core.toml reads Magic's full netlist, where the symmetry figure sees every coupling (199.5 fF, 79.61 fF and 0.1623 fF). The models configuration reads the simulated netlist, which gives the same capacitance and a symmetry figure over the couplings of 1 fF and more (0.1146 fF). A first try kept each lumped coupling as a comment record in the simulated netlist, but the sign-off tool drops comments when it writes a bench's netlist, so that record never reached the bench.
 :Run: plain ngspice 28-cycle copies of the modulator deck (KLU, one thread). The final design, with the redrawn OTA2 and the OTA1 change of section 2.20, took 414 s against 366 s for the first drawing, two runs side by side, about 13% more, of which the 70 or so MOSFETs of OTA2's two bias legs and second refresh set are the likely share. That share was not separated by a run.
+
+2.22 Common mode of A alternating with par
+------------------------------------------
+
+:Failure: In the clean-clone CI run of commit 1cd4ef1 the whole modulator on the second drawing missed output_cm_after_reset by 40.2 to 42.7 mV over the three corners at +0.25 V, peak_x1 at 0.501 to 0.529 V (0.26 to 0.30 V on the first drawing) and peak_a at 1.126 V at ss_cold, and made 2 to 3 wrong decisions away from a threshold.
+:Cause: Not separated. The tt record puts the common mode of A at the end of phase 1 at about +39 mV in one cycle and -7 mV in the next, in step with par, while x1 stays within 12.4 mV of Vcm. In the extraction phi1_par_b couples 5.0 fF into cmc, against under 0.1 fF for each of the other par-gated phases and about 81 fF of wiring on cmc, so each of its edges kicks the CMFB control node in every other cycle only. That this kick sets the alternation is a guess, and so is the rest of the chain: the thresholds follow the common mode by about 2 mV per mV (section 2.16), so they move from cycle to cycle, and an error that alternates every cycle enters x1 = -(1 - z^-1)^2 E four times over. int2_settle holds par low, which is why it gave 10.8 to 18.2 mV there.
+:Open: Moving cmc away from phi1_par_b in the drawing, checked by the extraction and by a whole-modulator run at tt, is the next step. No attempt was made in this work.
+:Run: signoff run of the models configuration in the clean-clone CI run of 1cd4ef1 (transistors, extracted core). The alternation was read from its record at tt and +0.25 V with tools/modulator_record.py, and the couplings from Magic's full netlist.
 
 3. Model, logic flow and run time
 =================================
@@ -1142,3 +1150,10 @@ Each note below records a failure met while the real-number model, its calibrati
 :Run: plain ngspice and signoff sim runs of each bench at tt, two to four at a time; the first 10 minutes of .ci/run on a clean clone of commit d6bd287.
 :Result: .ci/run on a clean clone of commit 67a53c9 with an empty HOME, with no other simulation beside it, took 5,379 s (89.7 min), exit 0. The models configuration ended SIGNOFF OPEN with the same 37 of 49 spec items met (spec check 5,049 s) and all four planted faults caught (289 s), the core configuration SIGNOFF PASS, and make test beside them 176 passed and the 3 listed misses (1,077 s against 1,806 s). The runs took 577 slot-minutes against 704: int2_loop 61 against 119, int2_settle 49 against 93 and int1_loop 31 against 53, with the whole-modulator runs at 366 and the quantizer at 37. All eight slots were busy until the 69th minute of the 84-minute spec check. The run at +0.17 V again started last, 50 minutes in, and took 34 minutes, the last 11 of them alone, so it still sets the end of the run and leaves under a minute of the aim.
 
+3.9 CI wall time with the second drawing
+----------------------------------------
+
+:Failure: The second drawing and the OTA2 redesign made a 28-cycle copy of the whole-modulator deck at tt about 13% slower (section 2.21), which would have put the run at +0.17 V, started last at 50 minutes in, past the 90-minute aim.
+:Fix: make signoff runs twelve simulations at a time instead of eight, so that the run at +0.17 V starts while the eight of the limits' rows are still running. That this would shorten the run was a guess, tried in one CI run.
+:Result: .ci/run on a clean clone of commit 1cd4ef1 with an empty HOME took 4,842 s (80.7 min) and failed. The run at +0.17 V started 25 minutes into the spec check instead of 50. The models configuration ended SIGNOFF FAIL, with 44 of 60 spec items met (spec check 4,676 s) and all four planted faults caught (136 s): seven pending rows had nothing left failing under them (coupling_gain, coupling_branch_match, int2_swing_gain, int1_operating_point_mismatch, int2_cm_excursion, int2_settling and int2_swing_settling), and peak_a and peak_x1 failed without a pending row (section 2.22). The core configuration ended SIGNOFF PASS. make test beside them passed 195 tests, but the int2_branch bench, 15.4 minutes alone at tt, had not finished after its 30 bench minutes with twelve sign-off runs on the same eight cores, so its 11 tests failed.
+:Repair: signoff/pending now lists exactly the failing rows, and int2_branch has 60 bench minutes. CI was not run again on these changes.
