@@ -776,7 +776,7 @@ The second drawing of csd_int2_core places the 96 units of the six I2 arrays and
 
 In each half, rows 1 to 4 of the grid hold one array per column, so that the top plates of a column join on one met4 strap. The columns run z1, za, zb, zb, za, z1, x1, in, in, x1 from the axis outwards, which puts the z^-1, -z^-2 a and -z^-2 b units of a half on one common centroid and the x1 and input units on another. The integrating units and the CMFB capacitors take row 0, next to OTA2. The top plates come down on met5 over that row to the right-plate switches, which share the row between the grid and OTA2 with the reset and CMFB switches, the sinks and the CMFB devices. The rest of OTA2 takes two rows below, mirrored like the arrays, and its two bias legs take two more rows under those. Each branch unit's bottom plate leaves on a met2 line under the units above it, and the left-plate switches sit in four bands above the grid, the coupling arrays in the two nearest to it. Every control line runs in those bands, above the switches, so none passes between a top plate or a summing node and the grid.
 
-OTA2 was drawn again for its redesign with a sink bias leg on vbs, a cascode bias leg on vbc and a second CMFB refresh set. The PMOS halves of both legs are mirrored in one row, with half the fingers of each device a side, which LVS merges as parallel fingers. The NMOS of the legs (three 8/8 diodes and a 2/2 diode on vbs, the 6.4/4 diode and the 2.4/16 device on vbc) come in odd counts, so they are drawn once in the bottom row of the p half and left out of the mirror. vbc and vbs rise on their own met4 lines 6 and 7 um from the axis, away from the ap and sump lines. In the switch channel vbs takes the top track with an empty track below it. Packed among the switch runs it lay beside phi2b from the refresh switches to the axis, which gave 14.3 fF from phi2b against 1.6 fF from phi1b, and the top track brings both phases under 2 fF. The second refresh capacitor of each half takes the outer column of row 0 in place of a dummy, and the dummy ring's met3 strap stops short of it. vbn and vbnc are no longer used inside OTA2, and each keeps a bare met3 run for its pin, which LVS accepts. The redrawn core grows by 51.7 um in height, and the output figure rises by 8.0 fF, which leaves 0.5 fF of the budget. Which of the OTA2 changes adds that capacitance was not isolated by a run. make core on this drawing ends in SIGNOFF PASS, with zero DRC errors in both decks, an LVS match and the fault core_bottom_via caught.
+OTA2 was drawn again for its redesign with a sink bias leg on vbs, a cascode bias leg on vbc and a second CMFB refresh set. The PMOS halves of both legs are mirrored in one row, with half the fingers of each device a side, which LVS merges as parallel fingers. The NMOS of the legs (three 8/8 diodes and a 2/2 diode on vbs, the 6.4/4 diode and the 2.4/16 device on vbc) come in odd counts, so they are drawn once in the bottom row of the p half and left out of the mirror. vbc and vbs rise on their own met4 lines 6 and 7 um from the axis, away from the ap and sump lines. In the switch channel vbs takes the top track with an empty track below it. Packed among the switch runs it lay beside phi2b from the refresh switches to the axis, which gave 14.3 fF from phi2b against 1.6 fF from phi1b, and the top track brings both phases under 2 fF. The second refresh capacitor of each half takes the outer column of row 0 in place of a dummy, and the dummy ring's met3 strap stops short of it. vbn and vbnc are no longer used inside OTA2, and each keeps a bare met3 run for its pin, which LVS accepts. The redrawn core grows by 51.7 um in height, and the output figure rises by 8.0 fF, which leaves 0.5 fF of the budget. Moving cmc to the top track of the switch channel (section 2.22) later raised it to 199.7 fF. Which of the OTA2 changes adds that capacitance was not isolated by a run. make core on this drawing ends in SIGNOFF PASS, with zero DRC errors in both decks, an LVS match and the fault core_bottom_via caught.
 
 The budget figures below are extracted figures from Magic. tools/core_parasitics.py reads the netlist that ``signoff extract signoff/core.toml csd_int2_core`` writes, and make core prints them before the sign-off run. The area is the sign-off tool's csd_int2_core.area_um2.
 
@@ -791,17 +791,17 @@ The budget figures below are extracted figures from Magic. tools/core_parasitics
    * - Output, ap with fbp (larger side)
      - 1,009 fF
      - 191.5 fF
-     - 199.5 fF (an with fbn)
+     - 199.7 fF (an with fbn)
      - 200 fF
    * - Summing node (larger side)
      - 300.3 fF
      - 74.9 fF
-     - 79.6 fF
+     - 79.7 fF
      - 100 fF
    * - p and n symmetry
      - 2.94 fF (rst into ap)
      - 0.163 fF (rstb into ap)
-     - 0.162 fF (rstb into ap)
+     - 0.161 fF (rstb into ap)
      - 0.2 fF
    * - Area
      - 0.395 mm2
@@ -1073,9 +1073,27 @@ The deck gave the common mode below. The two-set refresh was first run with the 
 ------------------------------------------
 
 :Failure: In the clean-clone CI run of commit 1cd4ef1 the whole modulator on the second drawing missed output_cm_after_reset by 40.2 to 42.7 mV over the three corners at +0.25 V, peak_x1 at 0.501 to 0.529 V (0.26 to 0.30 V on the first drawing) and peak_a at 1.126 V at ss_cold, and made 2 to 3 wrong decisions away from a threshold.
-:Cause: Not separated. The tt record puts the common mode of A at the end of phase 1 at about +39 mV in one cycle and -7 mV in the next, in step with par, while x1 stays within 12.4 mV of Vcm. In the extraction phi1_par_b couples 5.0 fF into cmc, against under 0.1 fF for each of the other par-gated phases and about 81 fF of wiring on cmc, so each of its edges kicks the CMFB control node in every other cycle only. That this kick sets the alternation is a guess, and so is the rest of the chain: the thresholds follow the common mode by about 2 mV per mV (section 2.16), so they move from cycle to cycle, and an error that alternates every cycle enters x1 = -(1 - z^-1)^2 E four times over. int2_settle holds par low, which is why it gave 10.8 to 18.2 mV there.
-:Open: Moving cmc away from phi1_par_b in the drawing, checked by the extraction and by a whole-modulator run at tt, is the next step. No attempt was made in this work.
-:Run: signoff run of the models configuration in the clean-clone CI run of 1cd4ef1 (transistors, extracted core). The alternation was read from its record at tt and +0.25 V with tools/modulator_record.py, and the couplings from Magic's full netlist.
+:Cause: The tt record puts the common mode of A at the end of phase 1 at about +39 mV in one cycle and -7 mV in the next, in step with par, while x1 stays within 12.4 mV of Vcm. In the extraction phi1_par_b couples 5.0 fF into cmc, against under 0.1 fF for each of the other par-gated phases and about 81 fF of wiring on cmc, because cmc ran beside it in the switch channel. Each of its edges therefore kicks the CMFB control node in every other cycle only. The runs below took the alternation away with that coupling. That the alternation also set the peak_x1, peak_a and decision misses is a guess: the thresholds follow the common mode by about 2 mV per mV (section 2.16), so they moved from cycle to cycle, and an error that alternates every cycle enters x1 = -(1 - z^-1)^2 E four times over. int2_settle holds par low, which is why it gave 10.8 to 18.2 mV there.
+:Fix: cmc takes the top track of the switch channel, above vbs, each with an empty track below it. The extraction then couples no par-gated phase into cmc, and each phase that toggles in every cycle couples under 2 fF. A first try with cmc on the top track below vbs left 1.4 fF from phi2_par_b, and the common mode at the end of phase 2 then alternated between about 9 and 23 mV. The budget figures are 199.7 fF, 79.67 fF and 0.1614 fF, and make core ends in SIGNOFF PASS.
+:Run: The alternation was read from the record of the CI run at tt and +0.25 V, and the couplings from Magic's full netlist. The three drawings were compared in plain ngspice 28-cycle copies of the whole-modulator deck at tt and +0.25 V (table below). CI was not run on the fix.
+
+The copies gave the common mode of A below, in mV from Vcm over the twelve cycles after the release of reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - End of phase 1
+     - End of phase 2
+   * - cmc packed in the switch channel (CI run of 1cd4ef1)
+     - -7.4 to +42.7, alternating
+     - -6.7 to +13.0, alternating
+   * - cmc on the top track, below vbs
+     - -0.8 to +5.4, alternating
+     - 8.4 to 23.3, alternating
+   * - cmc on the top track, above vbs
+     - 5.4 to 6.1
+     - 11.3 to 12.5
 
 3. Model, logic flow and run time
 =================================

@@ -739,10 +739,11 @@ def build(path):
     # keeps a bare met3 run for its pin
     extra += [("vbn", -40.0, "span", None), ("vbnc", -40.0, "span", None)]
     extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
-    # vbs takes the top track with an empty one below it, because packed
-    # among the switch runs it lay beside phi2b from the refresh switches to
-    # the axis
-    y = finish(row, "switch", extra, last=["vbs"])
+    # vbs and cmc take the top tracks, each with an empty one below it.
+    # Packed among the switch runs vbs lay beside phi2b, and cmc took 5 fF
+    # from phi1_par_b, whose edges in every other cycle moved the output
+    # common mode with par.
+    y = finish(row, "switch", extra, last=["vbs", "cmc"])
 
     # grid
     y_grid = y + 1.0
