@@ -13,13 +13,16 @@ TOOLS = os.path.join(os.path.dirname(__file__), "..", "tools")
 
 SWITCHING = ["phi1", "phi1b", "phi2", "phi2b", "phi1d", "phi1db", "phi2d", "phi2db", "rst", "rstb"]
 SWITCHING += [f"{array}_{kind}{k}" for array in ("dac", "z1") for kind in ("sel", "sel_b") for k in range(8)]
+SWITCHING += [f"{phase}_{parity}{suffix}" for phase in ("phi1", "phi2", "phi2d")
+              for parity in ("par", "npar") for suffix in ("", "_b")]
 TWINS = [("sump", "sumn"), ("ap", "an"), ("fbp", "fbn")]
 TWINS += [(f"{array}_topp", f"{array}_topn") for array in ("x1", "in", "z1", "za", "zb")]
 TWINS += [(f"{array}_p{k}", f"{array}_n{k}") for array in ("za", "zb") for k in range(8)]
 
 
 def netlist(extra=()):
-    lines = [".subckt csd_int2_core ap an fbp fbn sump sumn vss " + " ".join(SWITCHING)]
+    lines = [".subckt csd_int2_core ap an fbp fbn sump sumn cmc vss " + " ".join(SWITCHING)]
+    lines.append("C800 cmc vss 50e-15")
     index = 0
     for p_net, n_net in TWINS:
         for net in (p_net, n_net):
@@ -32,6 +35,8 @@ def netlist(extra=()):
         "C903 phi1 sumn 0.2e-15",
         "C904 phi2d za_p3 0.05e-15",
         "C905 phi2d za_n3 0.05e-15",
+        "C906 phi1_par_b cmc 0.5e-15",
+        "C907 phi1_npar_b cmc 0.1e-15",
     ]
     lines += list(extra)
     lines.append(".ends")
@@ -62,6 +67,7 @@ def test_budget_figures(tmp_path):
     assert found["output_cap_ff"] == pytest.approx(20.0)
     assert found["sum_cap_ff"] == pytest.approx(10.5)
     assert found["symmetry_ff"] == pytest.approx(0.3)
+    assert found["parity_ff"] == pytest.approx(0.4)
 
 
 def test_lumped_copy_keeps_the_capacitance(tmp_path):

@@ -117,6 +117,19 @@ def main(argv):
             if abs(p_value - n_value) > worst[0]:
                 worst = (abs(p_value - n_value), net, p_net)
 
+    # coupling of each par-gated phase against its npar twin into the nets
+    # that both parities share
+    parity = (0.0, "", "")
+    for phase in ("phi1", "phi2", "phi2d"):
+        for suffix in ("", "_b"):
+            first, second = f"{phase}_par{suffix}", f"{phase}_npar{suffix}"
+            for net in ("cmc", "sump", "sumn", "ap", "an", "fbp", "fbn"):
+                if net not in neighbours:
+                    fail(path, f"net absent: {net}")
+                difference = abs(neighbours[net].get(first, 0.0) - neighbours[net].get(second, 0.0))
+                if difference > parity[0]:
+                    parity = (difference, first, net)
+
     # largest coupling of an output into the other side's plates
     cross = {}
     for side, other in (("p", "n"), ("n", "p")):
@@ -127,6 +140,7 @@ def main(argv):
         ("output_cap_ff", max(output.values())),
         ("sum_cap_ff", max(summing.values())),
         ("symmetry_ff", worst[0]),
+        ("parity_ff", parity[0]),
         ("ap_fbp_cap_ff", output["p"]),
         ("an_fbn_cap_ff", output["n"]),
         ("sump_cap_ff", summing["p"]),
@@ -141,6 +155,8 @@ def main(argv):
         print(f"{name:20s} = {value}" if isinstance(value, int) else f"{name:20s} = {value:.4g}")
     if worst[1]:
         print(f"# symmetry_ff from {worst[1]} to {worst[2]} and its twin")
+    if parity[1]:
+        print(f"# parity_ff from {parity[1]} to {parity[2]} against its npar twin")
 
 
 if __name__ == "__main__":

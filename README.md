@@ -120,7 +120,7 @@ The entry points are listed in the table below. Each prints what it runs.
 | `make corners` | switch, quantizer, ota1_noise, int1_loop, int2_loop and int2_settle at tt, ss_cold and ff_hot |
 | `make crossings` | the same block benches at five crossing corners of process, supply, temperature and passives, in one run into build/signoff/crossings, outside CI (benches/crossings.toml) |
 | `make mc` | the loop benches and the quantizer with 8 fixed-seed mismatch samples at tt, and the modulator with 3 |
-| `make core` | draws csd_int2_core with layout/csd_int2_core.py into build/gds, prints the extraction's output and summing-node capacitance, p and n symmetry with tools/core_parasitics.py, then `signoff run signoff/core.toml`: KLayout and Magic DRC, Magic and netgen LVS, extraction, the area and capacitance rows and the reset-switch bench on the extracted netlist |
+| `make core` | draws csd_int2_core with layout/csd_int2_core.py into build/gds, prints the extraction's output and summing-node capacitance, p and n symmetry and par symmetry with tools/core_parasitics.py, then `signoff run signoff/core.toml`: KLayout and Magic DRC, Magic and netgen LVS, extraction, the area and capacitance rows and the reset-switch bench on the extracted netlist |
 | `make model` | the model bench at tt through `signoff sim`: calibration fixtures on the transistors and the extracted core, then the real-number model, printing SQNDR against OSR from 16 to 256 with and without the coupling branches and writing the two plots of the datasheet |
 | `make datasheet` | tools/datasheet.py: the datasheet's generated tables and plots and this README's results table, from the last whole sign-off run |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
