@@ -290,3 +290,8 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - the model's thresholds would come from the wrong conditions
      - The quantizer bench decides below Vcm with the phase-1 edge beside the latch edge, and the whole-modulator run prints the thresholds bracketed from its record. The two CMFB refresh sets of finding 46 bring the common mode of A toward Vcm at the decision.
      - The quantizer bench decides 20 mV below Vcm, the edge of the output common-mode budget, with a phase-1 switch opening on the latch edge (row quantizer_thresholds, 50.9 mV at tt in signoff sim, in signoff/pending). The whole-modulator record prints each bracketed threshold and the wrong decisions toward zero (rows quantizer_decisions). The model's calibration still takes its thresholds at Vcm (design notes section 2.16).
+   * - 49
+     - The second drawing couples phi1_par_b 5.0 fF into cmc, against under 0.1 fF for the other par-gated phases, so the common mode of A at the end of phase 1 alternates with par between about -7 and +39 mV, a fault that the p and n symmetry budget cannot see (found in the CI run of 1cd4ef1).
+     - misses output_cm_after_reset, and likely peak_x1 and the decision rows
+     - cmc on the top track of the switch channel, and a budget on the coupling of each par-gated phase against its npar twin.
+     - Row core_parity in signoff/core.toml (0.160 fF against 4.93 fF before) and a 28-cycle whole-modulator copy at tt (design notes section 2.22). Rows output_cm_after_reset and quantizer_decisions at every corner, not yet rerun in CI.
