@@ -1073,9 +1073,9 @@ The deck gave the common mode below. The two-set refresh was first run with the 
 ------------------------------------------
 
 :Failure: In the clean-clone CI run of commit 1cd4ef1 the whole modulator on the second drawing missed output_cm_after_reset by 40.2 to 42.7 mV over the three corners at +0.25 V, peak_x1 at 0.501 to 0.529 V (0.26 to 0.30 V on the first drawing) and peak_a at 1.126 V at ss_cold, and made 2 to 3 wrong decisions away from a threshold.
-:Cause: The tt record puts the common mode of A at the end of phase 1 at about +39 mV in one cycle and -7 mV in the next, in step with par, while x1 stays within 12.4 mV of Vcm. In the extraction phi1_par_b couples 5.0 fF into cmc, against under 0.1 fF for each of the other par-gated phases and about 81 fF of wiring on cmc, because cmc ran beside it in the switch channel. Each of its edges therefore kicks the CMFB control node in every other cycle only. The runs below took the alternation away with that coupling. That the alternation also set the peak_x1, peak_a and decision misses is a guess: the thresholds follow the common mode by about 2 mV per mV (section 2.16), so they moved from cycle to cycle, and an error that alternates every cycle enters x1 = -(1 - z^-1)^2 E four times over. int2_settle holds par low, which is why it gave 10.8 to 18.2 mV there.
+:Cause: The tt record puts the common mode of A at the end of phase 1 at about +39 mV in one cycle and -7 mV in the next, in step with par, while x1 stays within 12.4 mV of Vcm. In the extraction phi1_par_b couples 5.0 fF into cmc, against under 0.1 fF for each of the other par-gated phases and about 81 fF of wiring on cmc, because cmc ran beside it in the switch channel. Each of its edges therefore kicks the CMFB control node in every other cycle only. The runs below took the alternation away with that coupling, and with it the misses at tt. The thresholds follow the common mode by about 2 mV per mV (section 2.16), so they moved from cycle to cycle, and an error that alternates every cycle enters x1 = -(1 - z^-1)^2 E four times over. int2_settle holds par low, which is why it gave 10.8 to 18.2 mV there.
 :Fix: cmc takes the top track of the switch channel, above vbs, each with an empty track below it. The extraction then couples no par-gated phase into cmc, and each phase that toggles in every cycle couples under 2 fF. A first try with cmc on the top track below vbs left 1.4 fF from phi2_par_b, and the common mode at the end of phase 2 then alternated between about 9 and 23 mV. The budget figures are 199.7 fF, 79.67 fF and 0.1614 fF, and make core ends in SIGNOFF PASS.
-:Run: The alternation was read from the record of the CI run at tt and +0.25 V, and the couplings from Magic's full netlist. The three drawings were compared in plain ngspice 28-cycle copies of the whole-modulator deck at tt and +0.25 V (table below). CI was not run on the fix.
+:Run: The alternation was read from the record of the CI run at tt and +0.25 V, and the couplings from Magic's full netlist. The three drawings were compared in plain ngspice 28-cycle copies of the whole-modulator deck at tt and +0.25 V (table below). signoff sim of the whole modulator at tt and +0.25 V on the final drawing (39 min) then gave 12.5 mV of common-mode excursion against 42.4 mV in the CI run, peak A 0.863 V, peak x1 0.277 V against 0.501 V, no wrong decision away from a threshold against 3, the thresholds bracketed within 1.7 mV against 61.1 mV, 54.1 uW and a loop-equation miss of 22.0 mV. ss_cold, ff_hot and +0.17 V were not rerun, and CI was not run on the fix.
 
 The copies gave the common mode of A below, in mV from Vcm over the twelve cycles after the release of reset.
 
