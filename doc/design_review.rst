@@ -294,4 +294,4 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - The second drawing couples phi1_par_b 5.0 fF into cmc, against under 0.1 fF for the other par-gated phases, so the common mode of A at the end of phase 1 alternates with par between about -7 and +39 mV, a fault that the p and n symmetry budget cannot see (found in the CI run of 1cd4ef1).
      - misses output_cm_after_reset, and likely peak_x1 and the decision rows
      - cmc on the top track of the switch channel, and a budget on the coupling of each par-gated phase against its npar twin.
-     - Row core_parity in signoff/core.toml (0.160 fF against 4.93 fF before) and a 28-cycle whole-modulator copy at tt (design notes section 2.22). Rows output_cm_after_reset and quantizer_decisions at every corner, not yet rerun in CI.
+     - Row core_parity in signoff/core.toml (0.160 fF against 4.93 fF before) a 28-cycle whole-modulator copy and signoff sim of the whole modulator at tt and +0.25 V (12.5 mV, no wrong decisions, design notes section 2.22). Rows output_cm_after_reset and quantizer_decisions at every corner, not yet rerun in CI.
