@@ -94,7 +94,8 @@ def main(argv):
     twins = [("sump", "sumn"), ("ap", "an"), ("fbp", "fbn")]
     twins += [(f"{array}_topp", f"{array}_topn") for array in ARRAYS]
     twins += [(f"{array}_p{k}", f"{array}_n{k}") for array in ("za", "zb") for k in range(8)]
-    missing = [net for pair in twins for net in pair if net not in neighbours]
+    required = [net for pair in twins for net in pair] + ["cmc"]
+    missing = [net for net in required if net not in neighbours]
     if missing:
         fail(path, "nets absent: " + " ".join(missing))
 
@@ -124,8 +125,6 @@ def main(argv):
         for suffix in ("", "_b"):
             first, second = f"{phase}_par{suffix}", f"{phase}_npar{suffix}"
             for net in ("cmc", "sump", "sumn", "ap", "an", "fbp", "fbn"):
-                if net not in neighbours:
-                    fail(path, f"net absent: {net}")
                 difference = abs(neighbours[net].get(first, 0.0) - neighbours[net].get(second, 0.0))
                 if difference > parity[0]:
                     parity = (difference, first, net)

@@ -202,9 +202,10 @@ def figures(record, meta):
 
     # quantizer decisions away from a threshold
     clear = np.abs(np.abs(a / UNIT_STEP - np.floor(a / UNIT_STEP)) - 0.5) * UNIT_STEP > THRESHOLD_GUARD
-    result["quantizer_misses"] = int(np.sum((y != quantize(a)) & clear))
-    result["wrong_decisions"] = int(np.sum(y != quantize(a)))
-    result["wrong_toward_zero"] = int(np.sum(np.abs(y) < np.abs(quantize(a))))
+    ideal = quantize(a)
+    result["quantizer_misses"] = int(np.sum((y != ideal) & clear))
+    result["wrong_decisions"] = int(np.sum(y != ideal))
+    result["wrong_toward_zero"] = int(np.sum(np.abs(y) < np.abs(ideal)))
     result.update(bracket_figures(a, y))
     return result
 
@@ -247,7 +248,7 @@ def read_cycle_table(path, cycles=None):
 
 def write_cycle_table(path, table):
     with open(path, "w") as handle:
-        handle.write("cycle x a code x1\n")
+        handle.write(" ".join(CYCLE_COLUMNS) + "\n")
         for cycle, x, a, code, x1 in zip(table["cycle"], table["x"], table["a"], table["code"], table["x1"]):
             handle.write(f"{cycle:d} {x:.9g} {a:.9g} {code:d} {x1:.9g}\n")
 
