@@ -1095,6 +1095,26 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
      - 5.4 to 6.1
      - 11.3 to 12.5
 
+2.23 Refresh plate beside the right-plate tops
+---------------------------------------------
+
+:Failure: In the CI run on record for commit bdcdae3, make test failed on the int2_branch bench at tt: dA_z1_a = +0.25339, 1.36% above 0.25 against the test's 1%, while the other eight gains lay 0.79 to 0.87% below 0.25. Before cmc was moved (section 2.22) the same bench gave +0.25091. The clean-clone CI run of bdcdae3 also gave loop_equations 25.86 mV at tt and +0.17 V against 25 mV, and loop_offset_a 4.4 to 6.6 mV.
+:Cause: Moving cmc out of the packed switch channel repacked the channel, and in_topp landed on the track beside rtp, the top of OTA2's refresh capacitor, over about 38 um. The extraction couples them by 4.27 fF, against 0.03 fF before. rtp follows the output while in_topp samples vcmi, and it returns to vcm while in_topp meets the summing node. So each cycle a charge in proportion to A reaches the summing node, a term in A that the bench's z^-1 step reads as a larger gain. x1_topp already lay beside rtp (6.45 fF).
+:Fix: The channel takes rtp out of the packing and puts it on the highest track that is free over its run, with free tracks on both sides. vbs, vbn and vbnc share one group of top tracks, with an empty track below the group, and cmc keeps the top track. vbn and vbnc are OTA1's bias and unused in the core. Packed, they lay beside phi1_par and phi1_par_b (5.0 to 5.5 fF), and with rtp raised they would have lain beside phi1_npar (4.1 fF). The extraction now couples in_topp to rtp by 0.58 fF and x1_topp to rtp by 1.86 fF. The budget figures are 199.6 fF, 79.67 fF, 0.1606 fF and parity 0.1572 fF, the area is 94,663 um2, and make core ends in SIGNOFF PASS.
+:Attempts: Each was compared by extraction and, for the last two, by a plain ngspice 28-cycle copy of the whole-modulator deck at tt and +0.25 V.
+
+  1. Each right-plate top as a quiet net with an empty track beside it: the channel grew by 7 um, and the output reached 200.8 fF against 200.
+  2. rtp, rtp2, vbs and cmc on the top tracks: 200.1 fF.
+  3. rtp and rtp2 both raised: 199.7 fF. But rbp and rbp2 came onto neighbouring tracks (3.68 fF, 0.20 fF before), and rtp2's couplings to both refresh bottoms changed. The copy then held the output common mode 17.5 mV higher already during reset (923.6 mV against 906.1 mV), and A grew to 0.884 V in its last cycles. The copy was run with and without vbn and vbnc moved, with the same result. The cause was not separated beyond this comparison.
+  4. rtp alone raised, the bias lines grouped on top (adopted): the copy puts the common mode at 4.7 to 6.4 mV (end of phase 1) and 10.7 to 12.3 mV (end of phase 2), as before.
+
+:Run: signoff sim on the adopted drawing gave the following.
+
+  - int2_branch at tt: all nine gains 0.64 to 1.05% below 0.25. dA_z1_a is +0.24841, and dA_z2_d_par0 is +0.24738, 1.05% off, which is now the test's listed miss.
+  - int2_settle at ss_cold: settling 0.0746%, swing-end settling 0.0842% (0.1018% in the CI run of bdcdae3), and common-mode excursion 17.5 mV.
+  - The whole modulator at +0.25 V, tt and ss_cold: loop_equations 8.5 to 11.0 mV, loop_offset_a 0.03 to 0.20 mV, peak A 0.854 V, peak x1 0.276 V, output common mode 17.5 mV at ss_cold, no wrong decision away from a threshold, and 54.1 uW.
+  - ff_hot and the mismatch samples were not rerun before CI.
+
 3. Model, logic flow and run time
 =================================
 
@@ -1175,3 +1195,4 @@ Each note below records a failure met while the real-number model, its calibrati
 :Fix: make signoff runs twelve simulations at a time instead of eight, so that the run at +0.17 V starts while the eight of the limits' rows are still running. That this would shorten the run was a guess, tried in one CI run.
 :Result: .ci/run on a clean clone of commit 1cd4ef1 with an empty HOME took 4,842 s (80.7 min) and failed. The run at +0.17 V started 25 minutes into the spec check instead of 50. The models configuration ended SIGNOFF FAIL, with 44 of 60 spec items met (spec check 4,676 s) and all four planted faults caught (136 s): seven pending rows had nothing left failing under them (coupling_gain, coupling_branch_match, int2_swing_gain, int1_operating_point_mismatch, int2_cm_excursion, int2_settling and int2_swing_settling), and peak_a and peak_x1 failed without a pending row (section 2.22). The core configuration ended SIGNOFF PASS. make test beside them passed 195 tests, but the int2_branch bench, 15.4 minutes alone at tt, had not finished after its 30 bench minutes with twelve sign-off runs on the same eight cores, so its 11 tests failed.
 :Repair: signoff/pending now lists exactly the failing rows, and int2_branch has 60 bench minutes. CI was not run again on these changes.
+:Result: The CI run on record for commit bdcdae3 took 5,248 s (87.5 min) and failed. Only part of its output is kept: the models configuration failed, the core configuration passed, and make test failed on dA_z1_a (section 2.23). A clean-clone run of the same commit here took 5,758 s (96.0 min), with one to three other simulations of the changed drawing on the same eight cores for most of its length. Two whole-modulator runs (tt at -0.25 V and mismatch sample 3) passed their 75 bench minutes, and the other seven took 62 to 74 minutes. The models configuration ended SIGNOFF FAIL, with 45 of 53 spec items met (spec check 5,542 s) and all four planted faults caught. peak_a, peak_x1, output_cm_after_reset and both decision rows were met at every corner (section 2.22). loop_equations and int2_swing_settling failed without a pending row (section 2.23). The core configuration ended SIGNOFF PASS, and make test passed 205 tests and failed 1 (2,238 s). The modulator runs leave little room under their 75 minutes when the machine is shared, so nothing else was run beside the next CI run.

@@ -294,4 +294,9 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - The second drawing couples phi1_par_b 5.0 fF into cmc, against under 0.1 fF for the other par-gated phases, so the common mode of A at the end of phase 1 alternates with par between about -7 and +39 mV, a fault that the p and n symmetry budget cannot see (found in the CI run of 1cd4ef1).
      - misses output_cm_after_reset, and likely peak_x1 and the decision rows
      - cmc on the top track of the switch channel, and a budget on the coupling of each par-gated phase against its npar twin.
-     - Row core_parity in signoff/core.toml (0.160 fF against 4.93 fF before) a 28-cycle whole-modulator copy and signoff sim of the whole modulator at tt and +0.25 V (12.5 mV, no wrong decisions, design notes section 2.22). Rows output_cm_after_reset and quantizer_decisions at every corner, not yet rerun in CI.
+     - Row core_parity in signoff/core.toml (0.160 fF against 4.93 fF before) a 28-cycle whole-modulator copy and signoff sim of the whole modulator at tt and +0.25 V (12.5 mV, no wrong decisions, design notes section 2.22). In the clean-clone CI run of bdcdae3 rows output_cm_after_reset (6.1 to 17.9 mV), peak_a (0.814 to 0.863 V), peak_x1 (0.270 to 0.279 V) and both decision rows (no wrong decision) were met at every corner.
+   * - 50
+     - Moving cmc repacked the switch channel and put in_topp beside rtp, the top of OTA2's refresh capacitor, by 4.27 fF. rtp swings between the output and vcm, so a charge in proportion to A reaches the summing node each cycle: int2_branch read dA_z1_a 1.36% high, and loop_equations missed at +0.17 V (found in the CI runs of bdcdae3).
+     - misses loop_equations, fails the int2_branch test
+     - The refresh top on its own track, clear of every right-plate top.
+     - rtp on the highest free track with free tracks beside it: in_topp-rtp 0.58 fF. signoff sim at tt gives dA_z1_a +0.24841, and at tt and ss_cold, +0.25 V, loop_equations 8.5 to 11.0 mV (design notes section 2.23). Row loop_equations at tt and +0.17 V, and the int2_branch test.

@@ -549,7 +549,7 @@ def draw_grid(d, y_grid):
 # axis and join their mirror image, the crossing pairs stop short of it, and
 # every other run stays in its own half.
 
-def channel(d, pins, y_bottom, crossings, quiet=(), last=()):
+def channel(d, pins, y_bottom, crossings, quiet=(), last=(), raised=()):
     spans = {}
     for net, x, kind, y in pins:
         low, high = spans.get(net, (x, x))
@@ -579,22 +579,43 @@ def channel(d, pins, y_bottom, crossings, quiet=(), last=()):
             track_of[net] = len(track_ends)
             track_ends += [1e9, 1e9]
         track_ends.append(1e9)
+    floor = len(track_ends)
+    runs = {}
     for net in sorted(spans, key=lambda n: spans[n]):
-        if net in track_of or net in last:
+        if net in track_of or net in raised or any(net in group for group in last):
             continue
-        low, high = spans[net]
+        low, right = spans[net]
         for index, end in enumerate(track_ends):
             if low - end >= TRACK_GAP + 0.6:
                 break
         else:
             index = len(track_ends)
             track_ends.append(None)
-        track_ends[index] = high
+        track_ends[index] = right
         track_of[net] = index
-    for net in last:
-        if net in spans:
-            track_of[net] = len(track_ends) + 1
-            track_ends += [1e9, 1e9]
+        runs.setdefault(index, []).append(spans[net])
+
+    # the highest packed track that is free over the run, with free tracks
+    # on either side of it
+    def free(index, low, right):
+        return all(right + TRACK_GAP + 0.6 <= a or b + TRACK_GAP + 0.6 <= low
+                   for a, b in runs.get(index, []))
+
+    for net in raised:
+        low, right = spans[net]
+        for index in range(len(track_ends) - 2, floor, -1):
+            if all(free(i, low, right) for i in (index - 1, index, index + 1)):
+                break
+        else:
+            raise SystemExit(f"no free track for {net}")
+        track_of[net] = index
+        runs.setdefault(index, []).append(spans[net])
+    # groups on the top tracks, an empty track below each group
+    for group in last:
+        track_ends.append(1e9)
+        for net in group:
+            track_of[net] = len(track_ends)
+            track_ends.append(1e9)
 
     track_y = {net: y_bottom + 0.5 + index * TRACK_PITCH for net, index in track_of.items()}
     for net, (low, high) in spans.items():
@@ -652,9 +673,9 @@ def build(path):
     bands = []
     lines = {}
 
-    def finish(row, name, extra, crossings=(), last=()):
+    def finish(row, name, extra, crossings=(), last=(), raised=()):
         pins = row.pins + extra
-        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET, last)
+        track_y, spans, top = channel(d, pins, row.top + 0.5, crossings, QUIET, last, raised)
         bands.append((name, track_y, spans, pins))
         return top + BAND_GAP
 
@@ -739,11 +760,15 @@ def build(path):
     # keeps a bare met3 run for its pin
     extra += [("vbn", -40.0, "span", None), ("vbnc", -40.0, "span", None)]
     extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
-    # vbs and cmc take the top tracks, each with an empty one below it.
-    # Packed among the switch runs vbs lay beside phi2b, and cmc took 5 fF
-    # from phi1_par_b, whose edges in every other cycle moved the output
-    # common mode with par.
-    y = finish(row, "switch", extra, last=["vbs", "cmc"])
+    # The bias lines and cmc take the top tracks, an empty one below each
+    # group, and rtp the highest free track with empty ones on both sides.
+    # Packed, vbs lay beside phi2b; cmc took 5 fF from phi1_par_b, whose
+    # edges in every other cycle moved the output common mode with par; rtp
+    # lay beside x1_topp and in_topp, and its swing between the output and
+    # vcm reached the summing node as a term in A; vbn and vbnc, OTA1's
+    # bias, lay beside phi1_par and phi1_par_b.
+    y = finish(row, "switch", extra, last=[("vbs", "vbn", "vbnc"), ("cmc",)],
+               raised=["rtp"])
 
     # grid
     y_grid = y + 1.0

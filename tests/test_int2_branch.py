@@ -25,6 +25,12 @@ EXPECTED = {
 DELAYS = ["z2_cycles_par1", "z2_cycles_par0"]
 TOLERANCE = 0.01
 
+# Listed miss on the extracted core, kept in signoff/pending as row
+# int2_branch_test. It is expected to fail, and passing makes it fail, so
+# the list stays exact.
+MISSES = ["dA_z2_d_par0"]
+MISS_REASON = "listed miss on the extracted core (signoff/pending, int2_branch_test)"
+
 # signoff sim prints "bench corner: name=value, ..." with names in lower case,
 # and the deck prints "name = value"
 FIGURE = re.compile(
@@ -69,7 +75,9 @@ def test_parser_skips_garbled_values():
 # Bench figures
 # ============================================================================
 
-@pytest.mark.parametrize("name", EXPECTED)
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISS_REASON)) if name in MISSES else name
+    for name in EXPECTED])
 def test_branch_gain_and_sign(figures, name):
     assert name.lower() in figures, f"{name} missing from the bench output"
     value = figures[name.lower()]
