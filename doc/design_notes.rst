@@ -1113,7 +1113,9 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
   - int2_branch at tt: all nine gains 0.64 to 1.05% below 0.25. dA_z1_a is +0.24841, and dA_z2_d_par0 is +0.24738, 1.05% off, which is now the test's listed miss.
   - int2_settle at ss_cold: settling 0.0746%, swing-end settling 0.0842% (0.1018% in the CI run of bdcdae3), and common-mode excursion 17.5 mV.
   - The whole modulator at +0.25 V, tt and ss_cold: loop_equations 8.5 to 11.0 mV, loop_offset_a 0.03 to 0.20 mV, peak A 0.854 V, peak x1 0.276 V, output common mode 17.5 mV at ss_cold, no wrong decision away from a threshold, and 54.1 uW.
-  - ff_hot and the mismatch samples were not rerun before CI.
+  - The whole modulator at tt and +0.17 V: loop_equations 13.6 mV (25.86 mV in the CI run of bdcdae3), loop_offset_a 0.15 mV, peak x1 0.385 V, and no wrong decision away from a threshold.
+  - The model bench at ff_hot: coupling_branch_match 0.037%.
+  - ff_hot and the mismatch samples of the whole modulator were not rerun before CI.
 
 3. Model, logic flow and run time
 =================================

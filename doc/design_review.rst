@@ -299,4 +299,4 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - Moving cmc repacked the switch channel and put in_topp beside rtp, the top of OTA2's refresh capacitor, by 4.27 fF. rtp swings between the output and vcm, so a charge in proportion to A reaches the summing node each cycle: int2_branch read dA_z1_a 1.36% high, and loop_equations missed at +0.17 V (found in the CI runs of bdcdae3).
      - misses loop_equations, fails the int2_branch test
      - The refresh top on its own track, clear of every right-plate top.
-     - rtp on the highest free track with free tracks beside it: in_topp-rtp 0.58 fF. signoff sim at tt gives dA_z1_a +0.24841, and at tt and ss_cold, +0.25 V, loop_equations 8.5 to 11.0 mV (design notes section 2.23). Row loop_equations at tt and +0.17 V, and the int2_branch test.
+     - rtp on the highest free track with free tracks beside it: in_topp-rtp 0.58 fF. signoff sim at tt gives dA_z1_a +0.24841, and loop_equations 13.6 mV at tt and +0.17 V (design notes section 2.23). Row loop_equations at tt and +0.17 V, and the int2_branch test.
