@@ -1198,3 +1198,4 @@ Each note below records a failure met while the real-number model, its calibrati
 :Result: .ci/run on a clean clone of commit 1cd4ef1 with an empty HOME took 4,842 s (80.7 min) and failed. The run at +0.17 V started 25 minutes into the spec check instead of 50. The models configuration ended SIGNOFF FAIL, with 44 of 60 spec items met (spec check 4,676 s) and all four planted faults caught (136 s): seven pending rows had nothing left failing under them (coupling_gain, coupling_branch_match, int2_swing_gain, int1_operating_point_mismatch, int2_cm_excursion, int2_settling and int2_swing_settling), and peak_a and peak_x1 failed without a pending row (section 2.22). The core configuration ended SIGNOFF PASS. make test beside them passed 195 tests, but the int2_branch bench, 15.4 minutes alone at tt, had not finished after its 30 bench minutes with twelve sign-off runs on the same eight cores, so its 11 tests failed.
 :Repair: signoff/pending now lists exactly the failing rows, and int2_branch has 60 bench minutes. CI was not run again on these changes.
 :Result: The CI run on record for commit bdcdae3 took 5,248 s (87.5 min) and failed. Only part of its output is kept: the models configuration failed, the core configuration passed, and make test failed on dA_z1_a (section 2.23). A clean-clone run of the same commit here took 5,758 s (96.0 min), with one to three other simulations of the changed drawing on the same eight cores for most of its length. Two whole-modulator runs (tt at -0.25 V and mismatch sample 3) passed their 75 bench minutes, and the other seven took 62 to 74 minutes. The models configuration ended SIGNOFF FAIL, with 45 of 53 spec items met (spec check 5,542 s) and all four planted faults caught. peak_a, peak_x1, output_cm_after_reset and both decision rows were met at every corner (section 2.22). loop_equations and int2_swing_settling failed without a pending row (section 2.23). The core configuration ended SIGNOFF PASS, and make test passed 205 tests and failed 1 (2,238 s). The modulator runs leave little room under their 75 minutes when the machine is shared, so nothing else was run beside the next CI run.
+:Result: .ci/run on a clean clone of commit 00d347b (the drawing of section 2.23) with an empty HOME, with nothing else running, took 4,953 s (82.6 min), exit 0. The models configuration ended SIGNOFF OPEN, with 49 of 53 spec items met (spec check 4,790 s) and all four planted faults caught (130 s). The four open items are the pending rows int2_operating_point (21.7 mV at ss_cold), int2_operating_point_mismatch (27.1 mV), quantizer_thresholds (55.9 mV) and quantizer_thresholds_mismatch (100.3 mV). The core configuration ended SIGNOFF PASS. make test passed 205 tests with the one listed miss (1,963 s). The whole-modulator runs took 53 to 67 minutes each.
