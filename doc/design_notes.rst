@@ -114,9 +114,9 @@ The swing of that run is listed in the table below.
 1.7 Crossing corners
 --------------------
 
-:Failure: At the five crossings of the ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.8 V and 0 C with high resistors and capacitors, and ss at 1.8 V and 70 C with low ones), the final design misses four limits that its rows set at the sign-off corners. At ss, 1.7 V, 70 C int2_settle settles to 0.142%, and to 0.206% at the swing end, against 0.1%. OTA2's swing-end gain falls to 56.8 dB there and to 55.3 dB at ff, 1.7 V, 70 C, against 60 dB. The I2 loop bench leaves an OTA2 node 20.2 mV from its target at ss, 1.9 V, 0 C, against 20 mV. The unit switch lets a floating plate droop by 23.2 mV in a cycle at ff, 1.7 V, 70 C, against 0.5 mV. The quantizer's threshold error, 50.8 to 56.0 mV, is that of the sign-off corners (section 2.16).
+:Failure: At the five crossings of the ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.8 V and 0 C with high resistors and capacitors, and ss at 1.8 V and 70 C with low ones), the final design misses four limits that its rows set at the sign-off corners. At ss, 1.7 V, 70 C int2_settle settles to 0.138%, and to 0.186% at the swing end, against 0.1%. OTA2's swing-end gain falls to 56.8 dB there and to 55.2 dB at ff, 1.7 V, 70 C, against 60 dB. The I2 loop bench leaves an OTA2 node 20.6 mV from its target at ss, 1.9 V, 0 C, against 20 mV. The unit switch lets a floating plate droop by 23.2 mV in a cycle at ff, 1.7 V, 70 C, against 0.5 mV. The quantizer's threshold error, 50.8 to 56.0 mV, is that of the sign-off corners (section 2.16).
 :Cause: Not separated by a run. The settling and swing-end misses both fall at 1.7 V and 70 C, where the PMOS output devices have the least headroom, but their margins at those corners were not read.
-:Run: make crossings on the design of commit 1cd4ef1, with the extracted core of the second drawing, every block bench in one signoff sim run (22.7 min of wall time, 124.5 CPU-minutes), outside CI. The table below lists its main figures. The noise figures are at each corner's own temperature, not at the 70 C of the specification's row.
+:Run: make crossings on the design of commit 1cd4ef1, with the extracted core of the second drawing, every block bench in one signoff sim run (22.7 min of wall time, 124.5 CPU-minutes), outside CI. It was run again on the design of commit 00d347b, the drawing of section 2.23 (19.9 min, 115.0 CPU-minutes). Both runs miss the same four limits. The table below lists the main figures of the second run. The noise figures are at each corner's own temperature, not at the 70 C of the specification's row.
 :Open: Each of the four misses is listed in signoff/pending.
 
 .. list-table::
@@ -134,46 +134,46 @@ The swing of that run is listed in the table below.
    * - ss, 1.9 V, 0 C
      - 9.97
      - 76.8 / 87.0
-     - 82.9 / 85.2
+     - 82.9 / 85.0
      - 70.9
-     - 20.2
-     - 0.070 / 0.071
+     - 20.6
+     - 0.068 / 0.066
      - 0.08
      - 50.9
    * - ss, 1.7 V, 70 C
-     - 10.40
+     - 10.41
      - 76.8 / 87.7
-     - 82.9 / 85.1
+     - 82.9 / 84.9
      - 56.8
-     - 15.2
-     - 0.142 / 0.206
+     - 15.5
+     - 0.138 / 0.186
      - 0.27
      - 50.8
    * - ff, 1.7 V, 70 C
      - 10.64
      - 75.3 / 87.5
-     - 81.8 / 83.8
-     - 55.3
-     - 9.1
-     - 0.029 / 0.056
+     - 81.8 / 83.5
+     - 55.2
+     - 10.2
+     - 0.028 / 0.045
      - 23.2
      - 50.9
    * - ff, 1.8 V, 0 C, passives high
      - 10.10
      - 76.3 / 85.2
-     - 83.1 / 84.7
-     - 69.8
-     - 15.1
-     - 0.081 / 0.082
+     - 83.0 / 84.5
+     - 69.9
+     - 15.7
+     - 0.079 / 0.076
      - 0.08
      - 50.9
    * - ss, 1.8 V, 70 C, passives low
      - 10.48
      - 75.6 / 87.8
-     - 81.6 / 84.3
-     - 66.2
-     - 15.4
-     - 0.023 / 0.027
+     - 81.6 / 84.0
+     - 66.3
+     - 16.1
+     - 0.022 / 0.022
      - 0.13
      - 56.0
 
