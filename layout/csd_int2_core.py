@@ -614,8 +614,9 @@ def channel(d, pins, y_bottom, crossings, quiet=(), last=(), raised=()):
     for group in last:
         track_ends.append(1e9)
         for net in group:
-            track_of[net] = len(track_ends)
-            track_ends.append(1e9)
+            if net in spans:
+                track_of[net] = len(track_ends)
+                track_ends.append(1e9)
 
     track_y = {net: y_bottom + 0.5 + index * TRACK_PITCH for net, index in track_of.items()}
     for net, (low, high) in spans.items():
