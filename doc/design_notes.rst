@@ -1098,7 +1098,7 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
 2.23 Refresh plate beside the right-plate tops
 ---------------------------------------------
 
-:Failure: In the CI run on record for commit bdcdae3, make test failed on the int2_branch bench at tt: dA_z1_a = +0.25339, 1.36% above 0.25 against the test's 1%, while the other eight gains lay 0.79 to 0.87% below 0.25. Before cmc was moved (section 2.22) the same bench gave +0.25091. The clean-clone CI run of bdcdae3 also gave loop_equations 25.86 mV at tt and +0.17 V against 25 mV, and loop_offset_a 4.4 to 6.6 mV.
+:Failure: In the CI run on record for commit bdcdae3, make test failed on the int2_branch bench at tt: dA_z1_a = +0.25339, 1.36% above 0.25 against the test's 1%, while the three other gains that its failure message prints lay 0.82 to 0.86% below 0.25. Before cmc was moved (section 2.22) the same bench gave +0.25091. The clean-clone CI run of bdcdae3 also gave loop_equations 25.86 mV at tt and +0.17 V against 25 mV, and loop_offset_a 4.4 to 6.6 mV.
 :Cause: Moving cmc out of the packed switch channel repacked the channel, and in_topp landed on the track beside rtp, the top of OTA2's refresh capacitor, over about 38 um. The extraction couples them by 4.27 fF, against 0.03 fF before. rtp follows the output while in_topp samples vcmi, and it returns to vcm while in_topp meets the summing node. So each cycle a charge in proportion to A reaches the summing node, a term in A that the bench's z^-1 step reads as a larger gain. x1_topp already lay beside rtp (6.45 fF).
 :Fix: The channel takes rtp out of the packing and puts it on the highest track that is free over its run, with free tracks on both sides. vbs, vbn and vbnc share one group of top tracks, with an empty track below the group, and cmc keeps the top track. vbn and vbnc are OTA1's bias and unused in the core. Packed, they lay beside phi1_par and phi1_par_b (5.0 to 5.5 fF), and with rtp raised they would have lain beside phi1_npar (4.1 fF). The extraction now couples in_topp to rtp by 0.58 fF and x1_topp to rtp by 1.86 fF. The budget figures are 199.6 fF, 79.67 fF, 0.1606 fF and parity 0.1572 fF, the area is 94,663 um2, and make core ends in SIGNOFF PASS.
 :Attempts: Each was compared by extraction and, for the last two, by a plain ngspice 28-cycle copy of the whole-modulator deck at tt and +0.25 V.
@@ -1108,7 +1108,7 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
   3. rtp and rtp2 both raised: 199.7 fF. But rbp and rbp2 came onto neighbouring tracks (3.68 fF, 0.20 fF before), and rtp2's couplings to both refresh bottoms changed. The copy then held the output common mode 17.5 mV higher already during reset (923.6 mV against 906.1 mV), and A grew to 0.884 V in its last cycles. The copy was run with and without vbn and vbnc moved, with the same result. The cause was not separated beyond this comparison.
   4. rtp alone raised, the bias lines grouped on top (adopted): the copy puts the common mode at 4.7 to 6.4 mV (end of phase 1) and 10.7 to 12.3 mV (end of phase 2), as before.
 
-:Run: signoff sim on the adopted drawing gave the following.
+:Run: signoff sim on the extracted core of the adopted drawing, other blocks schematic, gave the following.
 
   - int2_branch at tt: all nine gains 0.64 to 1.05% below 0.25. dA_z1_a is +0.24841, and dA_z2_d_par0 is +0.24738, 1.05% off, which is now the test's listed miss.
   - int2_settle at ss_cold: settling 0.0746%, swing-end settling 0.0842% (0.1018% in the CI run of bdcdae3), and common-mode excursion 17.5 mV.
