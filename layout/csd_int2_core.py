@@ -428,6 +428,16 @@ def top_x(column):
     return cap_x(column) + UNIT_CAP / 2
 
 
+# Only each array's column nearest the axis goes down to the switch channel.
+# The other joins it on met5 over the grid, in a row of its own, so that the
+# top's channel run stays short and no top plate crosses the refresh plate.
+JOIN_ROW = {"z1": 2, "za": 3, "zb": 4, "x1": 2, "in": 3}
+
+
+def descends(column):
+    return COLUMN_ARRAYS.index(COLUMN_ARRAYS[column]) == column
+
+
 def unit_body(d, cx, cy):
     d.box("met3", cx - CAP_ENCLOSE, cy - CAP_ENCLOSE, cx + UNIT_CAP + CAP_ENCLOSE, cy + UNIT_CAP + CAP_ENCLOSE)
     d.box("capm", cx, cy, cx + UNIT_CAP, cy + UNIT_CAP)
@@ -534,6 +544,14 @@ def draw_grid(d, y_grid):
     for column, array in enumerate(COLUMN_ARRAYS):
         x = top_x(column)
         d.box("met4", x - 1.0, cap_y(y_grid, 1) + 0.1, x + 1.0, cap_y(y_grid, UNIT_ROWS) + UNIT_CAP - 0.1)
+        if not descends(column):
+            y = cap_y(y_grid, JOIN_ROW[array]) + UNIT_CAP / 2
+            first = top_x(COLUMN_ARRAYS.index(array))
+            for x_via in (x, first):
+                d.square("via4", x_via, y, 0.4)
+                d.square("met4", x_via, y, 0.6)
+            d.box("met5", min(x, first) - 0.8, y - 0.8, max(x, first) + 0.8, y + 0.8)
+            continue
         for y in (cap_y(y_grid, 1) + UNIT_CAP / 2, y_down):
             d.square("via4", x, y, 0.4)
             d.square("met4", x, y, 0.6)
@@ -760,7 +778,8 @@ def build(path):
     # vbn and vbnc are ports of the core that OTA2 no longer uses, so each
     # keeps a bare met3 run for its pin
     extra += [("vbn", -40.0, "span", None), ("vbnc", -40.0, "span", None)]
-    extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)]
+    extra += [(f"{array}_topp", top_x(column), "m4", None) for column, array in enumerate(COLUMN_ARRAYS)
+              if descends(column)]
     # The bias lines and cmc take the top tracks, an empty one below each
     # group, and rtp the highest free track with empty ones on both sides.
     # Packed, vbs lay beside phi2b; cmc took 5 fF from phi1_par_b, whose

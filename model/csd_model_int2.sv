@@ -27,6 +27,7 @@ module csd_model_int2
   input  real        z1_gain,
   input  real        za_gain,
   input  real        zb_gain,
+  input  real        ntf_dc,
   input  real        mismatch_sigma,
   input  int         mismatch_seed,
   input  logic [5:0] mismatch_arrays,
@@ -45,6 +46,7 @@ module csd_model_int2
   real             mean_gain [5];
   real             x1_held, dac2_held, z1_held, za_held, zb_held;
   real             charge, transferring, z2_gain, delta;
+  real             mean_transfer, a_excess;
   longint unsigned state;
 
   function real deviation(input int array);
@@ -84,6 +86,21 @@ module csd_model_int2
       end
 
   // ----------------------------------------------------------------------------
+  // Coupling branches on A
+  // ----------------------------------------------------------------------------
+
+  // The frozen gains hold the D side of the coupling branches. The switched
+  // fixture measures the loop's DC factor 1 - c1 + c2 of
+  // A[n] = c1 A[n-1] - c2 A[n-2], and the excess gain on A[n-1] sets the
+  // model's own factor to it, with the finite-gain terms below.
+  always @(posedge phi1)
+    if (rst) begin
+      mean_transfer = x1_gain + x_gain + z1_gain + (za_gain + zb_gain) / 2.0;
+      a_excess = (1.0 - kept(dc_gain, mean_transfer) - ntf_dc) / scaled(dc_gain, mean_transfer)
+                 - z1_gain + (za_gain + zb_gain) / 2.0;
+    end
+
+  // ----------------------------------------------------------------------------
   // Phase 1, transfer into A
   // ----------------------------------------------------------------------------
 
@@ -97,7 +114,7 @@ module csd_model_int2
       charge = x1_held + x_gain * mean_gain[IN] * x - dac2_held;
       transferring = x1_gain + x_gain;
       if (coupling) begin
-        charge += z1_held - z1_gain * level(sel0, Z1);
+        charge += z1_held - z1_gain * level(sel0, Z1) + a_excess * a;
         charge -= par ? zb_held - zb_gain * level(sel1, ZB)
                       : za_held - za_gain * level(sel1, ZA);
         transferring += z1_gain + z2_gain;

@@ -4,7 +4,7 @@
 
 module csd_model_params;
 
-  localparam int COUNT = 36;
+  localparam int COUNT = 37;
 
   real   value [COUNT];
   bit    seen [COUNT];
@@ -17,8 +17,8 @@ module csd_model_params;
   function string name_of(input int index);
     if (index >= 7 && index <= 14)
       return $sformatf("i1_dac_%0d", index - 7);
-    if (index >= 25 && index <= 32)
-      return $sformatf("q_th_%0d", index - 25);
+    if (index >= 26 && index <= 33)
+      return $sformatf("q_th_%0d", index - 26);
     case (index)
       0:  return "temp_c";
       1:  return "vref_v";
@@ -37,9 +37,10 @@ module csd_model_params;
       22: return "i2_z1";
       23: return "i2_za";
       24: return "i2_zb";
-      33: return "ota1_vn_uvrms";
-      34: return "ota1_white_nv";
-      35: return "c_in1_f";
+      25: return "i2_ntf_dc";
+      34: return "ota1_vn_uvrms";
+      35: return "ota1_white_nv";
+      36: return "c_in1_f";
       default: return "";
     endcase
   endfunction

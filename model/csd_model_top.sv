@@ -36,7 +36,7 @@ module csd_model_top;
   real i1_gain, i1_bw_hz, i1_slew_vus, i1_offset_v, i1_x;
   real i1_dac [8];
   real i2_gain, i2_bw_hz, i2_slew_vus, i2_offset_v;
-  real i2_x1, i2_x, i2_dac, i2_z1, i2_za, i2_zb;
+  real i2_x1, i2_x, i2_dac, i2_z1, i2_za, i2_zb, i2_ntf_dc;
   real q_th [8];
   real ota1_vn_uvrms, ota1_white_nv, c_in1_f;
 
@@ -121,6 +121,7 @@ module csd_model_top;
     .z1_gain         (i2_z1),
     .za_gain         (i2_za),
     .zb_gain         (i2_zb),
+    .ntf_dc          (i2_ntf_dc),
     .mismatch_sigma  (mismatch_sigma),
     .mismatch_seed   (mismatch_seed),
     .mismatch_arrays (6'(mismatch_arrays)),
@@ -195,6 +196,7 @@ module csd_model_top;
     i2_z1         = params.get("i2_z1");
     i2_za         = params.get("i2_za");
     i2_zb         = params.get("i2_zb");
+    i2_ntf_dc     = params.get("i2_ntf_dc");
     ota1_vn_uvrms = params.get("ota1_vn_uvrms");
     ota1_white_nv = params.get("ota1_white_nv");
     c_in1_f       = params.get("c_in1_f");

@@ -177,6 +177,124 @@ def test_staircase_lines():
 
 
 # ============================================================================
+# Switched ramps of I2
+# ============================================================================
+
+PERIOD = 3.90625e-6
+
+
+def loop_ramp(sign, ntf_dc, k=0.0, cycles=calibrate.RAMP_CYCLES, c2=0.997):
+    """A of A[n] = c1 A[n-1] - c2 A[n-2] + k after one x1 step of the sign."""
+    c1 = 1 + c2 - ntf_dc
+    a = [0.0, sign * calibrate.RAMP_STEP + k]
+    while len(a) < cycles:
+        a.append(c1 * a[-1] - c2 * a[-2] + k)
+    return np.array(a)
+
+
+@pytest.mark.parametrize("ntf_dc", [0.002, -0.002, 0.0])
+def test_ramp_fit_known_answer(ntf_dc):
+    # a constant charge k a cycle, the same in both ramps, cancels
+    fit = calibrate.ramp_fit(loop_ramp(1, ntf_dc, k=3e-4), loop_ramp(-1, ntf_dc, k=3e-4))
+    assert fit["ntf_dc"] == pytest.approx(ntf_dc, abs=1e-9)
+    assert fit["residual_v"] < 1e-12
+    assert fit["step_v"] == pytest.approx(calibrate.RAMP_STEP, rel=0.02)
+
+
+def test_ramp_fit_swapped_ramps_fail():
+    with pytest.raises(CalibrationError, match=r"ramp moves -\d"):
+        calibrate.ramp_fit(loop_ramp(-1, 0.001), loop_ramp(1, 0.001))
+
+
+@pytest.mark.parametrize("rising, message", [
+    (np.zeros(calibrate.RAMP_CYCLES), "ramp moves"),
+    (loop_ramp(1, 0.0, cycles=4), "at least 5"),
+])
+def test_ramp_fit_refuses_a_broken_ramp(rising, message):
+    with pytest.raises(CalibrationError, match=message):
+        calibrate.ramp_fit(rising, -rising)
+
+
+def test_ramp_lines():
+    lines = calibrate.ramp_lines(PERIOD, 1.8)
+    (first, second), cycles = calibrate.ramp_schedule()
+    assert second == first + calibrate.RAMP_CYCLES + calibrate.SECOND_RESET
+    assert cycles == second + calibrate.RAMP_CYCLES
+    sources = {}
+    for line in lines:
+        if line.startswith(("v", "+ )")) and not line.startswith("+ )"):
+            name = line.split()[0]
+            sources[name] = []
+        elif line.startswith("+ ") and not line.startswith("+ )"):
+            numbers = [float(field) for field in line[2:].split()]
+            sources[name] += list(zip(numbers[0::2], numbers[1::2]))
+    assert set(sources) == {"vreset", "vpar", "vx1p", "vx1n"}
+    for points in sources.values():
+        times = [t for t, _ in points]
+        assert times == sorted(times)
+
+    def value(name, t):
+        points = sources[name]
+        return np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+    # reset released before each ramp and held between them
+    for release in (first, second):
+        assert value("vreset", release * PERIOD - 30e-9) == 1.8
+        assert value("vreset", release * PERIOD) == 0.0
+    assert value("vreset", (second - 1) * PERIOD) == 1.8
+    # par high after the first clk of each ramp, low after the next
+    for release in (first, second):
+        assert value("vpar", release * PERIOD + 1.9e-6) == 0.0
+        assert value("vpar", release * PERIOD + 2.0e-6) == 1.8
+        assert value("vpar", (release + 1) * PERIOD + 2.0e-6) == 0.0
+    # x1 steps up, then down, in phase 2 of each release cycle
+    assert value("vx1p", first * PERIOD + 3e-6) - value("vx1n", first * PERIOD + 3e-6) \
+        == pytest.approx(calibrate.RAMP_STEP)
+    assert value("vx1p", second * PERIOD + 3e-6) - value("vx1n", second * PERIOD + 3e-6) \
+        == pytest.approx(-calibrate.RAMP_STEP)
+    assert value("vx1p", (first + 2) * PERIOD) == 0.9
+    assert f".csparam tstop = {cycles * PERIOD:.9e}" in lines
+
+
+def write_ramps(path, ramps, end_cycle=None):
+    (first, second), cycles = calibrate.ramp_schedule()
+    end_cycle = cycles if end_cycle is None else end_cycle
+    times = np.arange(0, end_cycle * PERIOD, PERIOD / 64)
+    adiff = np.zeros(len(times))
+    for release, ramp in zip((first, second), ramps):
+        for k, level in enumerate(ramp):
+            start = (release + k) * PERIOD
+            adiff[(times >= start) & (times < start + PERIOD)] = level
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(times, adiff))
+    path.write_text("time adiff\n" + rows + "\n")
+    return path
+
+
+def test_read_ramps_at_the_end_of_phase_1(tmp_path):
+    rising, falling = loop_ramp(1, 0.001), loop_ramp(-1, 0.001)
+    ramps = calibrate.read_ramps(write_ramps(tmp_path / "int2_switched.dat", (rising, falling)), PERIOD)
+    assert np.allclose(ramps, [rising, falling])
+    assert calibrate.ramp_fit(*ramps)["ntf_dc"] == pytest.approx(0.001, abs=1e-9)
+
+
+def test_read_ramps_truncated(tmp_path):
+    rising, falling = loop_ramp(1, 0.0), loop_ramp(-1, 0.0)
+    _, cycles = calibrate.ramp_schedule()
+    path = write_ramps(tmp_path / "int2_switched.dat", (rising, falling), end_cycle=cycles - 1)
+    with pytest.raises(CalibrationError, match="int2_switched.dat: record ends"):
+        calibrate.read_ramps(path, PERIOD)
+
+
+def test_read_ramps_garbled(tmp_path):
+    path = write_ramps(tmp_path / "int2_switched.dat", (loop_ramp(1, 0.0), loop_ramp(-1, 0.0)))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CalibrationError, match="int2_switched.dat: data file garbled"):
+        calibrate.read_ramps(path, PERIOD)
+
+
+# ============================================================================
 # Parameter file
 # ============================================================================
 

@@ -28,7 +28,7 @@ TOLERANCE = 0.01
 # Listed miss on the extracted core, kept in signoff/pending as row
 # int2_branch_test. It is expected to fail, and passing makes it fail, so
 # the list stays exact.
-MISSES = ["dA_z2_d_par0"]
+MISSES = ["dA_z2_a_par1", "dA_z2_a_par0"]
 MISS_REASON = "listed miss on the extracted core (signoff/pending, int2_branch_test)"
 
 # signoff sim prints "bench corner: name=value, ..." with names in lower case,

@@ -91,6 +91,16 @@ def integrate(old, charge, dc_gain, transferring):
     return kept * old + kept / (1 + 1 / dc_gain) * charge
 
 
+def a_excess(p):
+    """Gain on A[n-1] beyond the frozen ones that gives the loop the DC
+    factor 1 - c1 + c2 of the switched fixture."""
+    z2 = (p["i2_za"] + p["i2_zb"]) / 2
+    transferring = p["i2_x1"] + p["i2_x"] + p["i2_z1"] + z2
+    kept = (1 + 1 / p["i2_gain"]) / (1 + (1 + transferring) / p["i2_gain"])
+    scaled = kept / (1 + 1 / p["i2_gain"])
+    return (1 - kept - p["i2_ntf_dc"]) / scaled - p["i2_z1"] + z2
+
+
 def predict(record, p):
     """x1[n] and A[n] from the recorded x1, A and codes of earlier cycles."""
     x, a, x1, codes = record["x"], record["a"], record["x1"], record["code"]
@@ -112,7 +122,7 @@ def predict(record, p):
                   + p["i2_z1"] * (a[n - 1] - level(sel0, ones, p["vref_v"]))
                   - z2 * (a[n - 2] - level(sel1, ones, p["vref_v"])))
         transferring = p["i2_x1"] + p["i2_x"] + p["i2_z1"] + z2
-        charge += transferring * p["i2_offset_v"]
+        charge += transferring * p["i2_offset_v"] + a_excess(p) * a[n - 1]
         a_model[n] = settle(a[n - 1], integrate(a[n - 1], charge, p["i2_gain"], transferring),
                             p["i2_bw_hz"], p["i2_slew_vus"])
     return x1_model, a_model
@@ -269,6 +279,46 @@ def test_replay_weights_of_a_step_in_a(model, ideal, tmp_path):
     assert np.max(np.abs(np.delete(miss, [cycle, cycle + 1, cycle + 2])[cm.FIRST_CHECKED:])) < 1e-9
     assert result["worst_cycle"] == cycle + 1
     assert result["a_miss_mv"] == pytest.approx(2 * step * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("ntf_dc", [0.002, -0.002, None])
+def test_replay_has_the_calibrated_dc_factor(model, tmp_path, ntf_dc):
+    # With code 0, no input and no x1, I2 predicts A[n] = c1 A[n-1] -
+    # c2 A[n-2] + k, each term taking the a or b array's value by parity,
+    # and the mean 1 - c1 + c2 is the i2_ntf_dc of the file, of either sign.
+    if ntf_dc is None:
+        params, ntf_dc = CORNER, cm.read_parameters(CORNER)["i2_ntf_dc"]
+    else:
+        values = cm.ideal_parameters()
+        values["i2_ntf_dc"] = ntf_dc
+        params = cm.write_parameters(str(tmp_path / "ntf.params"), values)
+    rng = np.random.default_rng(5)
+    cycles = 80
+    a = np.concatenate([np.zeros(cm.RESET_CYCLES), rng.uniform(-0.01, 0.01, cycles - cm.RESET_CYCLES)])
+    zeros = np.zeros(cycles)
+    record = write_record(tmp_path / "record.txt", {"x": zeros, "a": a, "code": zeros, "x1": zeros})
+    predicted = cm.replay_run(model, params, record)["a"]
+    n = np.arange(cm.FIRST_CHECKED, cycles)
+    _, _, par = zip(*selects(zeros))
+    odd = np.array([par[k - 1] for k in n], dtype=bool)
+    history = np.column_stack([a[n - 1] * ~odd, a[n - 1] * odd, -a[n - 2] * ~odd, -a[n - 2] * odd, ~odd, odd])
+    c1_even, c1_odd, c2_even, c2_odd, *_ = np.linalg.lstsq(history, predicted[n], rcond=None)[0]
+    assert 1 - (c1_even + c1_odd) / 2 + (c2_even + c2_odd) / 2 == pytest.approx(ntf_dc, abs=1e-8)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, 0.0),
+    ({"i2_gain": 1000.0}, 0.004 / 1.005),
+    ({"i2_z1": 1.001}, -0.001),
+    ({"i2_za": 1.002}, 0.001),
+])
+def test_frozen_dc_factor(changes, expected):
+    # finite gain leaks 4/A0 with four arrays transferring, and z^-1 above
+    # the -z^-2 mean moves the factor down by the difference
+    values = dict(cm.ideal_parameters(), **changes)
+    assert cm.frozen_ntf_dc(values) == pytest.approx(expected, abs=1e-8)
+    # the model adds no excess where the switched factor equals it
+    assert a_excess(dict(values, i2_ntf_dc=cm.frozen_ntf_dc(values))) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("vin", [0.25, -0.25])

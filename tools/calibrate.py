@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import csd_model  # noqa: E402
+import modulator_record  # noqa: E402
 
 DECKS = Path("benches") / "calibrate"
 
@@ -388,6 +389,118 @@ def fixture_int2(runner):
     return params, extra
 
 
+# ----------------------------------------------------------------------------
+# Switched ramps of I2
+# ----------------------------------------------------------------------------
+
+# With every DAC level at zero and no input, one x1 step in the first cycle
+# after a release leaves I2 a double integrator, and A ramps by the step each
+# cycle. The frozen sweeps never sample A in phase 2 and then transfer it, so
+# only this clocked run sees the couplings that act on the A side of the
+# coupling branches. The ramp is run once of each sign after its own reset,
+# and only the half difference is fitted, which cancels the offsets and the
+# common-mode steps of the drawn core.
+RAMP_STEP = 0.05
+RAMP_CYCLES = 17
+FIRST_RESET = 8
+SECOND_RESET = 4
+STEP_AT = 2.2e-6
+STEP_END = 1.0e-6
+CLK_AT = 1.925e-6
+RESET_EDGE = 20e-9
+EDGE = 2e-9
+# a ramp further than this from RAMP_STEP a cycle means a broken fixture
+RAMP_LIMIT = 0.3
+
+
+def ramp_schedule():
+    """Release cycle of each ramp, and the cycle count of the run."""
+    first = FIRST_RESET
+    second = first + RAMP_CYCLES + SECOND_RESET
+    return (first, second), second + RAMP_CYCLES
+
+
+def pwl(name, nodes, points):
+    lines = [f"{name} {nodes} pwl("]
+    for start in range(0, len(points), 4):
+        lines.append("+ " + "  ".join(f"{t:.9e} {v:.6g}" for t, v in points[start:start + 4]))
+    lines.append("+ )")
+    return lines
+
+
+def ramp_lines(period, vdd):
+    """Generated reset, par and x1 sources of the switched fixture."""
+    releases, cycles = ramp_schedule()
+    reset = [(0.0, vdd)]
+    par = [(0.0, 0.0)]
+    x1p, x1n = [(0.0, VCM)], [(0.0, VCM)]
+    for number, release in enumerate(releases):
+        start = release * period - RESET_EDGE
+        reset += [(start, vdd), (start + EDGE, 0.0)]
+        level = 0.0
+        for cycle in range(release, release + RAMP_CYCLES):
+            edge = cycle * period + CLK_AT
+            level = vdd - level
+            par += [(edge, vdd - level), (edge + EDGE, level)]
+        if number + 1 < len(releases):
+            end = (release + RAMP_CYCLES) * period
+            reset += [(end - RESET_EDGE, 0.0), (end - RESET_EDGE + EDGE, vdd)]
+            par += [(end + CLK_AT, level), (end + CLK_AT + EDGE, 0.0)]
+        sign = 1 if number == 0 else -1
+        high = release * period + STEP_AT
+        low = (release + 1) * period + STEP_END
+        for points, side in ((x1p, sign), (x1n, -sign)):
+            value = VCM + side * RAMP_STEP / 2
+            points += [(high, VCM), (high + EDGE, value), (low, value), (low + EDGE, VCM)]
+    lines = pwl("vreset", "reset_src 0", reset) + pwl("vpar", "par_src 0", par)
+    lines += pwl("vx1p", "x1p_src 0", x1p) + pwl("vx1n", "x1n_src 0", x1n)
+    lines.append(f".csparam tstop = {cycles * period:.9e}")
+    return lines
+
+
+def read_ramps(path, period):
+    """A at the end of phase 1 of each ramp cycle, one row a ramp."""
+    table = read_table(path, ("adiff",))
+    times = table["scale"]
+    if np.any(np.diff(times) <= 0):
+        raise CalibrationError(f"{path}: time does not increase")
+    releases, cycles = ramp_schedule()
+    last = (cycles - 1) * period + modulator_record.A_SAMPLE
+    if times[-1] < last:
+        raise CalibrationError(f"{path}: record ends at {times[-1]:.4g} s, before {last:.4g} s")
+    return np.array([[np.interp(cycle * period + modulator_record.A_SAMPLE, times, table["adiff"])
+                      for cycle in range(release, release + RAMP_CYCLES)] for release in releases])
+
+
+def ramp_fit(rising, falling, step=RAMP_STEP):
+    """F(1) = 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2], fitted to the
+    half difference of a rising and a falling ramp, with its largest
+    residual."""
+    half = (np.asarray(rising, dtype=float) - np.asarray(falling, dtype=float)) / 2
+    if len(half) < 5:
+        raise CalibrationError(f"ramp of {len(half)} cycles, at least 5 are needed")
+    first = half[2] - half[1]
+    if not abs(first / step - 1) <= RAMP_LIMIT:
+        raise CalibrationError(f"ramp moves {1e3 * first:+.2f} mV a cycle, "
+                               f"expected {1e3 * step:+.1f} mV")
+    history = np.column_stack([half[1:-1], -half[:-2]])
+    (c1, c2), *_ = np.linalg.lstsq(history, half[2:], rcond=None)
+    residual = float(np.max(np.abs(half[2:] - history @ np.array([c1, c2]))))
+    return {"ntf_dc": 1 - c1 + c2, "c1": c1, "c2": c2, "residual_v": residual, "step_v": first,
+            "peak_v": float(np.max(np.abs(half)))}
+
+
+def fixture_int2_switched(runner, vdd):
+    period = clock_period(runner.root)
+    folder, text, log = runner.run("int2_switched", "int2_switched.spice", ramp_lines(period, vdd))
+    check_log(text, log)
+    ramps = read_ramps(folder / "int2_switched.dat", period)
+    fit = ramp_fit(ramps[0], ramps[1])
+    extra = {"i2_ramp_step_mv": 1e3 * fit["step_v"], "i2_ramp_peak_v": fit["peak_v"],
+             "i2_ramp_fit_mv": 1e3 * fit["residual_v"]}
+    return {"i2_ntf_dc": fit["ntf_dc"]}, extra
+
+
 def fixture_int1(runner):
     folder, text, log = runner.run("int1", "int1.spice")
     names = ("op_sump_v", "op_sumn_v", "op_x1p_v", "op_x1n_v", "offset_v", "unit_cap_f")
@@ -609,8 +722,9 @@ def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=
         temp_c = header_temperature(header)
 
     started = time.monotonic()
-    tasks = (lambda: fixture_int2(runner), lambda: fixture_quantizer(runner, vdd),
-             lambda: fixture_int1(runner), lambda: fixture_noise(runner))
+    tasks = (lambda: fixture_int2_switched(runner, vdd), lambda: fixture_int2(runner),
+             lambda: fixture_quantizer(runner, vdd), lambda: fixture_int1(runner),
+             lambda: fixture_noise(runner))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(task) for task in tasks]
         results = [future.result() for future in futures]

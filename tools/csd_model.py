@@ -78,6 +78,7 @@ PARAMETERS = (
     ("i2_z1", 1.0),
     ("i2_za", 1.0),
     ("i2_zb", 1.0),
+    ("i2_ntf_dc", 0.0),
     *((f"q_th_{k}", -0.875 + 0.25 * k) for k in range(8)),
     ("ota1_vn_uvrms", 0.0),
     ("ota1_white_nv", 0.0),
@@ -160,6 +161,18 @@ def read_parameters(path):
         raise ParameterError(f"{path}: key {missing[0]} is missing"
                              + (f", and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return values
+
+
+def frozen_ntf_dc(values):
+    """DC factor 1 - c1 + c2 of the I2 loop A[n] = c1 A[n-1] - c2 A[n-2]
+    that the frozen gains and the finite gain give, as csd_model_int2 sets
+    its excess gain on A from i2_ntf_dc."""
+    z2 = (values["i2_za"] + values["i2_zb"]) / 2
+    transferring = values["i2_x1"] + values["i2_x"] + values["i2_z1"] + z2
+    gain = values["i2_gain"]
+    kept = (1 + 1 / gain) / (1 + (1 + transferring) / gain)
+    scaled = 1 / (1 + (1 + transferring) / gain)
+    return 1 - kept - scaled * (values["i2_z1"] - z2)
 
 
 def describe(params):

@@ -62,13 +62,18 @@ def calibrate(folder):
     return params
 
 
-def branch_match(params):
-    """Spread of the three coupling branch gains of the parameter file."""
+def coupling_balance(params):
+    """Spread of the three coupling branch gains of the parameter file, the
+    switched fixture's DC factor of the I2 loop and that factor less the one
+    of the frozen gains, all in %."""
     try:
         values = calibrate_tool.read_params(params)
-        return calibrate_tool.branch_match_pct(values)
+        match = calibrate_tool.branch_match_pct(values)
     except calibrate_tool.CalibrationError as error:
         raise BenchError(str(error)) from None
+    switched = 100 * values["i2_ntf_dc"]
+    return {"branch_match_pct": match, "ntf_dc_pct": switched,
+            "ntf_dc_excess_pct": switched - 100 * csd_model.frozen_ntf_dc(values)}
 
 
 # ============================================================================
@@ -128,12 +133,12 @@ def main(argv):
 
     try:
         params = calibrate(folder)
-        match = branch_match(params)
+        balance = coupling_balance(params)
         if args.bench == "sqndr":
             figures = sqndr_bench(folder, params, nominal, corner == "tt")
         else:
             figures = coupling_bench(folder, params)
-        figures["branch_match_pct"] = match
+        figures.update(balance)
     except (BenchError, csd_model.ParameterError, csd_model.ModelError, spectrum.RecordError,
             spectrum.CoherenceError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
