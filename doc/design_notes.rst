@@ -1117,6 +1117,30 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
   - The model bench at ff_hot: coupling_branch_match 0.037%.
   - ff_hot and the mismatch samples of the whole modulator were not rerun before CI.
 
+2.24 Coupling branches on A in the clocked loop
+-----------------------------------------------
+
+:Failure: In the CI run of 00d347b the coupling_gain row read 31.4 dB at tt, with every branch gain from the frozen-phase AC, whose z^-1, -z^-2 a and -z^-2 b gains matched within 0.03%. A clocked run of I2 on the extracted core at tt (the fixture of the note below) put the DC factor 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2] at -0.204%, where the frozen gains and OTA2's DC gain give +0.094%. At the band edge the third zero's own shaping is about 0.24%, so the loop lost most of it. With the model calibrated from the clocked run, the coupling bench at tt gave 21.2 dB, and the new row coupling_switched_balance -0.297% against 0.1%.
+:Cause: The frozen sweeps never sample A in phase 2 and transfer it a cycle or two later, so a coupling that acts only on that path is invisible to them. The runs below moved single groups of the extraction's couplings to ground on both of their nets and reran the clocked fixture, and two groups moved the factor. rtp, the top of OTA2's first refresh capacitor, sits at the output in phase 2 and at vcm in phase 1, so a right-plate top coupled to it carries a charge in proportion to A into the summing node. x1_topp coupled to rtp by 1.86 fF, about 1.1 fF of it where the x1 strap of column 9 crossed the refresh capacitor on met5, and moving that coupling to ground raised the factor by 0.47%. phi2 ran beside z1_topp in the switch channel for about 48 um (5.8 fF). On a drawing without the rtp coupling, moving the couplings of phi2 and phi2b to z1_topp to ground lowered the factor by 0.22% (fits over 11 cycles). phi2 falls as the z1 top plate is isolated. That the part of its kick left on the plate follows A through the resistance of the sampling switch is an explanation, which no run separated. The same couplings of x1_topp and in_topp, whose left plates sample x1 and the references, moved the factor by under 0.01%.
+:Fix: The second column of each array joins its first column on met5 over the grid, in a row of its own, and only the column nearest the axis goes down to the switch channel. No top plate then crosses the refresh capacitor, and the channel run of z1_topp shrinks from about 48 um to 8 um. The extraction couples rtp to x1_topp, in_topp and z1_topp by 0.38, 0.26 and under 0.01 fF (1.86, 0.58 and 0.53 fF before), and phi2 to z1_topp by 0.73 fF. The budget figures are 197.7 fF, 75.73 fF, symmetry 0.167 fF and parity 0.157 fF, and the outline is unchanged.
+:Note: The calibration runs the fixture benches/calibrate/int2_switched.spice after the frozen ones at every corner and sample. After a reset of 8 cycles it ramps A by 0.05 V a cycle over 17 cycles, once of each sign in two runs side by side, with code 0 on both select words, par toggling, the quantizer as load and x1 held against the charge that OTA2's offset from the frozen fixture puts into each transfer. c1 and c2 are fitted to the half difference of the two ramps, which cancels the offsets and the common-mode steps. The model takes the factor as i2_ntf_dc and adds a gain on A[n-1] that sets its own factor to it. A single ramp fitted with a constant term, as first tried, gave -0.23 to -0.25% on the old drawing depending on the first cycle fitted, and +0.68% where the two-ramp fit gives +0.27% on a drawing whose ramp curved strongly, because the constant and the A terms are nearly collinear on a ramp. A first reset of 8 cycles gave the same factor as one of 16 within 0.001%.
+:Failure: The first CI run of this change, on commit 7a0fd40, was stopped after 42 minutes. Its fixture ran both ramps in one simulation of 46 cycles, about 6 CPU-minutes at tt, and with twelve simulations on eight cores the three nominal model runs and the three whole-modulator runs that calibrate passed the calibration's 900 s limit for one fixture. In mismatch sample 2 of the model at tt, OTA2's offset was -1.33 mV. Both ramps then bent by about 5.8 mV a cycle, the falling one ran to -1.57 V, past the swing, and the fit missed by 12.4 mV, which gave +1.45% against the frozen gains.
+:Fix: The two ramps run side by side, x1 is held against the offset's charge (5.3 mV for that sample, which then gave +0.086% with a fit miss of 0.28 mV), a fit that misses by more than 5 mV stops the calibration, and one fixture may take the model bench's 30 minutes.
+:Attempts: Each drawing was extracted and run in the clocked fixture at tt on the benches' netlist. The later ones were also run as plain ngspice 28-cycle copies of the whole-modulator deck at +0.25 V, which read the common mode of A at the ends of the phases (6 and 12 mV at tt, 12 and 17.5 mV at ss_cold on the old drawing).
+
+  1. The refresh capacitor's plates swapped, so that the x1 strap crossed rbp, rtp and rtp2 on the lowest channel tracks, and a grounded line between rtp and the x1 top: factor +0.28%, with phi2 still beside z1_topp.
+  2. As attempt 1, with the five top plates on the top channel tracks above vcmi: +0.12%. rbp then lay beside phi1 (4.1 fF against 1.8 fF), and the copy at tt held the common mode at 25 and 50 mV.
+  3. The plates as drawn, the top plates on the top tracks, the four refresh plates on free tracks and the columns joined: +0.095%, but the copy at ss_cold put the common mode at the end of phase 2 at 20.0 to 20.2 mV, past the 20 mV row. Copies at tt of each change alone gave -3 and 17 mV with the refresh plates on free tracks and 7.5 and 11.7 mV with the columns joined.
+  4. The columns joined alone (adopted): +0.095% at tt.
+
+:Run: The figures below come from these runs.
+
+  - The clocked fixture at tt in plain ngspice through the calibration's own runner: -0.204% on the benches' netlist of the old drawing and -0.472% on its full Magic netlist, -0.012% with the schematic core, and +0.095% on the adopted drawing (+0.079% on its full netlist).
+  - The copies of the adopted drawing put the common mode of A at 6.8 to 7.5 and 11.0 to 11.7 mV at tt, and at 12.8 to 13.1 and 17.0 to 17.2 mV at ss_cold.
+  - signoff sim coupling at tt: 31.1 dB, balance +0.007% and branch match 0.033% (21.2 dB and -0.297% on the old drawing with the same calibration).
+  - signoff sim model at ss_cold and ff_hot: balance +0.015% and -0.057%, branch match 0.029% and 0.038%, SQNDR 80.1 and 78.2 dB.
+  - signoff sim int2_branch at tt: the -z^-2 gains on A lie 1.04% and 1.10% below 0.25, which are now the test's listed misses, the other seven 0.48 to 0.93% below, and the -z^-2 charge arrives two cycles after sampling for both parities.
+
 3. Model, logic flow and run time
 =================================
 

@@ -300,3 +300,8 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - misses loop_equations, fails the int2_branch test
      - The refresh top on its own track, clear of every right-plate top.
      - rtp on the highest free track with free tracks beside it: in_topp-rtp 0.58 fF. signoff sim at tt gives dA_z1_a +0.24841, and loop_equations 13.6 mV at tt and +0.17 V (design notes section 2.23). Row loop_equations at tt and +0.17 V, and the int2_branch test.
+   * - 51
+     - Frozen sweeps miss couplings on A: the clocked loop's factor 1 - c1 + c2 is -0.20% at tt against +0.09%.
+     - hides a coupling_gain miss
+     - Clocked calibration fixture; array columns joined over the grid.
+     - Row coupling_switched_balance (design notes section 2.24).

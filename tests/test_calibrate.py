@@ -215,83 +215,105 @@ def test_ramp_fit_refuses_a_broken_ramp(rising, message):
         calibrate.ramp_fit(rising, -rising)
 
 
-def test_ramp_lines():
-    lines = calibrate.ramp_lines(PERIOD, 1.8)
-    (first, second), cycles = calibrate.ramp_schedule()
-    assert second == first + calibrate.RAMP_CYCLES + calibrate.SECOND_RESET
-    assert cycles == second + calibrate.RAMP_CYCLES
-    sources = {}
+def test_ramp_fit_refuses_a_clipped_ramp():
+    # a falling ramp held at the swing end from cycle 12 on
+    rising, falling = loop_ramp(1, 0.0), loop_ramp(-1, 0.0)
+    falling[12:] = falling[11]
+    with pytest.raises(CalibrationError, match="ramp fit misses by"):
+        calibrate.ramp_fit(rising, falling)
+
+
+def sources(lines):
+    """Points of each generated PWL source."""
+    points, name = {}, None
     for line in lines:
-        if line.startswith(("v", "+ )")) and not line.startswith("+ )"):
+        if line.startswith("v"):
             name = line.split()[0]
-            sources[name] = []
+            points[name] = []
         elif line.startswith("+ ") and not line.startswith("+ )"):
             numbers = [float(field) for field in line[2:].split()]
-            sources[name] += list(zip(numbers[0::2], numbers[1::2]))
-    assert set(sources) == {"vreset", "vpar", "vx1p", "vx1n"}
-    for points in sources.values():
-        times = [t for t, _ in points]
+            points[name] += list(zip(numbers[0::2], numbers[1::2]))
+    return points
+
+
+def value(points, t):
+    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ramp_lines(sign):
+    lines = calibrate.ramp_lines(PERIOD, 1.8, sign)
+    points = sources(lines)
+    release = calibrate.RAMP_RESET
+    assert set(points) == {"vreset", "vpar", "vx1p", "vx1n"}
+    for source in points.values():
+        times = [t for t, _ in source]
         assert times == sorted(times)
-
-    def value(name, t):
-        points = sources[name]
-        return np.interp(t, [p[0] for p in points], [p[1] for p in points])
-
-    # reset released before each ramp and held between them
-    for release in (first, second):
-        assert value("vreset", release * PERIOD - 30e-9) == 1.8
-        assert value("vreset", release * PERIOD) == 0.0
-    assert value("vreset", (second - 1) * PERIOD) == 1.8
-    # par high after the first clk of each ramp, low after the next
-    for release in (first, second):
-        assert value("vpar", release * PERIOD + 1.9e-6) == 0.0
-        assert value("vpar", release * PERIOD + 2.0e-6) == 1.8
-        assert value("vpar", (release + 1) * PERIOD + 2.0e-6) == 0.0
-    # x1 steps up, then down, in phase 2 of each release cycle
-    assert value("vx1p", first * PERIOD + 3e-6) - value("vx1n", first * PERIOD + 3e-6) \
-        == pytest.approx(calibrate.RAMP_STEP)
-    assert value("vx1p", second * PERIOD + 3e-6) - value("vx1n", second * PERIOD + 3e-6) \
-        == pytest.approx(-calibrate.RAMP_STEP)
-    assert value("vx1p", (first + 2) * PERIOD) == 0.9
-    assert f".csparam tstop = {cycles * PERIOD:.9e}" in lines
+    # reset released in the gap before phase 1 of the release cycle
+    assert value(points["vreset"], release * PERIOD - 30e-9) == 1.8
+    assert value(points["vreset"], release * PERIOD) == 0.0
+    # par low in reset, high after the first clk, low after the next
+    assert value(points["vpar"], release * PERIOD + 1.9e-6) == 0.0
+    assert value(points["vpar"], release * PERIOD + 2.0e-6) == 1.8
+    assert value(points["vpar"], (release + 1) * PERIOD + 2.0e-6) == 0.0
+    # x1 steps by the sign in phase 2 of the release cycle only
+    x1 = lambda t: value(points["vx1p"], t) - value(points["vx1n"], t)
+    assert x1(release * PERIOD + 3e-6) == pytest.approx(sign * calibrate.RAMP_STEP)
+    assert x1((release + 2) * PERIOD) == 0.0
+    assert f".csparam tstop = {(release + calibrate.RAMP_CYCLES) * PERIOD:.9e}" in lines
 
 
-def write_ramps(path, ramps, end_cycle=None):
-    (first, second), cycles = calibrate.ramp_schedule()
-    end_cycle = cycles if end_cycle is None else end_cycle
+def test_ramp_lines_keep_the_x1_offset():
+    points = sources(calibrate.ramp_lines(PERIOD, 1.8, -1, x1_offset=0.004))
+    release = calibrate.RAMP_RESET
+    x1 = lambda t: value(points["vx1p"], t) - value(points["vx1n"], t)
+    assert x1(0.0) == pytest.approx(0.004)
+    assert x1((release + 3) * PERIOD) == pytest.approx(0.004)
+    assert x1(release * PERIOD + 3e-6) == pytest.approx(0.004 - calibrate.RAMP_STEP)
+
+
+@pytest.mark.parametrize("offset", [-1.33e-3, 2e-3])
+def test_x1_against_offset(offset):
+    # four arrays transfer the offset, x1 alone takes the opposite charge
+    frozen = {"i2_x1": 0.995, "i2_x": 1.0, "i2_z1": 1.0, "i2_za": 0.999, "i2_zb": 1.001, "i2_offset_v": offset}
+    x1 = calibrate.x1_against_offset(frozen)
+    assert frozen["i2_x1"] * x1 == pytest.approx(-3.995 * offset)
+
+
+def write_ramp(path, ramp, end_cycle=None):
+    end_cycle = calibrate.RAMP_RESET + calibrate.RAMP_CYCLES if end_cycle is None else end_cycle
     times = np.arange(0, end_cycle * PERIOD, PERIOD / 64)
     adiff = np.zeros(len(times))
-    for release, ramp in zip((first, second), ramps):
-        for k, level in enumerate(ramp):
-            start = (release + k) * PERIOD
-            adiff[(times >= start) & (times < start + PERIOD)] = level
+    for k, level in enumerate(ramp):
+        start = (calibrate.RAMP_RESET + k) * PERIOD
+        adiff[(times >= start) & (times < start + PERIOD)] = level
     rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(times, adiff))
     path.write_text("time adiff\n" + rows + "\n")
     return path
 
 
-def test_read_ramps_at_the_end_of_phase_1(tmp_path):
+def test_read_ramp_at_the_end_of_phase_1(tmp_path):
     rising, falling = loop_ramp(1, 0.001), loop_ramp(-1, 0.001)
-    ramps = calibrate.read_ramps(write_ramps(tmp_path / "int2_switched.dat", (rising, falling)), PERIOD)
-    assert np.allclose(ramps, [rising, falling])
-    assert calibrate.ramp_fit(*ramps)["ntf_dc"] == pytest.approx(0.001, abs=1e-9)
+    read = [calibrate.read_ramp(write_ramp(tmp_path / f"{name}.dat", ramp), PERIOD)
+            for name, ramp in (("rising", rising), ("falling", falling))]
+    assert np.allclose(read, [rising, falling])
+    assert calibrate.ramp_fit(*read)["ntf_dc"] == pytest.approx(0.001, abs=1e-9)
 
 
-def test_read_ramps_truncated(tmp_path):
-    rising, falling = loop_ramp(1, 0.0), loop_ramp(-1, 0.0)
-    _, cycles = calibrate.ramp_schedule()
-    path = write_ramps(tmp_path / "int2_switched.dat", (rising, falling), end_cycle=cycles - 1)
+def test_read_ramp_truncated(tmp_path):
+    end = calibrate.RAMP_RESET + calibrate.RAMP_CYCLES - 1
+    path = write_ramp(tmp_path / "int2_switched.dat", loop_ramp(1, 0.0), end_cycle=end)
     with pytest.raises(CalibrationError, match="int2_switched.dat: record ends"):
-        calibrate.read_ramps(path, PERIOD)
+        calibrate.read_ramp(path, PERIOD)
 
 
-def test_read_ramps_garbled(tmp_path):
-    path = write_ramps(tmp_path / "int2_switched.dat", (loop_ramp(1, 0.0), loop_ramp(-1, 0.0)))
+def test_read_ramp_garbled(tmp_path):
+    path = write_ramp(tmp_path / "int2_switched.dat", loop_ramp(1, 0.0))
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CalibrationError, match="int2_switched.dat: data file garbled"):
-        calibrate.read_ramps(path, PERIOD)
+        calibrate.read_ramp(path, PERIOD)
 
 
 # ============================================================================

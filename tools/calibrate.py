@@ -394,30 +394,24 @@ def fixture_int2(runner):
 # ----------------------------------------------------------------------------
 
 # With every DAC level at zero and no input, one x1 step in the first cycle
-# after a release leaves I2 a double integrator, and A ramps by the step each
-# cycle. The frozen sweeps never sample A in phase 2 and then transfer it, so
-# only this clocked run sees the couplings that act on the A side of the
-# coupling branches. The ramp is run once of each sign after its own reset,
-# and only the half difference is fitted, which cancels the offsets and the
-# common-mode steps of the drawn core.
+# after the release of reset leaves I2 a double integrator, and A ramps by
+# the step each cycle. The frozen sweeps never sample A in phase 2 and then
+# transfer it, so only this clocked run sees the couplings that act on the A
+# side of the coupling branches. The ramp is run once of each sign, side by
+# side, and only the half difference is fitted, which cancels the offsets
+# and the common-mode steps of the drawn core.
 RAMP_STEP = 0.05
 RAMP_CYCLES = 17
-FIRST_RESET = 8
-SECOND_RESET = 4
+RAMP_RESET = 8
 STEP_AT = 2.2e-6
 STEP_END = 1.0e-6
 CLK_AT = 1.925e-6
 RESET_EDGE = 20e-9
 EDGE = 2e-9
-# a ramp further than this from RAMP_STEP a cycle means a broken fixture
+# a ramp further than this from RAMP_STEP a cycle, or a fit that misses by
+# more than FIT_LIMIT, means a broken fixture or a loop out of its range
 RAMP_LIMIT = 0.3
-
-
-def ramp_schedule():
-    """Release cycle of each ramp, and the cycle count of the run."""
-    first = FIRST_RESET
-    second = first + RAMP_CYCLES + SECOND_RESET
-    return (first, second), second + RAMP_CYCLES
+FIT_LIMIT = 5e-3
 
 
 def pwl(name, nodes, points):
@@ -428,48 +422,43 @@ def pwl(name, nodes, points):
     return lines
 
 
-def ramp_lines(period, vdd):
-    """Generated reset, par and x1 sources of the switched fixture."""
-    releases, cycles = ramp_schedule()
-    reset = [(0.0, vdd)]
+def ramp_lines(period, vdd, sign, x1_offset=0.0):
+    """Generated reset, par and x1 sources of one ramp of the given sign.
+    x1 sits x1_offset apart, differential, outside its step."""
+    release = RAMP_RESET
+    start = release * period - RESET_EDGE
+    reset = [(0.0, vdd), (start, vdd), (start + EDGE, 0.0)]
     par = [(0.0, 0.0)]
-    x1p, x1n = [(0.0, VCM)], [(0.0, VCM)]
-    for number, release in enumerate(releases):
-        start = release * period - RESET_EDGE
-        reset += [(start, vdd), (start + EDGE, 0.0)]
-        level = 0.0
-        for cycle in range(release, release + RAMP_CYCLES):
-            edge = cycle * period + CLK_AT
-            level = vdd - level
-            par += [(edge, vdd - level), (edge + EDGE, level)]
-        if number + 1 < len(releases):
-            end = (release + RAMP_CYCLES) * period
-            reset += [(end - RESET_EDGE, 0.0), (end - RESET_EDGE + EDGE, vdd)]
-            par += [(end + CLK_AT, level), (end + CLK_AT + EDGE, 0.0)]
-        sign = 1 if number == 0 else -1
-        high = release * period + STEP_AT
-        low = (release + 1) * period + STEP_END
-        for points, side in ((x1p, sign), (x1n, -sign)):
-            value = VCM + side * RAMP_STEP / 2
-            points += [(high, VCM), (high + EDGE, value), (low, value), (low + EDGE, VCM)]
+    level = 0.0
+    for cycle in range(release, release + RAMP_CYCLES):
+        edge = cycle * period + CLK_AT
+        level = vdd - level
+        par += [(edge, vdd - level), (edge + EDGE, level)]
+    high = release * period + STEP_AT
+    low = (release + 1) * period + STEP_END
+    x1 = {}
+    for name, side in (("vx1p", 1), ("vx1n", -1)):
+        rest = VCM + side * x1_offset / 2
+        value = rest + side * sign * RAMP_STEP / 2
+        x1[name] = [(0.0, rest), (high, rest), (high + EDGE, value), (low, value), (low + EDGE, rest)]
     lines = pwl("vreset", "reset_src 0", reset) + pwl("vpar", "par_src 0", par)
-    lines += pwl("vx1p", "x1p_src 0", x1p) + pwl("vx1n", "x1n_src 0", x1n)
-    lines.append(f".csparam tstop = {cycles * period:.9e}")
+    lines += pwl("vx1p", "x1p_src 0", x1["vx1p"]) + pwl("vx1n", "x1n_src 0", x1["vx1n"])
+    lines.append(f".csparam tstop = {(release + RAMP_CYCLES) * period:.9e}")
     return lines
 
 
-def read_ramps(path, period):
-    """A at the end of phase 1 of each ramp cycle, one row a ramp."""
+def read_ramp(path, period):
+    """A at the end of phase 1 of each ramp cycle."""
     table = read_table(path, ("adiff",))
     times = table["scale"]
     if np.any(np.diff(times) <= 0):
         raise CalibrationError(f"{path}: time does not increase")
-    releases, cycles = ramp_schedule()
-    last = (cycles - 1) * period + modulator_record.A_SAMPLE
+    cycles = range(RAMP_RESET, RAMP_RESET + RAMP_CYCLES)
+    last = cycles[-1] * period + modulator_record.A_SAMPLE
     if times[-1] < last:
         raise CalibrationError(f"{path}: record ends at {times[-1]:.4g} s, before {last:.4g} s")
-    return np.array([[np.interp(cycle * period + modulator_record.A_SAMPLE, times, table["adiff"])
-                      for cycle in range(release, release + RAMP_CYCLES)] for release in releases])
+    return np.array([np.interp(cycle * period + modulator_record.A_SAMPLE, times, table["adiff"])
+                     for cycle in cycles])
 
 
 def ramp_fit(rising, falling, step=RAMP_STEP):
@@ -486,19 +475,51 @@ def ramp_fit(rising, falling, step=RAMP_STEP):
     history = np.column_stack([half[1:-1], -half[:-2]])
     (c1, c2), *_ = np.linalg.lstsq(history, half[2:], rcond=None)
     residual = float(np.max(np.abs(half[2:] - history @ np.array([c1, c2]))))
+    if not residual <= FIT_LIMIT:
+        raise CalibrationError(f"ramp fit misses by {1e3 * residual:.2f} mV, more than "
+                               f"{1e3 * FIT_LIMIT:.0f} mV")
     return {"ntf_dc": 1 - c1 + c2, "c1": c1, "c2": c2, "residual_v": residual, "step_v": first,
             "peak_v": float(np.max(np.abs(half)))}
 
 
-def fixture_int2_switched(runner, vdd):
+def x1_against_offset(frozen):
+    """Differential x1 whose charge cancels the one that OTA2's offset puts
+    into A in every transfer, from the frozen fixture's figures."""
+    transferring = frozen["i2_x1"] + frozen["i2_x"] + frozen["i2_z1"] + (frozen["i2_za"] + frozen["i2_zb"]) / 2
+    return -transferring * frozen["i2_offset_v"] / frozen["i2_x1"]
+
+
+def fixture_int2_switched(runner, vdd, frozen):
+    """The two ramps, with x1 set against OTA2's offset. A drawn offset of
+    1.3 mV otherwise bent both ramps by about 5.8 mV a cycle, and one of
+    them ran past the swing."""
     period = clock_period(runner.root)
-    folder, text, log = runner.run("int2_switched", "int2_switched.spice", ramp_lines(period, vdd))
-    check_log(text, log)
-    ramps = read_ramps(folder / "int2_switched.dat", period)
-    fit = ramp_fit(ramps[0], ramps[1])
+    x1_offset = x1_against_offset(frozen)
+
+    def ramp(name, sign):
+        folder, text, log = runner.run(name, "int2_switched.spice", ramp_lines(period, vdd, sign, x1_offset))
+        check_log(text, log)
+        return read_ramp(folder / "int2_switched.dat", period), log
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (rising, rising_log), (falling, falling_log) = pool.map(
+            lambda case: ramp(*case), (("int2_rising", 1), ("int2_falling", -1)))
+    try:
+        fit = ramp_fit(rising, falling)
+    except CalibrationError as error:
+        raise CalibrationError(f"{rising_log} and {falling_log}: {error}") from None
     extra = {"i2_ramp_step_mv": 1e3 * fit["step_v"], "i2_ramp_peak_v": fit["peak_v"],
-             "i2_ramp_fit_mv": 1e3 * fit["residual_v"]}
+             "i2_ramp_fit_mv": 1e3 * fit["residual_v"], "i2_ramp_x1_offset_mv": 1e3 * x1_offset}
     return {"i2_ntf_dc": fit["ntf_dc"]}, extra
+
+
+def fixtures_int2(runner, vdd):
+    """The frozen fixture, then the ramps that take its offset."""
+    params, extra = fixture_int2(runner)
+    switched, switched_extra = fixture_int2_switched(runner, vdd, params)
+    params.update(switched)
+    extra.update(switched_extra)
+    return params, extra
 
 
 def fixture_int1(runner):
@@ -710,7 +731,10 @@ def header_supply(header):
     return float(match.group(1))
 
 
-def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=900,
+# A fixture may take the model bench's whole 30 minutes: the clocked ramps
+# alone took more than 15 minutes in a CI run with twelve simulations on
+# eight cores.
+def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=1800,
               figures=None):
     """Runs every fixture in run_dir and returns the model parameters. When
     figures is a dict, it receives the fixtures' own checks and run times."""
@@ -722,9 +746,8 @@ def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=
         temp_c = header_temperature(header)
 
     started = time.monotonic()
-    tasks = (lambda: fixture_int2_switched(runner, vdd), lambda: fixture_int2(runner),
-             lambda: fixture_quantizer(runner, vdd), lambda: fixture_int1(runner),
-             lambda: fixture_noise(runner))
+    tasks = (lambda: fixtures_int2(runner, vdd), lambda: fixture_quantizer(runner, vdd),
+             lambda: fixture_int1(runner), lambda: fixture_noise(runner))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(task) for task in tasks]
         results = [future.result() for future in futures]
