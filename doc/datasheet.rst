@@ -207,7 +207,7 @@ Long records (SQNDR, coupling gain, input range) come from a real-number model o
    * - I2, frozen in its summing phase
      - Low-frequency AC of each array driven through its own switches on the extracted core: the x1, input, DAC2, z^-1 and -z^-2 a and b gains, OTA2 DC gain and closed-loop bandwidth; offset from the operating point; slew rate from a 1 V step
    * - I2, clocked
-     - Two ramps of A on the extracted core with the quantizer as load, one of each sign, every DAC level at zero and x1 held against OTA2's offset: the DC factor 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2], fitted to the half difference of the two ramps over 17 cycles up to about 0.75 V
+     - Two ramps of A on the extracted core with the quantizer as load, one of each sign, every DAC level at zero and x1 held against OTA2's offset: the DC factor 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2], fitted to the half difference of the two ramps, 0.1 V a cycle over 9 cycles up to about 0.77 V
    * - I1, frozen in its transfer phase
      - The eight DAC1 unit gains from select patterns, the input gain, OTA1 DC gain, bandwidth, offset and slew rate, the sampling capacitance
    * - OTA1 noise

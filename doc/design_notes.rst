@@ -1123,9 +1123,9 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
 :Failure: In the CI run of 00d347b the coupling_gain row read 31.4 dB at tt, with every branch gain from the frozen-phase AC, whose z^-1, -z^-2 a and -z^-2 b gains matched within 0.03%. A clocked run of I2 on the extracted core at tt (the fixture of the note below) put the DC factor 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2] at -0.204%, where the frozen gains and OTA2's DC gain give +0.094%. At the band edge the third zero's own shaping is about 0.24%, so the loop lost most of it. With the model calibrated from the clocked run, the coupling bench at tt gave 21.2 dB, and the new row coupling_switched_balance -0.297% against 0.1%.
 :Cause: The frozen sweeps never sample A in phase 2 and transfer it a cycle or two later, so a coupling that acts only on that path is invisible to them. The runs below moved single groups of the extraction's couplings to ground on both of their nets and reran the clocked fixture, and two groups moved the factor. rtp, the top of OTA2's first refresh capacitor, sits at the output in phase 2 and at vcm in phase 1, so a right-plate top coupled to it carries a charge in proportion to A into the summing node. x1_topp coupled to rtp by 1.86 fF, about 1.1 fF of it where the x1 strap of column 9 crossed the refresh capacitor on met5, and moving that coupling to ground raised the factor by 0.47%. phi2 ran beside z1_topp in the switch channel for about 48 um (5.8 fF). On a drawing without the rtp coupling, moving the couplings of phi2 and phi2b to z1_topp to ground lowered the factor by 0.22% (fits over 11 cycles). phi2 falls as the z1 top plate is isolated. That the part of its kick left on the plate follows A through the resistance of the sampling switch is an explanation, which no run separated. The same couplings of x1_topp and in_topp, whose left plates sample x1 and the references, moved the factor by under 0.01%.
 :Fix: The second column of each array joins its first column on met5 over the grid, in a row of its own, and only the column nearest the axis goes down to the switch channel. No top plate then crosses the refresh capacitor, and the channel run of z1_topp shrinks from about 48 um to 8 um. The extraction couples rtp to x1_topp, in_topp and z1_topp by 0.38, 0.26 and under 0.01 fF (1.86, 0.58 and 0.53 fF before), and phi2 to z1_topp by 0.73 fF. The budget figures are 197.7 fF, 75.73 fF, symmetry 0.167 fF and parity 0.157 fF, and the outline is unchanged.
-:Note: The calibration runs the fixture benches/calibrate/int2_switched.spice after the frozen ones at every corner and sample. After a reset of 8 cycles it ramps A by 0.05 V a cycle over 17 cycles, once of each sign in two runs side by side, with code 0 on both select words, par toggling, the quantizer as load and x1 held against the charge that OTA2's offset from the frozen fixture puts into each transfer. c1 and c2 are fitted to the half difference of the two ramps, which cancels the offsets and the common-mode steps. The model takes the factor as i2_ntf_dc and adds a gain on A[n-1] that sets its own factor to it. A single ramp fitted with a constant term, as first tried, gave -0.23 to -0.25% on the old drawing depending on the first cycle fitted, and +0.68% where the two-ramp fit gives +0.27% on a drawing whose ramp curved strongly, because the constant and the A terms are nearly collinear on a ramp. A first reset of 8 cycles gave the same factor as one of 16 within 0.001%.
-:Failure: The first CI run of this change, on commit 7a0fd40, was stopped after 42 minutes. Its fixture ran both ramps in one simulation of 46 cycles, about 6 CPU-minutes at tt, and with twelve simulations on eight cores the three nominal model runs and the three whole-modulator runs that calibrate passed the calibration's 900 s limit for one fixture. In mismatch sample 2 of the model at tt, OTA2's offset was -1.33 mV. Both ramps then bent by about 5.8 mV a cycle, the falling one ran to -1.57 V, past the swing, and the fit missed by 12.4 mV, which gave +1.45% against the frozen gains.
-:Fix: The two ramps run side by side, x1 is held against the offset's charge (5.3 mV for that sample, which then gave +0.086% with a fit miss of 0.28 mV), a fit that misses by more than 5 mV stops the calibration, and one fixture may take the model bench's 30 minutes.
+:Note: The calibration runs the fixture benches/calibrate/int2_switched.spice after the frozen ones at every corner and sample. After a reset of 4 cycles it ramps A by 0.1 V a cycle over 9 cycles, to about 0.77 V, once of each sign in two runs side by side, with code 0 on both select words, par toggling, the quantizer as load and x1 held against the charge that OTA2's offset from the frozen fixture puts into each transfer. c1 and c2 are fitted to the half difference of the two ramps, which cancels the offsets and the common-mode steps. The model takes the factor as i2_ntf_dc and adds a gain on A[n-1] that sets its own factor to it. A single ramp fitted with a constant term, as first tried, gave -0.23 to -0.25% on the old drawing depending on the first cycle fitted, and +0.68% where the two-ramp fit gives +0.27% on a drawing whose ramp curved strongly, because the constant and the A terms are nearly collinear on a ramp. The drawings below were compared with the fixture's first form, 0.05 V a cycle over 17 cycles after a reset of 16 cycles.
+:Failure: The first CI run of this change, on commit 7a0fd40, was stopped after 42 minutes. Its fixture ran both ramps of 0.05 V a cycle in one simulation of 46 cycles, about 6 CPU-minutes at tt, and with twelve simulations on eight cores the three nominal model runs and the three whole-modulator runs that calibrate passed the calibration's 900 s limit for one fixture. In mismatch sample 2 of the model at tt, OTA2's offset was -1.33 mV. Both ramps then bent by about 5.8 mV a cycle, the falling one ran to -1.57 V, past the swing, and the fit missed by 12.4 mV, which gave +1.45% against the frozen gains. The second CI run, on commit 0a5118e, ran the two ramps side by side with x1 held against the offset and passed every calibration, but the two ramps of 25 cycles each made every calibration about 8 CPU-minutes, the load reached 23 on eight cores in the first half hour, and the whole-modulator runs passed their 75 minutes. It was stopped after 78 minutes.
+:Fix: Side by side, with x1 held against the offset's charge, sample 2 gave +0.086% with a fit miss of 0.28 mV. The ramps then took 0.1 V a cycle over 9 cycles after 4 reset cycles, 13 cycles a run instead of 25, which gave +0.0885% at tt on the adopted drawing against +0.1017% with 0.05 V over 17 cycles (+0.0895% after 8 reset cycles), and +0.059% against +0.086% for sample 2. A fit that misses by more than 5 mV stops the calibration, and one fixture may take the model bench's 30 minutes.
 :Attempts: Each drawing was extracted and run in the clocked fixture at tt on the benches' netlist. The later ones were also run as plain ngspice 28-cycle copies of the whole-modulator deck at +0.25 V, which read the common mode of A at the ends of the phases (6 and 12 mV at tt, 12 and 17.5 mV at ss_cold on the old drawing).
 
   1. The refresh capacitor's plates swapped, so that the x1 strap crossed rbp, rtp and rtp2 on the lowest channel tracks, and a grounded line between rtp and the x1 top: factor +0.28%, with phi2 still beside z1_topp.

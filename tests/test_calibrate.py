@@ -216,9 +216,9 @@ def test_ramp_fit_refuses_a_broken_ramp(rising, message):
 
 
 def test_ramp_fit_refuses_a_clipped_ramp():
-    # a falling ramp held at the swing end from cycle 12 on
+    # a falling ramp held at the swing end from cycle 6 on
     rising, falling = loop_ramp(1, 0.0), loop_ramp(-1, 0.0)
-    falling[12:] = falling[11]
+    falling[6:] = falling[5]
     with pytest.raises(CalibrationError, match="ramp fit misses by"):
         calibrate.ramp_fit(rising, falling)
 

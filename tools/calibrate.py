@@ -400,9 +400,9 @@ def fixture_int2(runner):
 # side of the coupling branches. The ramp is run once of each sign, side by
 # side, and only the half difference is fitted, which cancels the offsets
 # and the common-mode steps of the drawn core.
-RAMP_STEP = 0.05
-RAMP_CYCLES = 17
-RAMP_RESET = 8
+RAMP_STEP = 0.1
+RAMP_CYCLES = 9
+RAMP_RESET = 4
 STEP_AT = 2.2e-6
 STEP_END = 1.0e-6
 CLK_AT = 1.925e-6
@@ -461,7 +461,7 @@ def read_ramp(path, period):
                      for cycle in cycles])
 
 
-def ramp_fit(rising, falling, step=RAMP_STEP):
+def ramp_fit(rising, falling):
     """F(1) = 1 - c1 + c2 of A[n] = c1 A[n-1] - c2 A[n-2], fitted to the
     half difference of a rising and a falling ramp, with its largest
     residual."""
@@ -469,9 +469,9 @@ def ramp_fit(rising, falling, step=RAMP_STEP):
     if len(half) < 5:
         raise CalibrationError(f"ramp of {len(half)} cycles, at least 5 are needed")
     first = half[2] - half[1]
-    if not abs(first / step - 1) <= RAMP_LIMIT:
+    if not abs(first / RAMP_STEP - 1) <= RAMP_LIMIT:
         raise CalibrationError(f"ramp moves {1e3 * first:+.2f} mV a cycle, "
-                               f"expected {1e3 * step:+.1f} mV")
+                               f"expected {1e3 * RAMP_STEP:+.1f} mV")
     history = np.column_stack([half[1:-1], -half[:-2]])
     (c1, c2), *_ = np.linalg.lstsq(history, half[2:], rcond=None)
     residual = float(np.max(np.abs(half[2:] - history @ np.array([c1, c2]))))
