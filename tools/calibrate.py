@@ -513,9 +513,13 @@ def fixture_int2_switched(runner, vdd, frozen):
     return {"i2_ntf_dc": fit["ntf_dc"]}, extra
 
 
-def fixtures_int2(runner, vdd):
-    """The frozen fixture, then the ramps that take its offset."""
+def fixtures_int2(runner, vdd, switched=True):
+    """The frozen fixture, then the ramps that take its offset. Without the
+    ramps, the DC factor is the one the frozen gains give."""
     params, extra = fixture_int2(runner)
+    if not switched:
+        params["i2_ntf_dc"] = csd_model.frozen_ntf_dc(params)
+        return params, extra
     switched, switched_extra = fixture_int2_switched(runner, vdd, params)
     params.update(switched)
     extra.update(switched_extra)
@@ -735,9 +739,10 @@ def header_supply(header):
 # alone took more than 15 minutes in a CI run with twelve simulations on
 # eight cores.
 def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=1800,
-              figures=None):
+              figures=None, switched=True):
     """Runs every fixture in run_dir and returns the model parameters. When
-    figures is a dict, it receives the fixtures' own checks and run times."""
+    figures is a dict, it receives the fixtures' own checks and run times.
+    switched=False leaves out the clocked ramps of I2."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     runner = Runner(run_dir, header, netlist, root, timeout)
@@ -746,7 +751,7 @@ def calibrate(run_dir, header, netlist, temp_c=None, jobs=2, root=ROOT, timeout=
         temp_c = header_temperature(header)
 
     started = time.monotonic()
-    tasks = (lambda: fixtures_int2(runner, vdd), lambda: fixture_quantizer(runner, vdd),
+    tasks = (lambda: fixtures_int2(runner, vdd, switched), lambda: fixture_quantizer(runner, vdd),
              lambda: fixture_int1(runner), lambda: fixture_noise(runner))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(task) for task in tasks]
@@ -773,6 +778,8 @@ def main(argv=None):
                                      "corner and sample of a signoff command bench.")
     parser.add_argument("--out", help="parameter file (default SIGNOFF_DIR/model_params.txt)")
     parser.add_argument("--jobs", type=int, default=2, help="fixtures run side by side")
+    parser.add_argument("--frozen-dc", action="store_true",
+                        help="take I2's DC factor from the frozen gains, without the clocked ramps")
     args = parser.parse_args(argv)
 
     environment = {}
@@ -791,9 +798,10 @@ def main(argv=None):
         params = calibrate(run_dir / "calibrate", environment["SIGNOFF_HEADER"],
                            environment["SIGNOFF_NETLIST"],
                            temp_c=float(environment["SIGNOFF_TEMP"]), jobs=args.jobs,
-                           figures=figures)
+                           figures=figures, switched=not args.frozen_dc)
         write_params(out, params, f"calibrated at {corner}"
-                     + (f", mismatch seed {seed}" if seed else ", nominal"))
+                     + (f", mismatch seed {seed}" if seed else ", nominal")
+                     + (", I2 DC factor from the frozen gains" if args.frozen_dc else ""))
         read_params(out)
     except CalibrationError as error:
         print(f"calibrate: {error}", file=sys.stderr)

@@ -31,14 +31,15 @@ class BenchError(Exception):
 # Calibration
 # ============================================================================
 
-def start_calibration(folder):
+def start_calibration(folder, frozen_dc=False):
     """Starts tools/calibrate.py on its own subfolder, so that a caller can
-    simulate beside it."""
+    simulate beside it. frozen_dc leaves out I2's clocked ramps."""
     calibration = Path(folder) / "calibration"
     calibration.mkdir(exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=str(calibration))
     log = open(calibration / "calibrate.log", "w")
-    process = subprocess.Popen([sys.executable, str(ROOT / "tools" / "calibrate.py")], cwd=ROOT,
+    command = [sys.executable, str(ROOT / "tools" / "calibrate.py")] + (["--frozen-dc"] if frozen_dc else [])
+    process = subprocess.Popen(command, cwd=ROOT,
                                env=environment, stdout=log, stderr=subprocess.STDOUT)
     return process, calibration, log
 

@@ -28,7 +28,9 @@ set ngbehavior=hsa
 set num_threads=1
 """
 
-# runs that calibrate the blocks and run the model beside the transistors
+# Runs that calibrate the blocks and run the model beside the transistors.
+# Their rows judge the mean code and one-cycle misses, where I2's clocked DC
+# factor moves A by under 0.1%, so they leave out its ramps.
 MODEL_RUNS = {("tt", 0.25), ("ss_cold", 0.25), ("ff_hot", 0.25), ("tt", 0.17)}
 PREDICTION_RUNS = {("tt", 0.17)}
 
@@ -132,7 +134,7 @@ def main():
     prediction = with_model and (corner, round(vin, 3)) in PREDICTION_RUNS
 
     try:
-        calibration = model_bench.start_calibration(folder) if with_model else None
+        calibration = model_bench.start_calibration(folder, frozen_dc=True) if with_model else None
         record, meta = run_transistors(folder, header, netlist)
         figures = modulator_record.figures(record, meta)
     except (BenchError, modulator_record.RecordError) as error:
