@@ -18,7 +18,7 @@ import model_bench  # noqa: E402
 import modulator_record  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator.spice"
-SIMULATION_TIMEOUT = 75 * 60
+SIMULATION_TIMEOUT = 100 * 60
 
 # the same settings that sign-off gives its own decks
 SPICEINIT = """set ng_nomodcheck
