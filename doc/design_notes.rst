@@ -1126,6 +1126,10 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
 :Note: The calibration runs the fixture benches/calibrate/int2_switched.spice after the frozen ones at every corner and sample. After a reset of 4 cycles it ramps A by 0.1 V a cycle over 9 cycles, to about 0.77 V, once of each sign in two runs side by side, with code 0 on both select words, par toggling, the quantizer as load and x1 held against the charge that OTA2's offset from the frozen fixture puts into each transfer. c1 and c2 are fitted to the half difference of the two ramps, which cancels the offsets and the common-mode steps. The model takes the factor as i2_ntf_dc and adds a gain on A[n-1] that sets its own factor to it. A single ramp fitted with a constant term, as first tried, gave -0.23 to -0.25% on the old drawing depending on the first cycle fitted, and +0.68% where the two-ramp fit gives +0.27% on a drawing whose ramp curved strongly, because the constant and the A terms are nearly collinear on a ramp. The drawings below were compared with the fixture's first form, 0.05 V a cycle over 17 cycles after a reset of 16 cycles.
 :Failure: The first CI run of this change, on commit 7a0fd40, was stopped after 42 minutes. Its fixture ran both ramps of 0.05 V a cycle in one simulation of 46 cycles, about 6 CPU-minutes at tt, and with twelve simulations on eight cores the three nominal model runs and the three whole-modulator runs that calibrate passed the calibration's 900 s limit for one fixture. In mismatch sample 2 of the model at tt, OTA2's offset was -1.33 mV. Both ramps then bent by about 5.8 mV a cycle, the falling one ran to -1.57 V, past the swing, and the fit missed by 12.4 mV, which gave +1.45% against the frozen gains. The second CI run, on commit 0a5118e, ran the two ramps side by side with x1 held against the offset and passed every calibration, but the two ramps of 25 cycles each made every calibration about 8 CPU-minutes, the load reached 23 on eight cores in the first half hour, and the whole-modulator runs passed their 75 minutes. It was stopped after 78 minutes.
 :Fix: Side by side, with x1 held against the offset's charge, sample 2 gave +0.086% with a fit miss of 0.28 mV. The ramps then took 0.1 V a cycle over 9 cycles after 4 reset cycles, 13 cycles a run instead of 25, which gave +0.0885% at tt on the adopted drawing against +0.1017% with 0.05 V over 17 cycles (+0.0895% after 8 reset cycles), and +0.059% against +0.086% for sample 2. A fit that misses by more than 5 mV stops the calibration, and one fixture may take the model bench's 30 minutes.
+:Failure: The CI run on record for commit f701f44 took 6,713 s (112 min) and failed in the models configuration, and only the end of its output is kept. Two clean-clone runs here showed the cause. On f701f44 each calibration took about 9 CPU-minutes, 6 of them the two ramps, and seven runs among the first twelve calibrated, which held the load at about 33 on eight cores for a quarter of an hour. The four whole-modulator runs started first passed their 75 minutes and left no record, and the run at +0.17 V started 40 minutes in. That CI run was stopped after 80 minutes. On commit 9a1a7f9, with the first two changes below, the load stayed near 16 and the run at +0.17 V started 34 minutes in, but the four runs started first were again stopped at 75 minutes, after about 42 CPU-minutes each. That CI run was stopped after 76 minutes.
+:Fix: The whole-modulator runs calibrate without the ramps and take the factor that the frozen gains give. Their rows judge the mean code and one-cycle misses, and coupling_switched_balance holds the difference within 0.1%. The ramp deck steps at tclk/64, which took 95 CPU-s a ramp at tt against 115 s and moved the factor from +0.0885% to +0.0896% (from +0.0568% to +0.0577% at ss_cold). Two 28-cycle copies of the whole-modulator deck side by side took 510 CPU-s on the adopted drawing and 525 CPU-s on the old one, so the drawing did not slow the runs. Their 75-minute limit, a guard against a hung run, is now 100 minutes. That this limit was the last change needed was a guess, tried in one CI run.
+:Failure: That guess failed. In a clean-clone run of .ci/run on commit 4502eff, with nothing else running, the load stayed near 12 to 16. The four whole-modulator runs started first had used about 52 CPU-minutes each at 88 minutes and finished at 99 minutes, one minute inside the 100-minute guard, with 50.3 to 63.5 uW and a model error of 0 to 1.95 mV; the next four were at 92 to 94 minutes and about 55 CPU-minutes. The run at +0.17 V started 42 minutes into the spec check and had used 30 CPU-minutes at 47 minutes, so at that rate CI would have ended past its 120 minutes. The run was stopped after 101 minutes, at the end of the session. make test passed 227 tests with the two listed misses (2,803 s). The model, coupling and int2_loop runs had finished: coupling_gain 31.08 dB at tt, balance -0.005%, -0.033% and -0.073% at the three corners, and SQNDR 79.3, 80.1 and 78.2 dB. Two 28-cycle copies of the whole-modulator deck side by side took 8.5 CPU-minutes each, which, scaled by the cycles, puts a 144-cycle run near 44 CPU-minutes, against about 23 in section 3.6. The whole-modulator runs of 00d347b took 53 to 67 minutes. The cut still needed is open (row ci_run of signoff/pending).
+:Run: Other cuts were measured at tt with both ramps side by side, and not taken. A reset of 2 cycles gave +0.0911% (+0.0616% at ss_cold) in 86 CPU-s a ramp. After a reset of 2 cycles, 0.1 V a cycle over 7 cycles gave +0.158%, and 0.15 V a cycle over 6 cycles +0.035%, so the factor depends on both the swing and the step. The rising ramp alone gives +0.103% and the falling one +0.075%, against +0.0885% from the pair.
 :Attempts: Each drawing was extracted and run in the clocked fixture at tt on the benches' netlist. The later ones were also run as plain ngspice 28-cycle copies of the whole-modulator deck at +0.25 V, which read the common mode of A at the ends of the phases (6 and 12 mV at tt, 12 and 17.5 mV at ss_cold on the old drawing).
 
   1. The refresh capacitor's plates swapped, so that the x1 strap crossed rbp, rtp and rtp2 on the lowest channel tracks, and a grounded line between rtp and the x1 top: factor +0.28%, with phi2 still beside z1_topp.
@@ -1139,6 +1143,7 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
   - The copies of the adopted drawing put the common mode of A at 6.8 to 7.5 and 11.0 to 11.7 mV at tt, and at 12.8 to 13.1 and 17.0 to 17.2 mV at ss_cold.
   - signoff sim coupling at tt: 31.1 dB, balance +0.007% and branch match 0.033% (21.2 dB and -0.297% on the old drawing with the same calibration).
   - signoff sim model at ss_cold and ff_hot: balance +0.015% and -0.057%, branch match 0.029% and 0.038%, SQNDR 80.1 and 78.2 dB.
+  - The clean-clone CI run of commit 4502eff, stopped before its end: coupling_gain 31.08 dB at tt, coupling_switched_balance -0.005%, -0.033% and -0.073% at tt, ss_cold and ff_hot, -0.065% to +0.010% over the eight mismatch samples at tt, and SQNDR 79.3, 80.1 and 78.2 dB.
   - signoff sim int2_branch at tt: the -z^-2 gains on A lie 1.04% and 1.10% below 0.25, which are now the test's listed misses, the other seven 0.48 to 0.93% below, and the -z^-2 charge arrives two cycles after sampling for both parities.
 
 3. Model, logic flow and run time
@@ -1223,3 +1228,4 @@ Each note below records a failure met while the real-number model, its calibrati
 :Repair: signoff/pending now lists exactly the failing rows, and int2_branch has 60 bench minutes. CI was not run again on these changes.
 :Result: The CI run on record for commit bdcdae3 took 5,248 s (87.5 min) and failed. Only part of its output is kept: the models configuration failed, the core configuration passed, and make test failed on dA_z1_a (section 2.23). A clean-clone run of the same commit here took 5,758 s (96.0 min), with one to three other simulations of the changed drawing on the same eight cores for most of its length. Two whole-modulator runs (tt at -0.25 V and mismatch sample 3) passed their 75 bench minutes, and the other seven took 62 to 74 minutes. The models configuration ended SIGNOFF FAIL, with 45 of 53 spec items met (spec check 5,542 s) and all four planted faults caught. peak_a, peak_x1, output_cm_after_reset and both decision rows were met at every corner (section 2.22). loop_equations and int2_swing_settling failed without a pending row (section 2.23). The core configuration ended SIGNOFF PASS, and make test passed 205 tests and failed 1 (2,238 s). The modulator runs leave little room under their 75 minutes when the machine is shared, so nothing else was run beside the next CI run.
 :Result: .ci/run on a clean clone of commit 00d347b (the drawing of section 2.23) with an empty HOME, with nothing else running, took 4,953 s (82.6 min), exit 0. The models configuration ended SIGNOFF OPEN, with 49 of 53 spec items met (spec check 4,790 s) and all four planted faults caught (130 s). The four open items are the pending rows int2_operating_point (21.7 mV at ss_cold), int2_operating_point_mismatch (27.1 mV), quantizer_thresholds (55.9 mV) and quantizer_thresholds_mismatch (100.3 mV). The core configuration ended SIGNOFF PASS. make test passed 205 tests with the one listed miss (1,963 s). The whole-modulator runs took 53 to 67 minutes each.
+:Result: The CI run on record for commit f701f44 took 6,713 s (112 min) and failed. Clean-clone runs here of f701f44, 9a1a7f9 and 4502eff were stopped after 80, 76 and 101 minutes, none finished, and the last would have passed 120 minutes at its rate (section 2.24).
