@@ -280,7 +280,6 @@ def test_x1_against_offset(offset):
     assert frozen["i2_x1"] * x1 == pytest.approx(-3.995 * offset)
 
 
-
 def test_int2_without_ramps_takes_the_frozen_factor(monkeypatch):
     frozen = {"i2_x1": 0.995, "i2_x": 1.0, "i2_z1": 1.0, "i2_za": 0.999, "i2_zb": 1.001,
               "i2_gain": 2000.0, "i2_offset_v": 1e-3}
@@ -292,6 +291,7 @@ def test_int2_without_ramps_takes_the_frozen_factor(monkeypatch):
     params, extra = calibrate.fixtures_int2(None, 1.8, switched=False)
     assert params["i2_ntf_dc"] == calibrate.csd_model.frozen_ntf_dc(frozen)
     assert extra == {}
+
 
 def write_ramp(path, ramp, end_cycle=None):
     end_cycle = calibrate.RAMP_RESET + calibrate.RAMP_CYCLES if end_cycle is None else end_cycle

@@ -520,9 +520,9 @@ def fixtures_int2(runner, vdd, switched=True):
     if not switched:
         params["i2_ntf_dc"] = csd_model.frozen_ntf_dc(params)
         return params, extra
-    switched, switched_extra = fixture_int2_switched(runner, vdd, params)
-    params.update(switched)
-    extra.update(switched_extra)
+    clocked, clocked_extra = fixture_int2_switched(runner, vdd, params)
+    params.update(clocked)
+    extra.update(clocked_extra)
     return params, extra
 
 
