@@ -1130,8 +1130,8 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
 :Fix: The whole-modulator runs calibrate without the ramps and take the factor that the frozen gains give. Their rows judge the mean code and one-cycle misses, and coupling_switched_balance holds the difference within 0.1%. The ramp deck steps at tclk/64, which took 95 CPU-s a ramp at tt against 115 s and moved the factor from +0.0885% to +0.0896% (from +0.0568% to +0.0577% at ss_cold). Two 28-cycle copies of the whole-modulator deck side by side took 510 CPU-s on the adopted drawing and 525 CPU-s on the old one, so the drawing did not slow the runs. Their 75-minute limit, a guard against a hung run, is now 100 minutes. That this limit was the last change needed was a guess, tried in one CI run.
 :Failure: That guess failed. In a clean-clone run of .ci/run on commit 4502eff, with nothing else running, the load stayed near 12 to 16. The four whole-modulator runs started first had used about 52 CPU-minutes each at 88 minutes and finished at 99 minutes, one minute inside the 100-minute guard, with 50.3 to 63.5 uW and a model error of 0 to 1.95 mV; the next four were at 92 to 94 minutes and about 55 CPU-minutes. The run at +0.17 V started 42 minutes into the spec check and had used 30 CPU-minutes at 47 minutes, so at that rate CI would have ended past its 120 minutes. The run was stopped after 101 minutes, at the end of the session. make test passed 227 tests with the two listed misses (2,803 s). The model, coupling and int2_loop runs had finished: coupling_gain 31.08 dB at tt, balance -0.005%, -0.033% and -0.073% at the three corners, and SQNDR 79.3, 80.1 and 78.2 dB. Two 28-cycle copies of the whole-modulator deck side by side took 8.5 CPU-minutes each, which, scaled by the cycles, puts a 144-cycle run near 44 CPU-minutes, against about 23 in section 3.6. The whole-modulator runs of 00d347b took 53 to 67 minutes. The cut still needed is open (row ci_run of signoff/pending).
 :Failure: The CI run on record for commit a6281bf took 6,069 s (101 min) and failed in the models configuration on two rows that the drawing before this one met: peak_a, 1.167 V against 1.125 V, and peak_x1, 0.503 V against 0.5 V, both at ss_cold and +0.25 V alone. The clean-clone CI runs of 4502eff and 7ef99b0 gave the same figures. The other failing rows were the four pending ones.
-:Cause: The record at ss_cold shows a burst. With the input on a level, A drifted from +0.22 V to +0.360 V over cycles 26 to 37. The loop decided +0.360 V as code 2 and the next A, -0.360 V, as code -2, so the +-0.375 V thresholds that it saw lay at least 15 mV inward (brackets 354.8 to 359.9 mV and -359.9 to -311.4 mV). The quantization error reached 0.14 V, past the 0.125 V on which the 1.125 V bound of A rests, and two cycles later A reached 1.167 V and x1 0.503 V. At tt and ff_hot the +0.375 V threshold was bracketed at 368.5 to 373.6 mV and 377.0 to 391.1 mV. The model with the calibration of the ss_cold run passes 1.125 V for none of 41 I1 offsets from -0.5 to +0.5 mV with the thresholds of the quantizer bench at Vcm, and for 1, 7, 11, 16 and 25 of them with the two thresholds 10, 15, 17.5, 20 and 25 mV inward. Whether a run meets the row thus depends on where its drift meets a threshold, and the threshold error takes the row's margin. The thresholds follow the common mode of A (section 2.16), which the copies of the attempts below put about 13 mV above Vcm at the end of phase 1 at ss_cold, against 12 mV on the old drawing. In the I2 loop bench at ss_cold the CMFB control node settles 13.5 mV above vbs (12.0 mV at tt and 10.4 mV at ff_hot). How the new drawing moved the drift at ss_cold was not separated.
-:Fix: None yet; no circuit change was tried for it. A shift of the common mode by the same amount at every corner would move the ff_hot threshold, already 2 to 16 mV outward, further out; that is an estimate, not a run. The open fix is the quantizer's (row quantizer_thresholds), and peak_a and peak_x1 stand in signoff/pending.
+:Cause: The record at ss_cold shows a burst. With the input on a level, A drifted from +0.22 V to +0.360 V over cycles 26 to 37. The loop decided +0.360 V as code 2 and the next A, -0.360 V, as code -2, so the +-0.375 V thresholds that it saw lay at least 15 mV inward (brackets 354.8 to 359.9 mV and -359.9 to -311.4 mV). The quantization error reached 0.14 V, past the 0.125 V on which the 1.125 V bound of A rests, and two cycles later A reached 1.167 V and x1 0.503 V. At tt and ff_hot the +0.375 V threshold was bracketed at 368.5 to 373.6 mV and 377.0 to 391.1 mV. The model with the calibration of the ss_cold run passes 1.125 V for none of 41 I1 offsets from -0.5 to +0.5 mV with the thresholds of the quantizer bench at Vcm, and for 1, 7, 11, 16 and 25 of them with the two thresholds 10, 15, 17.5, 20 and 25 mV inward. Whether a run meets the row thus depends on where its drift meets a threshold, and the threshold error takes the row's margin. The thresholds follow the common mode of A (section 2.16), which the copies of the attempts below put about 13 mV above Vcm at the end of phase 1 at ss_cold, against 12 mV on the old drawing. In the I2 loop bench at ss_cold the CMFB control node settles 13.5 mV above vbs (12.0 mV at tt and 10.4 mV at ff_hot). The quantizer bench at ss_cold, run with its common mode 13 mV above Vcm instead of 20 mV below, put the +-0.375 V thresholds at +-0.350 V, against +-0.375 V at Vcm, in its steps of 5 mV. At tt with 7 mV it put them at +-0.360 V and at ff_hot with 4 mV at +-0.370 V, where the loop's brackets lie 1.4 to 6.5 mV inward and 2 to 16 mV outward, so at those corners a further outward shift that the bench lacks is at work, and a common-mode shift alone cannot centre all three corners. How the new drawing moved the drift at ss_cold was not separated.
+:Fix: None yet; no circuit change was tried for it. The open fix is the quantizer's (row quantizer_thresholds), and peak_a and peak_x1 stand in signoff/pending.
 :Run: Other cuts were measured at tt with both ramps side by side, and not taken. A reset of 2 cycles gave +0.0911% (+0.0616% at ss_cold) in 86 CPU-s a ramp. After a reset of 2 cycles, 0.1 V a cycle over 7 cycles gave +0.158%, and 0.15 V a cycle over 6 cycles +0.035%, so the factor depends on both the swing and the step. The rising ramp alone gives +0.103% and the falling one +0.075%, against +0.0885% from the pair.
 :Attempts: Each drawing was extracted and run in the clocked fixture at tt on the benches' netlist. The later ones were also run as plain ngspice 28-cycle copies of the whole-modulator deck at +0.25 V, which read the common mode of A at the ends of the phases (6 and 12 mV at tt, 12 and 17.5 mV at ss_cold on the old drawing).
 
@@ -1147,6 +1147,7 @@ The copies gave the common mode of A below, in mV from Vcm over the twelve cycle
   - signoff sim coupling at tt: 31.1 dB, balance +0.007% and branch match 0.033% (21.2 dB and -0.297% on the old drawing with the same calibration).
   - signoff sim model at ss_cold and ff_hot: balance +0.015% and -0.057%, branch match 0.029% and 0.038%, SQNDR 80.1 and 78.2 dB.
   - The clean-clone CI run of commit 4502eff, stopped before its end: coupling_gain 31.08 dB at tt, coupling_switched_balance -0.005%, -0.033% and -0.073% at tt, ss_cold and ff_hot, -0.065% to +0.010% over the eight mismatch samples at tt, and SQNDR 79.3, 80.1 and 78.2 dB.
+  - The quantizer bench runs of the peak rows: the decks of the CI run of 7ef99b0 in plain ngspice with cm_drop set to -13 and 0 mV at ss_cold, -7 mV at tt and -4 mV at ff_hot.
   - The model runs of the peak rows: the dc run of tools/csd_model.py at +0.25 V over 128 cycles, with the parameters that the whole-modulator run at ss_cold calibrated, i1_offset_v at 41 values from -0.5 to +0.5 mV, and q_th_2 and q_th_5 moved inward as stated.
   - signoff sim int2_branch at tt: the -z^-2 gains on A lie 1.04% and 1.10% below 0.25, which are now the test's listed misses, the other seven 0.48 to 0.93% below, and the -z^-2 charge arrives two cycles after sampling for both parities.
 
