@@ -217,7 +217,7 @@ Long records (SQNDR, coupling gain, input range) come from a real-number model o
 
 The frozen sweeps never sample A in phase 2 and transfer it a cycle or two later, so they give the coupling branches' gains on the references only. The model adds a gain on A[n-1] that sets its own DC factor 1 - c1 + c2 to the clocked fixture's, and section 5 holds that factor within 0.1% of the one that the frozen gains and OTA2's DC gain give. The whole-modulator runs, whose rows judge the mean code and one-cycle misses, leave the clocked fixture out and take the frozen gains' factor, so the gain on A[n-1] in their model differs by no more than that 0.1%. Each frozen fixture starts from a known operating point, held by bench-only DC paths that act below 1 Hz. Because ngspice devices are silent in transient, the model adds kT/C noise (8kT/C per sample at I1, referred to the input) and OTA1's noise as seeded sequences sized from .noise, so its noise is an estimate.
 
-SQNDR is measured on 2^16 output codes after the 16 reset cycles, with a 0.25 V amplitude differential tone (0.5 Vpp) in bin 127 (496.1 Hz), under a Hann window. The signal takes the tone's bin and two on each side, and noise and distortion the other bins up to fs/(2 OSR) above the three DC bins. Bin 127 is used rather than bin 128 (500 Hz), because a bin that shares a factor with the record length repeats the quantization error with the tone. The coupling gain is SQNR with the coupling branches less SQNR without them, noise off, with one 0.1% draw on the gain of each of the input, z^-1 and -z^-2 arrays on top of the calibrated gains and the DAC units matched within each array. The same bench also prints the gain with per-unit draws.
+SQNDR is measured on 2^16 output codes after the 16 reset cycles, with a 0.25 V amplitude differential tone (0.5 Vpp) in bin 127 (496.1 Hz), under a Hann window. The signal takes the tone's bin and two on each side, and noise and distortion the other bins up to fs/(2 OSR) above the three DC bins. Bin 127 is used rather than bin 128 (500 Hz), because a bin that shares a factor with the record length repeats the quantization error with the tone. The coupling gain is SQNR with the coupling branches less SQNR without them, noise off, with one 0.1% draw on the gain of each of the input, z^-1 and -z^-2 arrays on top of the calibrated gains and the DAC units matched within each array. The same bench also prints the gain with per-unit draws. The model takes the -z^-2 a and b gains on A from the frozen sweeps, which put the z^-1, a and b gains within 0.033% of each other at tt (section 5, coupling_branch_match). The clocked int2_branch test puts the a and b gains on A 0.07% apart at tt (dA_z2_a_par1 = -0.24741 and dA_z2_a_par0 = -0.24724, signoff sim on the extracted core of design notes section 2.24), and the coupling gain leaves that difference out.
 
 3. Pins
 =======

@@ -305,3 +305,8 @@ The drawn core, its extraction figures, the int2_settle bench and the open list 
      - hides a coupling_gain miss
      - Clocked calibration fixture; array columns joined over the grid.
      - Row coupling_switched_balance (design notes section 2.24).
+   * - 52
+     - The model takes the -z^-2 a and b gains on A from frozen sweeps; int2_branch at tt puts them 0.07% apart, which coupling_gain leaves out.
+     - overstates the coupling_gain margin
+     - Stated in datasheet section 2.6 and the README.
+     - int2_branch test
