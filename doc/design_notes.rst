@@ -1236,3 +1236,6 @@ Each note below records a failure met while the real-number model, its calibrati
 :Result: The CI run on record for commit f701f44 took 6,713 s (112 min) and failed. Clean-clone runs here of f701f44, 9a1a7f9 and 4502eff were stopped after 80, 76 and 101 minutes, none finished, and the last would have passed 120 minutes at its rate (section 2.24).
 :Result: The CI run on record for commit a6281bf took 6,069 s (101 min) and failed: the models configuration ended SIGNOFF FAIL with 48 of 54 spec items met (spec check 5,830 s), the four pending rows and peak_a and peak_x1 at ss_cold (section 2.24) failing, and the core configuration ended SIGNOFF PASS. make test beside them passed 227 tests with the two listed misses (2,248 s).
 :Result: .ci/run on a clean clone of commit 7ef99b0, with peak_a and peak_x1 in signoff/pending, with an empty HOME and nothing else running, took 6,451 s (107.5 min), exit 0, past the 90-minute aim (row ci_run of signoff/pending). The models configuration ended SIGNOFF OPEN, with 48 of 54 spec items met (spec check 6,185 s) and all four planted faults caught (238 s); the six open items are the pending rows int2_operating_point (21.9 mV at ss_cold), int2_operating_point_mismatch (27.4 mV), peak_a (1.167 V), peak_x1 (0.503 V), quantizer_thresholds (55.9 mV) and quantizer_thresholds_mismatch (100.3 mV). coupling_gain read 31.08 dB, coupling_switched_balance -0.005%, -0.033% and -0.073% at tt, ss_cold and ff_hot, and SQNDR 79.3, 80.1 and 78.2 dB. The core configuration ended SIGNOFF PASS. make test beside them passed 227 tests with the two listed misses (2,462 s). The whole-modulator runs took 76 to 80 minutes each, and the run at +0.17 V, started 36 minutes in, ended last 66 minutes later.
+:Result: The CI run on record for commit 300781d took 6,682 s (111.4 min) and passed.
+:Failure: .ci/run on a clean clone of commit dcf91b1, which differs from 7ef99b0 in documents and pending text only, with an empty HOME and nothing else running, took 9,202 s (153.4 min) and failed with exit 2. Eight of the nine whole-modulator runs had not finished after their 100-minute guard (tt at +0.25, -0.25 and 0 V, ss_cold and ff_hot at +0.25 V and the three mismatch samples), each at about 60% of a core beside eleven other simulations, so every row that they judge gave no value; the run at +0.17 V, started 52 minutes in, finished after 94.6 minutes. The models configuration ended SIGNOFF FAIL with 38 of 54 spec items met (spec check 8,777 s) and all four planted faults caught (366 s), and the core configuration ended SIGNOFF PASS. make test beside them passed 227 tests with the two listed misses in 3,372 s, against 2,462 s in the run of 7ef99b0. The machine's counters give about 1,047 CPU-minutes of user time over the run, 131 minutes of eight cores with none idle, so no order of the runs brings this machine under 120 minutes. That this machine is slower than the one of the 7ef99b0 run is a guess from the make test times; it was not measured on one deck on both.
+:Fix: None in this session; the cut still needed is open (row ci_run of signoff/pending).
