@@ -87,15 +87,24 @@ test: dwa-bench core-pex
 	  || { echo "test: the DWA bench counted failures or unknown outputs ($$log)" >&2; exit 1; }
 	$(PYTHON) -m pytest -q -rxX tests
 
-# every configuration runs, and a failure of any fails the target
-# The nine whole-modulator runs take most of the sign-off. Twelve runs at a
-# time start the project's run at +0.17 V beside the eight of the locked
-# rows, instead of after them.
-SIGNOFF_JOBS ?= 12
+# Every configuration starts at once, each into its own log, and a failure
+# of any fails the target. The nine whole-modulator runs take most of the
+# sign-off. The run at +0.17 V has a configuration of its own, so that it
+# starts at once beside the eight of the locked rows instead of after every
+# run of those rows. Eleven runs of the main configuration and that one keep
+# twelve simulations going.
+SIGNOFF_JOBS ?= 11
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml %.shared.toml,$(wildcard signoff/*.toml))
 
 signoff: dwa-lib core-pex
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff: $$config, $(SIGNOFF_JOBS) runs at a time"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/signoff_logs; pids=""; \
+	  for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff: $$config, up to $(SIGNOFF_JOBS) runs at a time, log in build/signoff_logs/$$name.log"; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff_logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	  for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff: $$config"; cat build/signoff_logs/$$name.log; \
+	  done; exit $$status

@@ -2,7 +2,8 @@
 * csd_loop_control.inc  frozen-phase loop gain of one integrator
 * ----------------------------------------------------------------------------
 * The including deck sets vgp, vgn, outp, outn, cmc, transfer,
-* transfer_name, cmfb_cycle and points before this block.
+* transfer_name, cmfb_cycle and points before this block, and the
+* parameter ac_sweeps.
 
 * ============================================================================
 * CMFB control voltage from a clocked transient
@@ -98,110 +99,114 @@ foreach point $points
       set op_error = $&error_mv
     end
 
-    * differential, voltage then current injection
-    alter @vinjp[acmag] = 0.5
-    alter @vinjn[acmag] = -0.5
-    ac dec 20 1 1g
-    let dm_va = v($outp) - v($outn)
-    let dm_vb = v(fbp) - v(fbn)
-    let gain = dm_va/(v($vgn) - v($vgp))
-    let gain_db = db(gain[0])
-    echo "dc_gain_{$name}_db = $&gain_db"
-    if $point = 0
-      if gain_db < $gain_balance
-        set gain_balance = $&gain_db
+    * The mismatch rows judge the operating point alone, so their runs set
+    * ac_sweeps to 0 and leave out the sweeps.
+    if ac_sweeps > 0
+      * differential, voltage then current injection
+      alter @vinjp[acmag] = 0.5
+      alter @vinjn[acmag] = -0.5
+      ac dec 20 1 1g
+      let dm_va = v($outp) - v($outn)
+      let dm_vb = v(fbp) - v(fbn)
+      let gain = dm_va/(v($vgn) - v($vgp))
+      let gain_db = db(gain[0])
+      echo "dc_gain_{$name}_db = $&gain_db"
+      if $point = 0
+        if gain_db < $gain_balance
+          set gain_balance = $&gain_db
+        end
+      else
+        if gain_db < $gain_swing
+          set gain_swing = $&gain_db
+        end
       end
-    else
-      if gain_db < $gain_swing
-        set gain_swing = $&gain_db
+      set dm_voltage = $curplot
+      alter @vinjp[acmag] = 0
+      alter @vinjn[acmag] = 0
+      alter @iinjp[acmag] = 0.5
+      alter @iinjn[acmag] = -0.5
+      ac dec 20 1 1g
+      let dm_ib = i(vinjn) - i(vinjp)
+      set dm_current = $curplot
+
+      * common mode, voltage then current injection
+      alter @iinjp[acmag] = 0
+      alter @iinjn[acmag] = 0
+      alter @vinjp[acmag] = 0.5
+      alter @vinjn[acmag] = 0.5
+      ac dec 20 1 1g
+      let cm_va = v($outp) + v($outn)
+      let cm_vb = v(fbp) + v(fbn)
+      set cm_voltage = $curplot
+      alter @vinjp[acmag] = 0
+      alter @vinjn[acmag] = 0
+      alter @iinjp[acmag] = 0.5
+      alter @iinjn[acmag] = 0.5
+      ac dec 20 1 1g
+      let cm_ib = -(i(vinjp) + i(vinjn))
+      alter @iinjp[acmag] = 0
+      alter @iinjn[acmag] = 0
+
+      * double-injection loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2)
+      let tv = -{$dm_voltage}.dm_va/{$dm_voltage}.dm_vb
+      let ti = (1 - {$dm_current}.dm_ib)/{$dm_current}.dm_ib
+      let dm_t = (tv*ti - 1)/(tv + ti + 2)
+      let tv = -{$cm_voltage}.cm_va/{$cm_voltage}.cm_vb
+      let ti = (1 - cm_ib)/cm_ib
+      let cm_t = (tv*ti - 1)/(tv + ti + 2)
+
+      * margins at the last unity crossing
+      * cph unwraps from 1 Hz and can end a full turn high (a 447 degree margin
+      * at tt), which hid that phase from the lowest margin, so each margin is
+      * taken into -180 to 180 degrees
+      let dm_mag = mag(dm_t)
+      let dm_phase = 180/pi*cph(dm_t)
+      let cm_mag = mag(cm_t)
+      let cm_phase = 180/pi*cph(cm_t)
+
+      * loop gain of the transfer phase at balance, for the datasheet
+      if $point = 0
+        if $phase = $transfer
+          let magnitude_db = db(dm_t)
+          let phase_deg = dm_phase
+          set wr_singlescale
+          set wr_vecnames
+          wrdata loop_gain.txt magnitude_db phase_deg
+        end
       end
+
+      if vecmax(dm_mag) < 1 or dm_mag[length(dm_mag) - 1] > 1
+        echo "differential loop gain of the $name phase has no unity crossing"
+        set crossings = 0
+      else
+        meas ac dm_ugf when dm_mag=1 fall=last
+        meas ac dm_crossing find dm_phase at=dm_ugf
+        let dm_pm = 180 + dm_crossing
+        let dm_pm = dm_pm - 360*floor((dm_pm + 180)/360)
+        let dm_ugf_mhz = dm_ugf/1e6
+        echo "dm_pm_{$name}_deg = $&dm_pm"
+        echo "dm_ugf_{$name}_mhz = $&dm_ugf_mhz"
+        if dm_pm < $pm_low
+          set pm_low = $&dm_pm
+        end
+      end
+      if vecmax(cm_mag) < 1 or cm_mag[length(cm_mag) - 1] > 1
+        echo "common-mode loop gain of the $name phase has no unity crossing"
+        set crossings = 0
+      else
+        meas ac cm_ugf when cm_mag=1 fall=last
+        meas ac cm_crossing find cm_phase at=cm_ugf
+        let cm_pm = 180 + cm_crossing
+        let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
+        let cm_ugf_mhz = cm_ugf/1e6
+        echo "cm_pm_{$name}_deg = $&cm_pm"
+        echo "cm_ugf_{$name}_mhz = $&cm_ugf_mhz"
+        if cm_pm < $cm_pm_low
+          set cm_pm_low = $&cm_pm
+        end
+      end
+      destroy $dm_voltage $dm_current $cm_voltage
     end
-    set dm_voltage = $curplot
-    alter @vinjp[acmag] = 0
-    alter @vinjn[acmag] = 0
-    alter @iinjp[acmag] = 0.5
-    alter @iinjn[acmag] = -0.5
-    ac dec 20 1 1g
-    let dm_ib = i(vinjn) - i(vinjp)
-    set dm_current = $curplot
-
-    * common mode, voltage then current injection
-    alter @iinjp[acmag] = 0
-    alter @iinjn[acmag] = 0
-    alter @vinjp[acmag] = 0.5
-    alter @vinjn[acmag] = 0.5
-    ac dec 20 1 1g
-    let cm_va = v($outp) + v($outn)
-    let cm_vb = v(fbp) + v(fbn)
-    set cm_voltage = $curplot
-    alter @vinjp[acmag] = 0
-    alter @vinjn[acmag] = 0
-    alter @iinjp[acmag] = 0.5
-    alter @iinjn[acmag] = 0.5
-    ac dec 20 1 1g
-    let cm_ib = -(i(vinjp) + i(vinjn))
-    alter @iinjp[acmag] = 0
-    alter @iinjn[acmag] = 0
-
-    * double-injection loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2)
-    let tv = -{$dm_voltage}.dm_va/{$dm_voltage}.dm_vb
-    let ti = (1 - {$dm_current}.dm_ib)/{$dm_current}.dm_ib
-    let dm_t = (tv*ti - 1)/(tv + ti + 2)
-    let tv = -{$cm_voltage}.cm_va/{$cm_voltage}.cm_vb
-    let ti = (1 - cm_ib)/cm_ib
-    let cm_t = (tv*ti - 1)/(tv + ti + 2)
-
-    * margins at the last unity crossing
-    * cph unwraps from 1 Hz and can end a full turn high (a 447 degree margin
-    * at tt), which hid that phase from the lowest margin, so each margin is
-    * taken into -180 to 180 degrees
-    let dm_mag = mag(dm_t)
-    let dm_phase = 180/pi*cph(dm_t)
-    let cm_mag = mag(cm_t)
-    let cm_phase = 180/pi*cph(cm_t)
-
-    * loop gain of the transfer phase at balance, for the datasheet
-    if $point = 0
-      if $phase = $transfer
-        let magnitude_db = db(dm_t)
-        let phase_deg = dm_phase
-        set wr_singlescale
-        set wr_vecnames
-        wrdata loop_gain.txt magnitude_db phase_deg
-      end
-    end
-
-    if vecmax(dm_mag) < 1 or dm_mag[length(dm_mag) - 1] > 1
-      echo "differential loop gain of the $name phase has no unity crossing"
-      set crossings = 0
-    else
-      meas ac dm_ugf when dm_mag=1 fall=last
-      meas ac dm_crossing find dm_phase at=dm_ugf
-      let dm_pm = 180 + dm_crossing
-      let dm_pm = dm_pm - 360*floor((dm_pm + 180)/360)
-      let dm_ugf_mhz = dm_ugf/1e6
-      echo "dm_pm_{$name}_deg = $&dm_pm"
-      echo "dm_ugf_{$name}_mhz = $&dm_ugf_mhz"
-      if dm_pm < $pm_low
-        set pm_low = $&dm_pm
-      end
-    end
-    if vecmax(cm_mag) < 1 or cm_mag[length(cm_mag) - 1] > 1
-      echo "common-mode loop gain of the $name phase has no unity crossing"
-      set crossings = 0
-    else
-      meas ac cm_ugf when cm_mag=1 fall=last
-      meas ac cm_crossing find cm_phase at=cm_ugf
-      let cm_pm = 180 + cm_crossing
-      let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
-      let cm_ugf_mhz = cm_ugf/1e6
-      echo "cm_pm_{$name}_deg = $&cm_pm"
-      echo "cm_ugf_{$name}_mhz = $&cm_ugf_mhz"
-      if cm_pm < $cm_pm_low
-        set cm_pm_low = $&cm_pm
-      end
-    end
-    destroy $dm_voltage $dm_current $cm_voltage
   end
 end
 
@@ -211,11 +216,13 @@ end
 * A phase without a unity crossing leaves both margins unprinted, so their
 * rows fail rather than report the other phases alone.
 echo "op_error_mv = $op_error"
-echo "dc_gain_db = $gain_balance"
-if $gain_swing < 1000
-  echo "swing_gain_db = $gain_swing"
-end
-if $crossings = 1
-  echo "pm_deg = $pm_low"
-  echo "cm_pm_deg = $cm_pm_low"
+if ac_sweeps > 0
+  echo "dc_gain_db = $gain_balance"
+  if $gain_swing < 1000
+    echo "swing_gain_db = $gain_swing"
+  end
+  if $crossings = 1
+    echo "pm_deg = $pm_low"
+    echo "cm_pm_deg = $cm_pm_low"
+  end
 end

@@ -9,6 +9,10 @@ int1_loop: first integrator loop gain in both frozen phases
 .include $ROOT/design/csd_int1.spice
 .include $ROOT/design/csd_int2.spice
 
+* frozen-phase AC sweeps, 0 where a run judges the operating point alone
+.param   ac_sweeps = 1
+.csparam ac_sweeps = {ac_sweeps}
+
 * reset for the first four cycles of the transient, as after power-up
 .param reset_cycles = 4
 

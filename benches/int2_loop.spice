@@ -10,6 +10,10 @@ int2_loop: second integrator loop gain in both frozen phases
 .include $ROOT/design/csd_int2.spice
 .include $ROOT/design/csd_quantizer.spice
 
+* frozen-phase AC sweeps, 0 where a run judges the operating point alone
+.param   ac_sweeps = 1
+.csparam ac_sweeps = {ac_sweeps}
+
 xbias   iref vbn vbnc vbp vbpc vcmi vdd 0 csd_bias
 
 * ============================================================================

@@ -11,5 +11,5 @@ DATASHEET_ARGS ?=
 .PHONY: datasheet
 
 datasheet:
-	@echo "datasheet: tables and figures of doc/datasheet.rst from the last sign-off run of signoff/coqui_sigma.toml"
+	@echo "datasheet: tables and figures of doc/datasheet.rst from the last sign-off runs of signoff/coqui_sigma.toml and signoff/coqui_sigma_levels.toml"
 	@cd $(DATASHEET_ROOT) && $(PYTHON) tools/datasheet.py $(DATASHEET_ARGS)

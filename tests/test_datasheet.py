@@ -32,12 +32,15 @@ def plots(tmp_path):
     return folder
 
 
-def generate(tmp_path, plots, values=CASES / "values.csv", loop_gain=CASES / "loop_gain.txt"):
+def generate(tmp_path, plots, values=CASES / "values.csv", loop_gain=CASES / "loop_gain.txt",
+             levels=CASES / "values_levels.csv"):
     readme = tmp_path / "README.md"
     if not readme.exists():
         readme.write_text(f"# title\n\n{datasheet.README_START}\nstale table\n{datasheet.README_END}\n\nrest\n")
+    main, other = datasheet.CONFIGS
     return datasheet.main([
-        "--values", str(values), "--pending", str(CASES / "pending"), "--plots", str(plots),
+        "--config", main, "--values", str(values), "--config", other, "--values", str(levels),
+        "--pending", str(CASES / "pending"), "--plots", str(plots),
         "--loop-gain", str(loop_gain), "--out", str(tmp_path / "out"), "--readme", str(readme),
     ])
 
@@ -79,6 +82,18 @@ def test_known_rows(characteristics):
     assert table_row(characteristics, "ota1_noise")[3:] == ["10.4 at ss_cold", "met", "schematic, .noise estimate"]
     assert table_row(characteristics, "sqndr_mismatch")[3:5] == ["not measured", "open"]
     assert table_row(characteristics, "logic_bench")[3:] == ["0", "met", "RTL, Icarus"]
+
+
+def test_rows_of_the_second_configuration_name_its_run(characteristics):
+    assert table_row(characteristics, "loop_equations")[2:] == ["<= 25 mV", "6.96 at tt", "met", "transistors, extracted core"]
+    assert table_row(characteristics, "model_prediction")[3:5] == ["not measured", "open"]
+    assert "configuration of their own, signoff/coqui_sigma_levels.toml" in characteristics
+
+
+def test_values_of_the_other_configuration_fail(tmp_path, plots, capsys):
+    assert generate(tmp_path, plots, levels=CASES / "values.csv") == 1
+    assert "is in no [[spec]] of the configuration" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_model_rows_are_tagged_model(characteristics):

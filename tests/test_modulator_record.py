@@ -15,12 +15,15 @@ import modulator_record as mr  # noqa: E402
 
 TOTAL = mr.RESET_CYCLES + mr.MEASURED_CYCLES
 VDD = 1.8
-CONFIG = os.path.join(os.path.dirname(__file__), "..", "signoff", "coqui_sigma.toml")
+CONFIGS = [os.path.join(os.path.dirname(__file__), "..", "signoff", name)
+           for name in ("coqui_sigma.toml", "coqui_sigma_levels.toml")]
 
 
 def row_limit(name):
-    with open(CONFIG, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    rows = {}
+    for config in CONFIGS:
+        with open(config, "rb") as handle:
+            rows |= {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
     return rows[name]["max"]
 
 

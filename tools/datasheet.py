@@ -20,6 +20,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = "build/signoff/coqui_sigma"
+CONFIGS = ["signoff/coqui_sigma.toml", "signoff/coqui_sigma_levels.toml"]
 
 # benches whose figures belong to the drawn core, simulated from its
 # extraction; int1_loop holds the extracted core too, but only as the load
@@ -186,6 +187,10 @@ def describe_run(values_path, report_path, report, root):
     return run, facts
 
 
+def run_names(runs):
+    return "; ".join(run for run, _ in runs)
+
+
 # ============================================================================
 # Characteristics
 # ============================================================================
@@ -292,6 +297,7 @@ def characteristics(config, values):
             "status": status_text(row, found, complete),
             "kind": kind_of(row, found, config),
             "source_file": row["source_file"],
+            "configuration": row.get("configuration", 0),
         })
     return table
 
@@ -345,9 +351,9 @@ def list_table(header, rows, widths):
     return "\n".join(lines) + "\n"
 
 
-def characteristics_rst(table, config, run, facts, sources):
-    corners = " / ".join(config["corners"])
-    text = banner("datasheet_characteristics.rst", "electrical characteristics, generated", sources, run)
+def characteristics_rst(table, config, runs, sources):
+    (run, facts), corners = runs[0], " / ".join(config["corners"])
+    text = banner("datasheet_characteristics.rst", "electrical characteristics, generated", sources, run_names(runs))
     groups = {}
     for entry in table:
         groups.setdefault(entry["source_file"], []).append(entry)
@@ -358,8 +364,12 @@ def characteristics_rst(table, config, run, facts, sources):
                      f"A figure is the worst value at {corners}, or at the corners that the row names, "
                      "or the worst over the mismatch samples with their range. "
                      "The rows of the specification are listed first.\n\n")
-        else:
+        elif entries[0]["configuration"] == 0:
             text += "\nThe project adds the rows below for function, stability, start-up and the logic.\n\n"
+        else:
+            other, other_facts = runs[entries[0]["configuration"]]
+            text += (f"\nThe project rows below have a configuration of their own, {config['names'][entries[0]['configuration']]}, "
+                     f"and hold the figures of {other} ({', '.join(other_facts)}).\n\n")
         rows = [[f"``{entry['name']}``", rst_text(entry["about"]), rst_text(entry["limit"]),
                  rst_text(entry["figure"]), entry["status"], entry["kind"]] for entry in entries]
         text += "\n" + list_table(header, rows, [14, 34, 12, 18, 8, 14])
@@ -374,14 +384,18 @@ def markdown_text(text):
     return text.replace("|", "\\|")
 
 
-def readme_text(readme, path, table, run, facts, root):
+def readme_text(readme, path, table, runs, config, root):
     """The README with its results table replaced by the datasheet's rows."""
     if readme.count(README_START) != 1 or readme.count(README_END) != 1:
         raise InputError(f"{shown(path, root)}: needs one results-table marker pair")
     head, rest = readme.split(README_START)
     _, tail = rest.split(README_END)
+    (run, facts), others = runs[0], runs[1:]
+    intro = f"The table below holds the figures of {run} ({', '.join(facts)})"
+    for index, (other, other_facts) in enumerate(others, start=1):
+        intro += f", and for the rows of {config['names'][index]} those of {other} ({', '.join(other_facts)})"
     lines = [README_START, "",
-             f"The table below holds the figures of {run} ({', '.join(facts)}), the same rows as section 5 of the datasheet.",
+             f"{intro}, the same rows as section 5 of the datasheet.",
              "", "| Row | Limit | Figure | Status | Kind |", "|---|---|---|---|---|"]
     lines += [f"| {markdown_text(entry['about'])} | {markdown_text(entry['limit'])} | "
               f"{markdown_text(entry['figure'])} | {entry['status']} | {entry['kind']} |" for entry in table]
@@ -392,9 +406,10 @@ def sentence(text):
     return text[:1].upper() + text[1:] if re.match(r"[a-z]+\s", text) else text
 
 
-def open_items_rst(items, run, sources, name):
-    rows = [(key.split(":", 2)[2], reason) for key, reason in items if key.startswith(f"{name}:spec:")]
-    parts = [(key, reason) for key, reason in items if not key.startswith(f"{name}:spec:")]
+def open_items_rst(items, run, sources, names):
+    prefixes = tuple(f"{name}:spec:" for name in names)
+    rows = [(key.split(":", 2)[2], reason) for key, reason in items if key.startswith(prefixes)]
+    parts = [(key, reason) for key, reason in items if not key.startswith(prefixes)]
     text = banner("datasheet_open_items.rst", "open items, generated", sources, run)
     if rows:
         text += "\nThe rows below are not met yet, each with what was measured and tried.\n\n"
@@ -541,10 +556,11 @@ def write_all(outputs, root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet.py", description="Writes the generated parts of the datasheet.")
     parser.add_argument("--root", type=pathlib.Path, default=ROOT, help="project root (default: this tree)")
-    parser.add_argument("--config", default="signoff/coqui_sigma.toml")
+    parser.add_argument("--config", action="append",
+                        help=f"once for each configuration (default: {', '.join(CONFIGS)})")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--values", default=f"{RUN}/spec/values.csv")
-    parser.add_argument("--report", help="default: report.json of the run that wrote --values, if present")
+    parser.add_argument("--values", action="append",
+                        help="once for each --config (default: spec/values.csv of each one's last run)")
     parser.add_argument("--plots", default=f"{RUN}/spec/model/tt", help="folder with sqndr_osr.png and spectrum.png")
     parser.add_argument("--loop-gain", default=f"{RUN}/spec/int2_loop/tt/loop_gain.txt")
     parser.add_argument("--out", default="doc", help="folder of the generated files")
@@ -552,16 +568,34 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     root = args.root.resolve()
-    config_path, pending_path = root / args.config, root / args.pending
-    values_path = root / args.values
-    run_folder = values_path.parent.parent if values_path.parent.name == "spec" else values_path.parent
-    report_path = root / args.report if args.report else run_folder / "report.json"
+    config_paths = [root / name for name in args.config or CONFIGS]
+    values_paths = [root / name for name in args.values or
+                    [f"build/signoff/{path.stem}/spec/values.csv" for path in config_paths]]
+    pending_path = root / args.pending
+    run_folders = [path.parent.parent if path.parent.name == "spec" else path.parent for path in values_paths]
+    report_paths = [folder / "report.json" for folder in run_folders]
+    run_folder = run_folders[0]
     plots, loop_path, out = root / args.plots, root / args.loop_gain, root / args.out
 
     try:
-        config = check_config(load_config(config_path, root), config_path, root)
-        values = load_values(values_path, config, root)
-        report = load_report(report_path, root)
+        if len(values_paths) != len(config_paths):
+            raise InputError(f"{len(config_paths)} configurations but {len(values_paths)} values files")
+        config = {"files": [], "spec": [], "corners": [], "benches": {}, "names": []}
+        values, reports = {}, []
+        for index, (config_path, path, report_path) in enumerate(zip(config_paths, values_paths, report_paths)):
+            part = check_config(load_config(config_path, root), config_path, root)
+            part_values = load_values(path, part, root)
+            rows = [dict(row, configuration=index) for row in part["spec"] if row["source_file"] not in config["files"]]
+            twice = sorted({row["name"] for row in rows} & {row["name"] for row in config["spec"]})
+            if twice:
+                raise InputError(f"{shown(config_path, root)}: row {twice[0]} is in an earlier configuration too")
+            config["files"] += [file for file in part["files"] if file not in config["files"]]
+            config["spec"] += rows
+            config["corners"] += [corner for corner in part["corners"] if corner not in config["corners"]]
+            config["benches"] |= part["benches"]
+            config["names"].append(shown(config_path, root))
+            values |= part_values
+            reports.append(load_report(report_path, root))
         pending = load_pending(pending_path, root)
         sqndr_image = read_png(plots / "sqndr_osr.png", root)
         spectrum_image = read_png(plots / "spectrum.png", root)
@@ -575,30 +609,34 @@ def main(argv=None):
         print(f"datasheet: error: {error}; nothing was written", file=sys.stderr)
         return 1
 
-    read = [*config["files"], values_path, *([report_path] if report else []), pending_path,
-            plots / "sqndr_osr.png", plots / "spectrum.png", loop_path]
+    read_runs = [file for path, report_path, report in zip(values_paths, report_paths, reports)
+                 for file in [path, *([report_path] if report else [])]]
+    read = [*config["files"], *read_runs, pending_path, plots / "sqndr_osr.png", plots / "spectrum.png", loop_path]
     for path in read:
         print(f"datasheet: read {shown(path, root)}")
 
-    run, facts = describe_run(values_path, report_path, report, root)
-    value_sources = [shown(path, root) for path in [values_path, *([report_path] if report else []), *config["files"]]]
+    runs = [describe_run(path, report_path, report, root)
+            for path, report_path, report in zip(values_paths, report_paths, reports)]
+    run = runs[0][0]
+    value_sources = [shown(path, root) for path in [*read_runs, *config["files"]]]
     figure_files = {"sqndr_osr": "datasheet_sqndr_osr.png", "spectrum": "datasheet_spectrum.png",
                     "loop_gain": "datasheet_int2_loop_gain.png"}
-    runs = {"values": run, "plots": run_of(plots / "sqndr_osr.png", run_folder, run, root),
-            "loop_gain": run_of(loop_path, run_folder, run, root)}
+    figure_runs = {"values": run, "plots": run_of(plots / "sqndr_osr.png", run_folder, run, root),
+                   "loop_gain": run_of(loop_path, run_folder, run, root)}
     generated = "Generated by tools/datasheet.py from {}"
 
     table = characteristics(config, values)
     try:
-        readme = readme_text(readme, readme_path, table, run, facts, root)
+        readme = readme_text(readme, readme_path, table, runs, config, root)
     except InputError as error:
         print(f"datasheet: error: {error}; nothing was written", file=sys.stderr)
         return 1
     outputs = {
-        out / "datasheet_characteristics.rst": characteristics_rst(table, config, run, facts, value_sources),
+        out / "datasheet_characteristics.rst": characteristics_rst(table, config, runs, value_sources),
         readme_path: readme,
-        out / "datasheet_open_items.rst": open_items_rst(pending, run, [shown(pending_path, root)], config_path.stem),
-        out / "datasheet_figures.rst": figures_rst(figure_files, runs, [shown(path, root) for path in read[-3:]]),
+        out / "datasheet_open_items.rst": open_items_rst(pending, run_names(runs), [shown(pending_path, root)],
+                                                         [path.stem for path in config_paths]),
+        out / "datasheet_figures.rst": figures_rst(figure_files, figure_runs, [shown(path, root) for path in read[-3:]]),
         out / figure_files["sqndr_osr"]: png_bytes(sqndr_image, generated.format(shown(plots / "sqndr_osr.png", root))),
         out / figure_files["spectrum"]: png_bytes(spectrum_image, generated.format(shown(plots / "spectrum.png", root))),
         out / figure_files["loop_gain"]: loop_gain_png(loop_gain, generated.format(shown(loop_path, root))),
