@@ -18,7 +18,6 @@ import model_bench  # noqa: E402
 import modulator_record  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator.spice"
-SIMULATION_TIMEOUT = 100 * 60
 
 # the same settings that sign-off gives its own decks
 SPICEINIT = """set ng_nomodcheck
@@ -68,12 +67,9 @@ def write_deck(folder, header, netlist):
 def run_transistors(folder, header, netlist):
     deck = write_deck(folder, header, netlist)
     log = folder / "modulator.log"
+    # the bench's minutes in sign-off stop a hung run, with its process group
     with open(log, "w") as handle:
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                 stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck}: ngspice ran past {SIMULATION_TIMEOUT} s") from None
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if run.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited {run.returncode}, see {log}")
     text = log.read_text(errors="replace")
