@@ -1238,4 +1238,48 @@ Each note below records a failure met while the real-number model, its calibrati
 :Result: .ci/run on a clean clone of commit 7ef99b0, with peak_a and peak_x1 in signoff/pending, with an empty HOME and nothing else running, took 6,451 s (107.5 min), exit 0, past the 90-minute aim (row ci_run of signoff/pending). The models configuration ended SIGNOFF OPEN, with 48 of 54 spec items met (spec check 6,185 s) and all four planted faults caught (238 s); the six open items are the pending rows int2_operating_point (21.9 mV at ss_cold), int2_operating_point_mismatch (27.4 mV), peak_a (1.167 V), peak_x1 (0.503 V), quantizer_thresholds (55.9 mV) and quantizer_thresholds_mismatch (100.3 mV). coupling_gain read 31.08 dB, coupling_switched_balance -0.005%, -0.033% and -0.073% at tt, ss_cold and ff_hot, and SQNDR 79.3, 80.1 and 78.2 dB. The core configuration ended SIGNOFF PASS. make test beside them passed 227 tests with the two listed misses (2,462 s). The whole-modulator runs took 76 to 80 minutes each, and the run at +0.17 V, started 36 minutes in, ended last 66 minutes later.
 :Result: The CI run on record for commit 300781d took 6,682 s (111.4 min) and passed.
 :Failure: .ci/run on a clean clone of commit dcf91b1, which differs from 7ef99b0 in documents and pending text only, with an empty HOME and nothing else running, took 9,202 s (153.4 min) and failed with exit 2. Eight of the nine whole-modulator runs had not finished after their 100-minute guard (tt at +0.25, -0.25 and 0 V, ss_cold and ff_hot at +0.25 V and the three mismatch samples), each at about 60% of a core beside eleven other simulations, so every row that they judge gave no value; the run at +0.17 V, started 52 minutes in, finished after 94.6 minutes. The models configuration ended SIGNOFF FAIL with 38 of 54 spec items met (spec check 8,777 s) and all four planted faults caught (366 s), and the core configuration ended SIGNOFF PASS. make test beside them passed 227 tests with the two listed misses in 3,372 s, against 2,462 s in the run of 7ef99b0. The machine's counters give about 1,047 CPU-minutes of user time over the run, 131 minutes of eight cores with none idle, so no order of the runs brings this machine under 120 minutes. That this machine is slower than the one of the 7ef99b0 run is a guess from the make test times; it was not measured on one deck on both.
-:Fix: None in this session; the cut still needed is open (row ci_run of signoff/pending).
+:Result: The CI run on record for commit a84e8b7, whose circuits are those of 7ef99b0, was stopped at the CI limit of 7,200 s while the models configuration was still in its spec check.
+:Fix: Section 3.10.
+
+3.10 Schedule of the sign-off
+-----------------------------
+
+:Failure: The run at +0.17 V, which project rows alone need, started 36 minutes into the spec check of the 7ef99b0 run and 52 minutes into that of dcf91b1, after every run of the locked rows, and ended last (section 3.9). In the dcf91b1 run the 100-minute guard of the whole-modulator bench also stopped eight runs that were still progressing.
+:Cause: The sign-off tool starts the runs of the locked rows first, whatever the order of the including file (section 3.8). The machine's time is its CPU time. On this machine on 2026-12-27 a 24-cycle copy of the whole-modulator deck at tt and +0.17 V took 644 s of CPU alone (11,902 accepted and 2,616 rejected timepoints, 50,962 iterations, 469 s loading the devices and 76 s factoring) and 665 to 698 s each with eight copies side by side, so eight simulations lose about 5%. By its cycle count a whole run would take about 64 CPU-minutes, against about 26 in the runs of section 3.6, and in the CI run below three runs had not finished after about 70.
+:Fix: The six rows at +0.17 V have a configuration of their own, signoff/coqui_sigma_levels.toml, which shares the cells and the whole-modulator bench with signoff/coqui_sigma.toml through signoff/coqui_sigma.shared.toml. make signoff starts every configuration at once, each into its own log in build/signoff_logs, with eleven runs of the main configuration at a time beside the one run of the new one. The mismatch rows of int1_loop and int2_loop judge the operating point alone, so their runs set ac_sweeps = 0 and leave out the frozen-phase AC sweeps. The whole-modulator guard is 120 minutes, CI's own limit, written once in the bench's entry, so that it stops only a hung run.
+:Run: signoff sim of every other bench at tt, ten side by side, gave the CPU times of the table below. Without the AC sweeps int1_loop took 251 s and int2_loop 316 s, with the same operating-point errors (11.2387 mV and 17.578 mV), so the 16 mismatch runs save about 47 CPU-minutes. int2_branch, which make test runs, had taken 27 CPU-minutes when it was stopped unfinished. The first 23 minutes of a clean-clone CI run of commit bc62046 showed every whole-modulator run started within 19 minutes, at 45% to 55% of a core each, which would have taken the last of them past the 100-minute guard; that run was stopped for the guard's change. The mismatch runs of int2_loop in the next CI run gave 14.441 to 27.376 mV, the same range as before the change.
+:Result: .ci/run on a clean clone of commit 4d9300c with an empty HOME and nothing else running took 8,913 s (148.5 min) and failed with exit 2. Every whole-modulator run started within 19 minutes. Six of the nine ended after 114 to 118 minutes each, and three of the four started first (tt and ss_cold at +0.25 V and tt at +0.17 V) were stopped at the 120-minute guard after about 70 CPU-minutes each, so every row that they judge gave no value. The models configuration ended SIGNOFF FAIL with 33 of 48 spec items met (spec check 8,301 s) and all four planted faults caught (589 s), the configuration at +0.17 V SIGNOFF FAIL with none of its six rows measured, and the core configuration SIGNOFF PASS. make test beside them passed 229 tests with the two listed misses in 3,667 s. The machine's counters give about 1,114 CPU-minutes of user time over the run, with the eight cores about 94% busy.
+:Open: On this machine a whole-modulator run takes more than 70 CPU-minutes, against about 26 in section 3.6, and the sign-off needs more than 120 minutes of its eight cores. How fast the CI machine is was not measured here (row ci_run of signoff/pending).
+
+The benches took the CPU times below at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Runs in the sign-off
+   * - model (calibration 470 s, of which the two clocked I2 ramps 307 s)
+     - 679 s
+     - 11
+   * - coupling
+     - 518 s
+     - 1
+   * - int1_loop
+     - 366 s
+     - 11
+   * - int2_loop
+     - 556 s
+     - 11
+   * - quantizer
+     - 274 s
+     - 11
+   * - int2_settle
+     - 1,328 s
+     - 3
+   * - dwa_flow
+     - 167 s
+     - 1
+   * - ota1_noise, switch
+     - 6 s, 2 s
+     - 1, 3
