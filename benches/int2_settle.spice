@@ -128,7 +128,8 @@ rpar    sel_low  par    1k
 * KLU solver
 .options klu
 
-.tran 5n {tsum + 5u}
+* steps up to tclk/128 (30.5 ns)
+.tran 5n {tsum + 5u} 0 {tclk/128}
 .csparam tsum = {tsum}
 
 .control
