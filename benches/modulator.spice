@@ -49,8 +49,7 @@ xmod vinp vinn vrefp vrefm vcm iref phi1 phi1d phi2 phi2d rst
 * ----------------------------------------------------------------------------
 
 .options klu
-* record grid tclk/128, step up to tclk/16
-.tran {tclk/128} {144*tclk} 0 {tclk/16}
+.tran {tclk/128} {144*tclk}
 
 .control
 * trtol 7 as in every other deck: ngspice

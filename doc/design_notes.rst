@@ -1283,3 +1283,12 @@ The benches took the CPU times below at tt.
    * - ota1_noise, switch
      - 6 s, 2 s
      - 1, 3
+
+3.11 Time step of the whole-modulator deck
+------------------------------------------
+
+:Failure: The whole-modulator runs set CI's time: more than 70 CPU-minutes each on this machine (section 3.10), nine of them, while no option tried in section 3.6 cut their time without losing accuracy.
+:Cause: ngspice lowers trtol from its default 7 to 1 in any deck that holds XSPICE devices, and prints "Reducing trtol to 1 for xspice 'A' devices". The modulator deck holds the logic's co-simulation and its bridges, so its truncation-error control ran seven times tighter than in every other deck of the project, where trtol is 7. The control variable xtrtol sets the value used instead. In a 32-cycle copy at tt and +0.25 V the deck took 68,840 Newton iterations (16,029 accepted and 3,526 rejected timepoints, 742 s of analysis, two copies side by side).
+:Fix: The deck sets xtrtol = 7 and lets the step grow to tclk/16 between the phase edges, with the record's grid kept at tclk/128. int2_settle, which held its step to 5 ns over all 18 cycles, lets it grow to tclk/128 (30.5 ns).
+:Run: 32-cycle copies of the modulator deck at tt and +0.25 V, judged as in section 3.6 on the one-cycle residuals of the two loop equations, cycles 18 to 30, against a reference copy at reltol = 1e-4 (77,669 iterations). With trtol 1 and a maximum step of tclk/128, the deck as it was, the residuals miss the reference by at most 0.008 mV (I1) and 0.038 mV (I2). With trtol 7 they miss it by 0.027 and 0.152 mV in 40,674 iterations, and with trtol 7 and steps up to tclk/16 by 0.060 and 0.160 mV in 31,806 iterations, the I2 residual 0.074 mV low on average. Every copy made the same decisions. With trtol 1 and steps up to tclk/16 the misses were 0.009 and 0.033 mV in 62,077 iterations, so the larger step alone costs no accuracy. int2_settle at ss_cold took 515 s of CPU against 1,338 s, with the settling error 0.07282% against 0.07264%, the error at the end of the phase 0.02948% against 0.0295%, the swing-end error 0.0832% against 0.0824% and the common-mode excursion 17.29 mV against 17.32 mV.
+:Result: The deck's time falls to about 46% of its iterations, for an I2 residual error of at most 0.16 mV against 0.04 mV before; the tightest limit on those residuals is the 12 mV of loop_offset_a, and on A's samples the 25 mV of loop_equations.
