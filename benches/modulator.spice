@@ -52,9 +52,6 @@ xmod vinp vinn vrefp vrefm vcm iref phi1 phi1d phi2 phi2d rst
 .tran {tclk/128} {144*tclk}
 
 .control
-* trtol 7 as in every other deck: ngspice
-* lowers it to 1 where XSPICE devices are
-set xtrtol=7
 save vdd_src vrefp_src vrefm_src vcm_src vinp_src vinn_src vinp vinn vrefp vrefm vcm vdd ap an x1p x1n code0 code1 code2 code3
 + i(vvdd) i(vvrefp) i(vvrefm) i(vvcm) xmod.vcmi xmod.xint1.xota.tail xmod.xint1.xota.tailc
 run

@@ -1287,8 +1287,12 @@ The benches took the CPU times below at tt.
 3.11 Time step of the whole-modulator deck
 ------------------------------------------
 
-:Failure: The whole-modulator runs set CI's time: more than 70 CPU-minutes each on this machine (section 3.10), nine of them, while no option tried in section 3.6 cut their time without losing accuracy.
-:Cause: ngspice lowers trtol from its default 7 to 1 in any deck that holds XSPICE devices, and prints "Reducing trtol to 1 for xspice 'A' devices". The modulator deck holds the logic's co-simulation and its bridges, so its truncation-error control ran seven times tighter than in every other deck of the project, where trtol is 7. The control variable xtrtol sets the value used instead. In a 32-cycle copy at tt and +0.25 V the deck took 68,840 Newton iterations (16,029 accepted and 3,526 rejected timepoints, 742 s of analysis, two copies side by side).
-:Fix: The deck sets xtrtol = 7 and lets the step grow to tclk/16 between the phase edges, with the record's grid kept at tclk/128. int2_settle, which held its step to 5 ns over all 18 cycles, lets it grow to tclk/128 (30.5 ns).
-:Run: 32-cycle copies of the modulator deck at tt and +0.25 V, judged as in section 3.6 on the one-cycle residuals of the two loop equations, cycles 18 to 30, against a reference copy at reltol = 1e-4 (77,669 iterations). With trtol 1 and a maximum step of tclk/128, the deck as it was, the residuals miss the reference by at most 0.008 mV (I1) and 0.038 mV (I2). With trtol 7 they miss it by 0.027 and 0.152 mV in 40,674 iterations, and with trtol 7 and steps up to tclk/16 by 0.060 and 0.160 mV in 31,806 iterations, the I2 residual 0.074 mV low on average. Every copy made the same decisions. With trtol 1 and steps up to tclk/16 the misses were 0.009 and 0.033 mV in 62,077 iterations, so the larger step alone costs no accuracy. int2_settle at ss_cold took 515 s of CPU against 1,338 s, with the settling error 0.07282% against 0.07264%, the error at the end of the phase 0.02948% against 0.0295%, the swing-end error 0.0832% against 0.0824% and the common-mode excursion 17.29 mV against 17.32 mV.
-:Result: The deck's time falls to about 46% of its iterations, for an I2 residual error of at most 0.16 mV against 0.04 mV before; the tightest limit on those residuals is the 12 mV of loop_offset_a, and on A's samples the 25 mV of loop_equations.
+:Failure: The whole-modulator runs set CI's time: more than 70 CPU-minutes each on this machine, nine of them (section 3.10), while no option tried in section 3.6 cut their time without losing accuracy.
+:Cause: ngspice lowers trtol from its default 7 to 1 in any deck that holds XSPICE devices, and prints "Reducing trtol to 1 for xspice 'A' devices". The modulator deck holds the logic's co-simulation and its bridges, so its truncation-error control runs seven times tighter than in every other deck of the project. The control variable xtrtol sets the value used instead.
+:Attempt: xtrtol = 7 with the step allowed to grow to tclk/16 (commit 90c440c). 32-cycle copies at tt and +0.25 V were judged as in section 3.6 on the one-cycle residuals of the two loop equations, cycles 18 to 30, against a copy at reltol = 1e-4. The deck as it is missed them by at most 0.008 mV (I1) and 0.038 mV (I2) in 68,840 Newton iterations; trtol 7 by 0.027 and 0.152 mV in 40,674; trtol 7 with steps up to tclk/16 by 0.060 and 0.160 mV in 31,806; trtol 1 with steps up to tclk/16 by 0.009 and 0.033 mV in 62,077. Every copy made the same decisions. The clean-clone CI run of that commit was stopped 70 minutes in: the run at ff_hot and +0.25 V had decided code +2 in cycle 21 with A at 239 mV, 136 mV below the +375 mV threshold, and the loop had overloaded from there (|A| up to 1.82 V, 38 decisions wrong away from a threshold, loop-equation miss 586 mV); the run at ss_cold had 13 such decisions. A 24-cycle copy at ff_hot made the same decision. In it the latch clock of the +375 mV comparator rises over 2 ns after phi1 falls; the copy placed timepoints 1.10, 1.56 and 1.93 ns into that edge, and both StrongARM outputs went from precharge to the wrong decision within the last step. In cycle 20 the same edge had nine timepoints and the comparator decided right. The quantizer bench runs at reltol = 1e-4 for the same kind of wrong decision (its comment).
+:Attempt: xtrtol = 7 with the step held to tclk/128 (commit f541952). A 24-cycle copy at ff_hot decided right to cycle 22, as did copies with steps up to tclk/16 at trtol 3, 2 and 1 and with Gear integration, in 30,237, 32,343, 37,605, 46,960 and 34,083 iterations against 51,952 for the deck as it is. 144-cycle copies at ff_hot and ss_cold at +0.25 V still decided wrong from cycle 29 and cycle 50 (46 and 28 wrong decisions, |A| up to 1.80 V and 1.54 V). The clean-clone CI run of that commit was stopped 27 minutes in.
+:Attempt: xtrtol = 7 with a breakpoint every 0.25 ns over the first 6 ns after phi1 falls, from a repeating PWL source tied to nothing else, so that the comparators' decisions are resolved in fine steps. A 24-cycle copy at ff_hot took 35,399 iterations against 51,952, and a 32-cycle copy at tt 48,255 against 68,840, missing the reference residuals by 0.029 and 0.157 mV. 144-cycle copies at +0.25 V at tt, ss_cold and ff_hot (224,288, 231,114 and 219,436 iterations) made no decision wrong away from a threshold. At ff_hot they gave |A| 0.867 V against 0.859 V in the CI run of 4d9300c, loop-equation miss 8.58 against 8.40 mV, common-mode excursion 5.30 against 4.40 mV and mean code 1.0078 against 1. At ss_cold |A| peaked at 0.847 V against the 1.167 V of the runs on record (row peak_a), with the loop's thresholds seen up to 25.8 mV inward. Not adopted: it saves about 28% of the deck's iterations, which by the CPU times of section 3.10 still leaves CI above 120 minutes on this machine (an estimate, not a run); its residual error is four times the deck's; and it moves the nominal ss_cold run off the trajectory on which peak_a fails, so that row would pass with its cause in the quantizer not fixed.
+:Fix: The modulator deck keeps ngspice's trtol of 1 and its step of tclk/128. int2_settle, which held its step to 5 ns over all 18 cycles, lets it grow to tclk/128 (30.5 ns): at ss_cold it took 515 s of CPU against 1,338 s, with the settling error 0.07282% against 0.07264%, the error at the end of the phase 0.02948% against 0.0295%, the swing-end error 0.0832% against 0.0824% and the common-mode excursion 17.29 mV against 17.32 mV. signoff sim at tt and ff_hot gave a swing-end error of 0.0376% and 0.022% and a common-mode excursion of 11.10 mV and 5.15 mV, against 0.0378%, 0.0228%, 11.1 mV and 5.16 mV in the datasheet's run.
+:Run: plain ngspice copies of the modulator deck written by the CI runs of 4d9300c and 90c440c, with rusage, up to seven side by side; plain ngspice and signoff sim runs of int2_settle; clean-clone .ci/run of 90c440c and f541952, both stopped.
+:Result: No cut of the modulator deck that keeps its decisions right was found that brings CI under 120 minutes here. The clean-clone CI run of this tree was not made: by the CPU times of section 3.10 it would take about 1,070 CPU-minutes, more than two hours of the eight cores.
+:Open: CI time (row ci_run of signoff/pending).
