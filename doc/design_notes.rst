@@ -1294,6 +1294,6 @@ The benches took the CPU times below at tt.
 :Attempt: xtrtol = 7 with a breakpoint every 0.25 ns over the first 6 ns after phi1 falls, from a repeating PWL source tied to nothing else, so that the comparators' decisions are resolved in fine steps. A 24-cycle copy at ff_hot took 35,399 iterations against 51,952, and a 32-cycle copy at tt 48,255 against 68,840, missing the reference residuals by 0.029 and 0.157 mV. 144-cycle copies at +0.25 V at tt, ss_cold and ff_hot (224,288, 231,114 and 219,436 iterations) made no decision wrong away from a threshold. At ff_hot they gave |A| 0.867 V against 0.859 V in the CI run of 4d9300c, loop-equation miss 8.58 against 8.40 mV, common-mode excursion 5.30 against 4.40 mV and mean code 1.0078 against 1. At ss_cold |A| peaked at 0.847 V against the 1.167 V of the runs on record (row peak_a), with the loop's thresholds seen up to 25.8 mV inward. Not adopted: it saves about 28% of the deck's iterations, which by the CPU times of section 3.10 still leaves CI above 120 minutes on this machine (an estimate, not a run); its residual error is four times the deck's; and it moves the nominal ss_cold run off the trajectory on which peak_a fails, so that row would pass with its cause in the quantizer not fixed.
 :Attempt: The same breakpoints with steps up to tclk/16. A 32-cycle copy at tt took 39,235 iterations against 68,840 and missed the reference residuals by 0.057 and 0.194 mV. 144-cycle copies at +0.25 V at tt, ss_cold and ff_hot (185,614, 192,099 and 179,801 iterations, about 56% of the deck's by the 24-cycle ratio at ff_hot) made no decision wrong away from a threshold; |A| peaked at 0.804, 0.816 and 0.863 V, the loop-equation miss was 5.84, 4.82 and 6.90 mV and the loop's thresholds lay up to 21.8 mV inward at ss_cold. By the CPU times of section 3.10 that would bring CI to about 110 minutes here, an estimate with no CI run behind it, and it has the same effect on peak_a as the attempt before. Not adopted in this session, which had no time left for a clean-clone CI run of it.
 :Fix: The modulator deck keeps ngspice's trtol of 1 and its step of tclk/128. int2_settle, which held its step to 5 ns over all 18 cycles, lets it grow to tclk/128 (30.5 ns): at ss_cold it took 515 s of CPU against 1,338 s, with the settling error 0.07282% against 0.07264%, the error at the end of the phase 0.02948% against 0.0295%, the swing-end error 0.0832% against 0.0824% and the common-mode excursion 17.29 mV against 17.32 mV. signoff sim at tt and ff_hot gave a swing-end error of 0.0376% and 0.022% and a common-mode excursion of 11.10 mV and 5.15 mV, against 0.0378%, 0.0228%, 11.1 mV and 5.16 mV in the datasheet's run.
-:Run: plain ngspice copies of the modulator deck written by the CI runs of 4d9300c and 90c440c, with rusage, up to seven side by side; plain ngspice and signoff sim runs of int2_settle; clean-clone .ci/run of 90c440c and f541952, both stopped.
-:Result: No cut of the modulator deck that keeps its decisions right was found that brings CI under 120 minutes here. The clean-clone CI run of this tree was not made: by the CPU times of section 3.10 it would take about 1,070 CPU-minutes, more than two hours of the eight cores.
+:Run: plain ngspice copies of the modulator deck written by the CI runs of 4d9300c and 90c440c, with rusage, up to seven side by side; plain ngspice and signoff sim runs of int2_settle; clean-clone .ci/run of 90c440c and f541952, both stopped. Every figure here is extracted: the drawn core from its extraction, the other blocks from their schematics.
+:Result: No cut of the modulator deck was adopted. The only ones that kept every decision right, the breakpoints, bring CI under 120 minutes here by estimate only with steps up to tclk/16, and no CI run backs that. The clean-clone CI run of this tree was not made: by the CPU times of section 3.10 it would take about 1,070 CPU-minutes, more than two hours of the eight cores.
 :Open: CI time (row ci_run of signoff/pending).
